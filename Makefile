@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile      Safrix builds, benches and checks
+# ==============================================================================
+
+CONFIG  ?= signoff/safrix.toml
+BENCH   ?= readout
+CORNER  ?= tt
+PYTHON  ?= python3
+IVERILOG ?= iverilog
+
+RTL     := rtl/safrix_sequencer.sv rtl/safrix_sequencer_cosim.sv
+COSIM   := build/rtl/safrix_sequencer_cosim.vvp
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all rtl readout bench corners signoff unit test cases clean \
+        $(addprefix bench-,$(CORNERS))
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+readout: rtl
+	signoff sim $(CONFIG) readout --corner tt
+
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+$(addprefix bench-,$(CORNERS)): bench-%: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $*
+
+corners: $(addprefix bench-,$(CORNERS))
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: rtl
+	@bash scripts/check.sh $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+* gain.sp      Row gain before calibration, one mismatch sample a run
+
+* ==============================================================================
+* gain.sp      Row gain before calibration, one mismatch sample a run
+* ==============================================================================
+
+.include $ROOT/cells/safrix_dds.spice
+.include $ROOT/cells/safrix_slice.spice
+
+* pixel (0, 0): two settling pairs, a dark pair, then a pair of 0.5 V
+.param H=1.25u P=2.5u lead=1u
+.param tone=0 precharge=0.4
+Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - 0.5*((time - lead - P*floor((time - lead)/P)) >= H ? 1 : 0)
++ * (floor((time - lead)/P) >= 3 ? 1 : 0) * (time > lead ? 1 : 0)
+
+.include $ROOT/benches/slice.inc
+.include $ROOT/benches/rowdrive.inc
+
+.control
+save outp0 outn0 pr0 ps0 vcx xslice.xpix00.fd xslice.rowp0 xslice.colp0 xslice.xs0
++ @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
+tran 2n 11.1u
+
+meas tran t_dark when v(ps0)=0.9 fall=3
+meas tran t_reset when v(pr0)=0.9 fall=4
+meas tran t_signal when v(ps0)=0.9 fall=4
+let t_dark_held = t_dark + 100n
+let t_held = t_signal + 100n
+
+let out0 = v(outp0) - v(outn0)
+let vds5 = v(xslice.rowp0) - v(xslice.colp0)
+let vx = v(xslice.xs0) - v(vcx)
+
+* pixel: FD, drain current and VDS at both samples
+let id5 = @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
+meas tran fd_reset find v(xslice.xpix00.fd) at=$&t_reset
+meas tran fd_signal find v(xslice.xpix00.fd) at=$&t_signal
+meas tran id_reset find id5 at=$&t_reset
+meas tran id_signal find id5 at=$&t_signal
+meas tran vds_reset find vds5 at=$&t_reset
+meas tran vds_signal find vds5 at=$&t_signal
+meas tran vx_signal find vx at=$&t_signal
+
+* outputs of the dark pair and the signal pair
+meas tran out_dark find out0 at=$&t_dark_held
+meas tran out find out0 at=$&t_held
+
+* The pixel's own beta is divided out and the VDS it is given is kept, so the
+* conveyor's X offset acts. 20 uA/V2 is M5's typical beta, a scale only.
+let dfd = fd_reset - fd_signal
+let beta5 = (id_reset - id_signal)/(dfd*(vds_reset + vds_signal)/2)
+let gain = (out - out_dark)/dfd * 20e-6/beta5
+let vx_mv = 1e3*vx_signal
+print dfd beta5 vx_mv gain
+.endc
+
+.end

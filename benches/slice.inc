@@ -1,0 +1,45 @@
+* ==============================================================================
+* slice.inc      Slice with its supplies, references and output loads
+* ==============================================================================
+
+* The deck sets tone (volts of 1 MHz on the 1.8 V supply) and precharge (the
+* row precharge level, 0.4 V), and drives vrh_src.
+
+* supplies, ramped
+Vdd   vdd_src 0 dc {vdd} pwl(0 0 0.5u {vdd})
+Vtone vdd vdd_src dc 0 sin(0 {tone} 1meg)
+Vddh  vddh 0 dc {vddh} pwl(0 0 0.5u {vddh})
+
+* references through their source impedances, ramped with the supplies
+Rvrh  vrh_src  vrh 200
+Vvcx  vcx_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
+Rvcx  vcx_src  vcx 1k
+Vvcs  vcs_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
+Rvcs  vcs_src  vcs 100
+Vpre  pre_src  0 dc {precharge} pwl(0 0 0.5u {precharge})
+Rpre  pre_src  pre 200
+Vcal  cal_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
+Rcal  cal_src  cal 1k
+Vvcm  vcm_src  0 dc 0.9 pwl(0 0 0.5u 0.9)
+Rvcm  vcm_src  vcm 1k
+Vvref vref_src 0 dc 0.5 pwl(0 0 0.5u 0.5)
+Rvref vref_src vref 1k
+
+* bias currents
+Ibc0 vdd ibc0 dc 3u pwl(0 0 0.5u 3u)
+Ibc1 vdd ibc1 dc 3u pwl(0 0 0.5u 3u)
+Ibd0 vdd ibd0 dc 10u pwl(0 0 0.5u 10u)
+Ibd1 vdd ibd1 dc 10u pwl(0 0 0.5u 10u)
+
+* slice
+Xslice vdd vddh 0 vrh vcx vcs pre cal vcm vref ibc0 ibc1 ibd0 ibd1
++ colsel0 colsel1 foot0 foot1 footb0 footb1 rst0 rst1 tx01 tx02 tx03 tx04 tx11 tx12 tx13 tx14
++ sg0 sg1 sp0 sp1 sc0 sc1 sk0 sk1 paz0 paz1 pr0 pr1 ps0 ps1
++ pd001 pd002 pd003 pd004 pd011 pd012 pd013 pd014 pd101 pd102 pd103 pd104 pd111 pd112 pd113 pd114
++ outp0 outn0 outp1 outn1 safrix_slice
+
+* next stage: the column ADC's sampling capacitors
+Cop0 outp0 0 0.5p
+Con0 outn0 0 0.5p
+Cop1 outp1 0 0.5p
+Con1 outn1 0 0.5p

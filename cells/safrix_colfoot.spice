@@ -1,0 +1,14 @@
+* ==============================================================================
+* safrix_colfoot.spice       Column source-bus foot, ground or VCX
+* ==============================================================================
+.subckt safrix_colfoot COL VCS SEL SELB VDD VSS
+
+* ground switch
+* under 45 ohm at every corner, because it sits unsensed in the pixel current path
+XMG COL SEL  VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* VCX switch
+* carries only leakage of the unselected column
+XMC COL SELB VCS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends safrix_colfoot

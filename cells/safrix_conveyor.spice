@@ -1,0 +1,97 @@
+* ==============================================================================
+* safrix_conveyor.spice      Row current conveyor, regulated cascode
+* ==============================================================================
+
+.subckt safrix_conveyor X XS Y Z IBIAS VDD VSS
+
+* ------------------------------------------------------------------------------
+* Bias from IBIAS (3 uA)
+* ------------------------------------------------------------------------------
+
+* reference
+* 48 kohm degeneration, so the standing sinks keep a low gm within 0.35 V
+XMNB   IBIAS IBIAS nbs    VSS sky130_fd_pr__nfet_01v8     w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRNB   nbs   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=47
+
+* sink gate filter
+* 190 kohm and 1.8 pF (460 kHz) keep reference noise off the X-side sink,
+* whose path to Z is slowed by the mirror pole while the Z-side sink is not
+XRNF   IBIAS nbf   VSS        sky130_fd_pr__res_high_po   w=0.35  l=190
+XCNF   nbf   VSS              sky130_fd_pr__cap_mim_m3_1  w=30    l=30
+
+* PMOS bias, tail and second-stage gate
+XMNT   pcas  IBIAS nts    VSS sky130_fd_pr__nfet_01v8     w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRNT   nts   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=47
+* wide, so the tail and second stage stay saturated at ss_cold
+XMPB   pb    pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=8     l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58
+* 0.24 V below pb for the second-stage cascode
+XRPA   pb    pcas  VSS        sky130_fd_pr__res_high_po   w=0.35  l=80
+
+* mirror cascode gate, 1.5 uA
+* diode plus 280 kohm, which splits the mirror headroom between P1 and P1C
+* over 2 to 16 uA at every corner
+XMNC   pc    IBIAS ncs    VSS sky130_fd_pr__nfet_01v8     w=2     l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XRNC   ncs   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=94
+XMPC   pcd   pcd   VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=4     l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRPD   pcd   pc    VSS        sky130_fd_pr__res_high_po   w=0.35  l=280
+* 0.8 pF holds pc against the kick from the cascode gates at each current
+* step; 1.8 pF or none leaves a slow tail past 300 ns at one corner or another
+XCPC   pc    VDD              sky130_fd_pr__cap_mim_m3_1  w=20    l=20
+
+* ------------------------------------------------------------------------------
+* Standing current, 3 uA in at X and out at Z
+* ------------------------------------------------------------------------------
+
+* matched to the reference, 0.15 V degeneration
+XMSX   X     nbf   sxs    VSS sky130_fd_pr__nfet_01v8     w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRSX   sxs   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=47
+XMSZ   Z     nbf   szs    VSS sky130_fd_pr__nfet_01v8     w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRSZ   szs   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=47
+
+* ------------------------------------------------------------------------------
+* Regulating amplifier
+* ------------------------------------------------------------------------------
+
+* first stage, 4 uA tail
+XMPT   tail  pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=10.67 l=2   ad=3.09  as=3.09  pd=21.92 ps=21.92
+* 120 um2 per side, about 2 mV sigma offset (lvt pair, 30 samples); the well
+* stays on VDD, whose body effect keeps the pair saturated at ff_hot
+XMIS   ny    XS    tail   VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
+XMIY   o1    Y     tail   VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
+* long loads, low gm against the pair
+XMLS   ny    ny    VSS    VSS sky130_fd_pr__nfet_01v8     w=2     l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMLY   o1    ny    VSS    VSS sky130_fd_pr__nfet_01v8     w=2     l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* second stage, 6 uA
+* cascoded load, so VDD does not reach the cascode gate through its output conductance
+XMP3   p3d   pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=16    l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMP3C  gate  pcas  p3d    VDD sky130_fd_pr__pfet_01v8_lvt w=16    l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
+* three times the load density, so o1 sits at ny and the offset stays small
+XMN3   gate  o1    VSS    VSS sky130_fd_pr__nfet_01v8     w=6     l=4   ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* Miller compensation
+* 0.58 pF with 34 kohm, whose left-half-plane zero offsets the X pole at low
+* input current; keep the resistor short, because a 45 um one with 0.3 pF gave
+* a second crossover near 50 MHz at ss_cold
+XRZ    gate  cz    VSS        sky130_fd_pr__res_high_po   w=0.35  l=33
+XCC    cz    o1               sky130_fd_pr__cap_mim_m3_1  w=17    l=17
+
+* ------------------------------------------------------------------------------
+* Input cascode and mirror to Z
+* ------------------------------------------------------------------------------
+
+* lvt and wide, so the gate stays below 1.1 V at ss_cold up to 16 uA input
+XMC    drain gate  X      VSS sky130_fd_pr__nfet_01v8_lvt w=20    l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58
+
+* mirror pole, with the 3 pF of the mirror gates
+XCD    drain VDD              sky130_fd_pr__cap_mim_m3_1  w=10    l=10
+
+* wide-swing cascode mirror, gain 1
+* 180 um2 per device for 0.3 % sigma; no source resistors, because short poly
+* resistors mismatch by several percent and the headroom allows no long ones
+XMP1   m1d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=6   ad=8.7   as=8.7   pd=60.58 ps=60.58
+XMP1C  drain pc    m1d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
+XMP2   m2d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=6   ad=8.7   as=8.7   pd=60.58 ps=60.58
+XMP2C  Z     pc    m2d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
+
+.ends safrix_conveyor

@@ -1,0 +1,79 @@
+* ==============================================================================
+* safrix_ddscore.spice      DDS capacitors, switches and clock drivers
+* ==============================================================================
+.subckt safrix_ddscore G VREF XP XN OUTP OUTN PAZ PR PS VDD VDDH VSS
+
+* clock buffers
+XIA1  PAZB  PAZ   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIA2  PAZB  PAZ   VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIA3  PAZD  PAZB  VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIA4  PAZD  PAZB  VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIR1  PRB   PR    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIR2  PRB   PR    VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIR3  PRD   PRB   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIR4  PRD   PRB   VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIS1  PSB   PS    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIS2  PSB   PS    VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIS3  PSD   PSB   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIS4  PSD   PSB   VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* sample enable, PR or PS
+XNO1  SAMPB PR    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XNO2  SAMPB PS    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XNO3  NORM  PR    VDD   VDD   sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
+XNO4  SAMPB PS    NORM  VDD   sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
+XNO5  SAMP  SAMPB VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XNO6  SAMP  SAMPB VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* level shifter to VDDH
+* wide pull-downs overpower the 1 um PMOS latch at VDD 1.62 V
+XLN1  LA    SAMP  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XLN2  LB    SAMPB VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XLP1  LA    LB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+XLP2  LB    LA    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+XLI1  SH    LA    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XLI2  SH    LA    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XLI3  SHB   SH    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XLI4  SHB   SH    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* G input switch
+* RG (10 kohm) softens the kick on G when CS connects. The switch has small
+* 5 V gates to keep the signal-dependent charge injection small.
+XRG   G     GS    VSS   sky130_fd_pr__res_high_po      w=0.35 l=10
+XTN   GS    SH    CPL   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTP   GS    SHB   CPL   VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* reference side switches
+* 0.5 um long to keep the subthreshold leak of the floating plate low at 85 C
+XNR   VREF  PRD   CNL   VSS   sky130_fd_pr__nfet_01v8   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XNS   VSS   PSD   CNL   VSS   sky130_fd_pr__nfet_01v8   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* auto-zero switches
+* low-Vt, so the switch still conducts at 0.9 V with VDD at 1.62 V and -40 C
+XAPN  OUTP  PAZD  XP    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XAPP  OUTP  PAZB  XP    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XANN  OUTN  PAZD  XN    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XANP  OUTN  PAZB  XN    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* sampling capacitors
+* four separate 8 um units per capacitor, CS and CF alike, for ratio matching
+XCP1  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XCP2  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XCP3  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XCP4  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XCN1  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XCN2  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XCN3  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XCN4  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+
+* feedback capacitors
+XFP1  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFP2  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFP3  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFP4  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFN1  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFN2  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFN3  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFN4  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+
+.ends safrix_ddscore

@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# check.sh      Unit tests, then the whole sign-off run
+# ==============================================================================
+set -u
+
+config=${1:-signoff/safrix.toml}
+mkdir -p build
+passed=0
+failed=0
+
+# unit tests of the measurement scripts
+python3 -m pytest -q tests | tee build/unit.log
+unit_status=${PIPESTATUS[0]}
+unit_passed=$(grep -Eo '[0-9]+ passed' build/unit.log | tail -n 1 | grep -Eo '[0-9]+' || echo 0)
+unit_failed=$(grep -Eo '[0-9]+ failed' build/unit.log | tail -n 1 | grep -Eo '[0-9]+' || echo 0)
+passed=$((passed + unit_passed))
+failed=$((failed + unit_failed))
+if [ "$unit_status" -ne 0 ] && [ "$unit_failed" -eq 0 ]; then
+    echo "unit tests did not run cleanly (status $unit_status)"
+    failed=$((failed + 1))
+fi
+
+# sign-off, whole
+signoff run "$config" | tee build/signoff.log
+signoff_status=${PIPESTATUS[0]}
+verdict=$(tail -n 1 build/signoff.log)
+if [ "$signoff_status" -eq 0 ] && { [ "$verdict" = "SIGNOFF PASS" ] || [ "$verdict" = "SIGNOFF OPEN" ]; }; then
+    passed=$((passed + 1))
+else
+    echo "sign-off failed: $verdict"
+    failed=$((failed + 1))
+fi
+
+# open items
+echo "== signoff/pending"
+cat signoff/pending
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,78 @@
+# =============================================================================
+# make_cases.py      Writes the run-log cases of the script tests
+# =============================================================================
+
+import math
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SWINGS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
+
+
+def write(name, title, lines):
+    with open(os.path.join(HERE, name), "w", encoding="utf-8") as handle:
+        handle.write(f"* {title} (written by make_cases.py)\n")
+        handle.write("\n".join(lines) + "\n")
+
+
+# error +d, -d, -d, +d at swings 0.1, 0.3, 0.6, 0.8 is orthogonal to the line fit,
+# so the residual is exactly d
+def row_reads(row, error):
+    bumps = {0.1: error, 0.3: -error, 0.6: -error, 0.8: error}
+    lines = []
+    for index, swing in enumerate(SWINGS):
+        out = 0.9 * swing - 0.5 + bumps.get(swing, 0.0)
+        lines.append(f"read: {row} {index % 2} {index // 2 + 1} 1.7000 {1.7 - swing:.4f} {out:.6f}")
+    return lines
+
+
+def sweep_points(error):
+    bumps = {0.1: error, 0.3: -error, 0.6: -error, 0.8: error}
+    return [f"point: 1.7000 {1.7 - s:.4f} {0.9 * s - 0.5 + bumps.get(s, 0.0):.6f}" for s in SWINGS]
+
+
+def pairs(amplitude, phase_count, offset_deg=0.0):
+    lines = []
+    for index in range(phase_count):
+        phase = offset_deg + 360.0 * index / phase_count
+        out = -0.5 + amplitude * math.cos(math.radians(phase) - 0.7)
+        lines.append(f"pair: {phase:.3f} {out:.9f}")
+    return lines
+
+
+def noise_case(folder, with_total=True):
+    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    write(os.path.join(folder, "run.log"), "noise: gain 1, 1 pF", ["noise_gain: 1.0", "noise_cs: 1e-12"])
+    parts = {
+        "onoise_total": 300e-6,
+        "onoise_total.m.xrload.xm1.msky130_fd_pr__nfet_05v0_nvt": 150e-6,
+        "onoise_total.m.xrload.xm1.msky130_fd_pr__nfet_05v0_nvt.id": 149e-6,
+        "onoise_total.m.xconv.xm3.msky130_fd_pr__nfet_01v8": 200e-6,
+        "onoise_total.m.xconv.xm3.msky130_fd_pr__nfet_01v8.1overf": 20e-6,
+        "onoise_total_r.xrep.xrz.rbody": 100e-6,
+        "onoise_total_r.xrep.xrz.rbody_thermal": 100e-6,
+        "onoise_total.m.xrep.xm1.msky130_fd_pr__pfet_01v8": 122.5e-6,
+        "inoise_total": 1.0,
+    }
+    if not with_total:
+        del parts["onoise_total"]
+    write(os.path.join(folder, "noise_parts.txt"), "noise parts",
+          [f"{name} = {value:.6e}" for name, value in parts.items()])
+
+
+if __name__ == "__main__":
+    noise_case("noise_known")
+    noise_case("noise_no_total", with_total=False)
+    header = ["Circuit: readout", "power_mw = 0.5"]
+    write("pattern_row0.log", "pattern: row 0 off by 4.5 mV", header + row_reads(0, 0.0045) + row_reads(1, 0.0))
+    write("pattern_row1.log", "pattern: row 1 off by 9 mV, row 0 by 4.5 mV",
+          header + row_reads(0, 0.0045) + row_reads(1, 0.009))
+    write("pattern_missing.log", "pattern: one read missing", (row_reads(0, 0) + row_reads(1, 0))[:-1])
+    garbled = row_reads(0, 0) + row_reads(1, 0)
+    garbled[5] = garbled[5].replace(" 1.7000 ", " 1.7000 x ")
+    write("pattern_garbled.log", "pattern: a read with an extra word", garbled)
+    write("residual_known.log", "residual: 9 mV bumps on a 0.63 V span", sweep_points(0.009))
+    write("psrr_known.log", "psrr: 10 mV tone, 100 uV at the output, eight phases",
+          ["tone: 0.010"] + pairs(100e-6, 8, 10.0))
+    write("psrr_three_phases.log", "psrr: only three phases", ["tone: 0.010"] + pairs(100e-6, 3))
+    write("psrr_no_tone.log", "psrr: tone record missing", pairs(100e-6, 8))

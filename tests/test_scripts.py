@@ -1,0 +1,166 @@
+# =============================================================================
+# test_scripts.py      Known answers for the measurement scripts
+# =============================================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import noise     # noqa: E402
+import pattern   # noqa: E402
+import psrr      # noqa: E402
+import residual  # noqa: E402
+import runlog    # noqa: E402
+
+
+def case(name):
+    return os.path.join(ROOT, "tests", "cases", name)
+
+
+def run(script, log):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script), log],
+                          capture_output=True, text=True)
+
+
+# pattern error
+
+def test_pattern_known_answer():
+    reads = runlog.read_records(case("pattern_row0.log"), "read", pattern.FIELDS)
+    worst, gains = pattern.pattern_error(reads)
+    assert worst == pytest.approx(0.5, abs=1e-3)
+    assert gains[0] == pytest.approx(0.9, abs=1e-6)
+    assert gains[1] == pytest.approx(0.9, abs=1e-9)
+
+
+def test_pattern_worst_row_in_both_orders():
+    reads = runlog.read_records(case("pattern_row1.log"), "read", pattern.FIELDS)
+    forward, _ = pattern.pattern_error(reads)
+    backward, _ = pattern.pattern_error(list(reversed(reads)))
+    assert forward == pytest.approx(1.0, abs=1e-3)
+    assert backward == pytest.approx(forward, abs=1e-12)
+
+
+def test_pattern_sign_of_swing():
+    reads = runlog.read_records(case("pattern_row0.log"), "read", pattern.FIELDS)
+    for read in reads:
+        read["fd_reset"], read["fd_signal"] = read["fd_signal"], read["fd_reset"]
+    _, gains = pattern.pattern_error(reads)
+    assert gains[0] == pytest.approx(-0.9, abs=1e-6)
+
+
+def test_pattern_cli_prints_figure():
+    result = run("pattern.py", case("pattern_row0.log"))
+    assert result.returncode == 0
+    assert "pattern_error_pct = 0.5000" in result.stdout
+
+
+@pytest.mark.parametrize("name, words", [
+    ("pattern_missing.log", "missing"),
+    ("pattern_garbled.log", "needs 6 values"),
+    ("no_such_file.log", "is missing"),
+])
+def test_pattern_bad_input_fails(name, words):
+    result = run("pattern.py", case(name))
+    assert result.returncode != 0
+    assert words in result.stderr
+
+
+def test_pattern_twice_read_fails():
+    reads = runlog.read_records(case("pattern_row0.log"), "read", pattern.FIELDS)
+    with pytest.raises(runlog.RecordError, match="twice"):
+        pattern.pattern_error(reads + reads[:1])
+
+
+# linearity residual
+
+def test_residual_known_answer():
+    points = runlog.read_records(case("residual_known.log"), "point", residual.FIELDS)
+    pct, gain, swing = residual.residual(points)
+    assert pct == pytest.approx(0.9 / 0.63, abs=1e-4)
+    assert gain == pytest.approx(0.9, abs=1e-6)
+    assert swing == pytest.approx(0.7, abs=1e-9)
+
+
+def test_residual_order_does_not_matter():
+    points = runlog.read_records(case("residual_known.log"), "point", residual.FIELDS)
+    assert residual.residual(points)[0] == pytest.approx(residual.residual(points[::-1])[0], abs=1e-12)
+
+
+def test_residual_too_few_points_fails():
+    result = run("residual.py", case("pattern_row0.log"))
+    assert result.returncode != 0
+    assert "sweep points" in result.stderr
+
+
+# supply rejection
+
+def test_psrr_known_answer():
+    pairs = runlog.read_records(case("psrr_known.log"), "pair", ["phase_deg", "out"])
+    db, amplitude = psrr.rejection(pairs, 0.010)
+    assert amplitude == pytest.approx(100e-6, rel=1e-4)
+    assert db == pytest.approx(40.0, abs=0.01)
+
+
+def test_psrr_phase_off_peak_is_not_underestimated():
+    # four phases 45 degrees from the peak: the largest reading is 0.71 of the amplitude
+    phases = [45.0 + 90.0 * i for i in range(4)]
+    pairs = [{"phase_deg": p, "out": 1e-4 * math.cos(math.radians(p))} for p in phases]
+    assert max(abs(p["out"]) for p in pairs) == pytest.approx(0.7071e-4, rel=1e-3)
+    assert psrr.fitted_amplitude(pairs) == pytest.approx(1e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("psrr_three_phases.log", "distinct tone phases"),
+    ("psrr_no_tone.log", "one 'tone' record"),
+])
+def test_psrr_bad_input_fails(name, words):
+    result = run("psrr.py", case(name))
+    assert result.returncode != 0
+    assert words in result.stderr
+
+
+# read noise
+
+def run_noise(folder, temp="27"):
+    environment = dict(os.environ, SIGNOFF_TEMP=temp)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise.py"),
+                           case(os.path.join(folder, "run.log"))],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_noise_known_answer():
+    # 300 uV at the sampled node and 64.4 uV of kT/C on 1 pF, two samples
+    assert noise.read_noise(300e-6, 1.0, 1e-12, 27.0) == pytest.approx(433.9e-6, rel=1e-3)
+    assert noise.read_noise(300e-6, 2.0, 1e-12, 27.0) == pytest.approx(433.9e-6 / 2, rel=1e-3)
+
+
+def test_noise_shares_count_each_device_once():
+    parts = noise.read_parts(case("noise_known/noise_parts.txt"))
+    devices = noise.device_parts(parts)
+    assert len(devices) == 4
+    result = noise.shares(parts["onoise_total"], devices)
+    assert result["row load"] == pytest.approx(25.0, abs=0.01)
+    assert result["conveyor"] == pytest.approx(44.44, abs=0.01)
+    assert result["replica"] == pytest.approx(27.78, abs=0.01)
+
+
+def test_noise_cli():
+    result = run_noise("noise_known")
+    assert result.returncode == 0, result.stderr
+    assert "read_noise_mv = 0.4339" in result.stdout
+
+
+@pytest.mark.parametrize("folder, temp, words", [
+    ("noise_no_total", "27", "no onoise_total"),
+    ("noise_known", "", "SIGNOFF_TEMP"),
+])
+def test_noise_bad_input_fails(folder, temp, words):
+    result = run_noise(folder, temp)
+    assert result.returncode != 0
+    assert words in result.stderr
