@@ -4,8 +4,9 @@ conveyor_rin: row conveyor input resistance, offset, gain and supply rejection
 * ==============================================================================
 
 * The regulated node is the bus side of the CONV switch (bus0), which XS
-* senses through the changeover switch (Rxs), so the offset, the input
-* resistance and the ripple are all read there.
+* senses through the changeover switch, so the offset, the input resistance
+* and the ripple are all read there. Supply ripple is read at 5 uA and with
+* FD at its dark level.
 
 .param ibias_ref = 3u
 
@@ -34,23 +35,22 @@ Rzq      zq      zref    100
 Vzref    zref    0       0.4
 
 * ------------------------------------------------------------------------------
-* Row mux switch and row bus
+* Row mux on the conveyor, row bus and read pixel
 * ------------------------------------------------------------------------------
-Vxm      x       xsw     0
-Rsg      vdd     swg     1k
-XMSW     xsw     swg     bus0  0  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Rxs      bus0    xs      2k
-Cb0      bus0    0       0.3p
-Rbus     bus0    bus1    550
-Cb1      bus1    0       0.3p
+* SC comes from its own buffer on VDD, as in the slice, because the ripple on
+* the switch gate reaches X through the channel charge.
+Vxm      x       xm      0
+Vsc      sc_src  0       {vdd}
+Rsc      sc_src  sc_in   1k
+Xbsc     sc_in   sc      vdd  0  safrix_buffer
+Roff     0       off     1k
+Xmux     bus0 xm xs vcs vcs off off sc off vdd 0 safrix_rowmux
 
-* 127 unselected pixels, FD at ground, sources held at VCX by the column feet
-XM5L     bus1    0       vcs  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=127
-
-* selected pixel
+Xbus     bus1    bus0    vcs  0  safrix_rowload
 Vfd      fd      0       1.0
 XM5      bus1    fd      m5s  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 Rm5s     m5s     0       400
+Irest    bus1    0       0
 
 * probe current at the sensed node
 Iinj     0       bus0    dc 0 ac 0
@@ -95,7 +95,7 @@ ac dec 5 10 1e8
 let zin = abs(v(bus0))
 meas ac rin_ohm find zin at=1k
 
-* supply rejection
+* supply rejection at 5 uA
 alter Iinj ac = 0
 alter Vdd ac = 1
 ac dec 10 1e4 1e8
@@ -107,5 +107,31 @@ let ripple_z = abs(i(Vzm))
 meas ac z_ripple_1m find ripple_z at=1e6
 let z_ripple_na_per_mv = z_ripple_1m*1e6
 echo "z_ripple_na_per_mv = $&z_ripple_na_per_mv"
+
+* supply rejection with FD at its dark level, about 10 uA
+alter Vfd dc = 1.6
+op
+let ix_dark_ua = 1e6*i(Vxm)
+echo "ix_dark_ua = $&ix_dark_ua"
+let rest16 = 16e-6 - i(Vxm)
+set rest16 = "$&rest16"
+ac dec 10 1e4 1e8
+let ripple_x = abs(v(bus0))
+meas ac x_ripple_dark_1m find ripple_x at=1e6
+let x_psrr_dark_db = -20*log10(x_ripple_dark_1m)
+echo "x_psrr_dark_db = $&x_psrr_dark_db"
+let ripple_z = abs(i(Vzm))
+meas ac z_ripple_dark_1m find ripple_z at=1e6
+let z_ripple_dark_na_per_mv = z_ripple_dark_1m*1e6
+echo "z_ripple_dark_na_per_mv = $&z_ripple_dark_na_per_mv"
+
+* supply current at 16 uA input, the part above the pixel from a bench source
+alter Vfd dc = 1.6
+alter Irest dc = $rest16
+op
+let ix16_ua = 1e6*i(Vxm)
+echo "ix16_ua = $&ix16_ua"
+let idd16_ua = 1e6*(i(Vddm)+@Iref[dc])
+echo "idd16_ua = $&idd16_ua"
 .endc
 .end

@@ -41,12 +41,12 @@ while period <= last
 end
 
 * peaks of the outputs, the Z node and the replica gate
-meas tran outp_max max v(outp0)
-meas tran outn_max max v(outn0)
-meas tran outp_min min v(outp0)
-meas tran outn_min min v(outn0)
-meas tran z_max max v(xslice.z0)
-meas tran g_max max v(xslice.xdds0.g)
+meas tran outp_max max v(outp0) from=3u
+meas tran outn_max max v(outn0) from=3u
+meas tran outp_min min v(outp0) from=3u
+meas tran outn_min min v(outn0) from=3u
+meas tran z_max max v(xslice.z0) from=3u
+meas tran g_max max v(xslice.xdds0.g) from=3u
 .endc
 
 .end

@@ -32,7 +32,7 @@ save outp0 outn0 outp1 outn1 pr0 pr1 ps0 ps1 done
 + xslice.z0 xslice.z1 xslice.xdds0.g xslice.xdds1.g
 + vdd vddh vdd#branch vddh#branch vvrh#branch vvcx#branch vvcs#branch vpre#branch vcal#branch
 + vvcm#branch vvref#branch
-tran 2n 42u
+tran 2n 45u
 
 * every read: FD at both samples and the held difference after the signal sample
 let fd00 = v(xslice.xpix00.fd)

@@ -3,7 +3,8 @@
 * ==============================================================================
 
 * The deck sets tone (volts of 1 MHz on the 1.8 V supply) and precharge (the
-* row precharge level, 0.4 V), and drives vrh_src.
+* row precharge level, 0.4 V), and drives vrh_src. A deck may push a current
+* into pre_trim to move the precharge by 1 mV a mA.
 
 * supplies, ramped
 Vdd   vdd_src 0 dc {vdd} pwl(0 0 0.5u {vdd})
@@ -16,8 +17,9 @@ Vvcx  vcx_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
 Rvcx  vcx_src  vcx 1k
 Vvcs  vcs_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
 Rvcs  vcs_src  vcs 100
-Vpre  pre_src  0 dc {precharge} pwl(0 0 0.5u {precharge})
+Vpre  pre_src  pre_trim dc {precharge} pwl(0 0 0.5u {precharge})
 Rpre  pre_src  pre 200
+Rtrim pre_trim 0 1
 Vcal  cal_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
 Rcal  cal_src  cal 1k
 Vvcm  vcm_src  0 dc 0.9 pwl(0 0 0.5u 0.9)

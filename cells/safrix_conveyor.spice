@@ -54,20 +54,28 @@ XRSZ   szs   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=47
 
 * first stage, 4 uA tail
 XMPT   tail  pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=10.67 l=2   ad=3.09  as=3.09  pd=21.92 ps=21.92
-* 120 um2 per side, about 2 mV sigma offset (lvt pair, 30 samples); the well
-* stays on VDD, whose body effect keeps the pair saturated at ff_hot
-XMIS   ny    XS    tail   VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
-XMIY   o1    Y     tail   VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
-* long loads, low gm against the pair
-XMLS   ny    ny    VSS    VSS sky130_fd_pr__nfet_01v8     w=2     l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMLY   o1    ny    VSS    VSS sky130_fd_pr__nfet_01v8     w=2     l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Each half sits in its own well tied to the tail. With the well on VDD, the
+* ripple moved the tail through body effect and the 0.6 pF gate charge
+* pushed about 1 nA/mV into the sensed bus.
+XMIS   ny    XS    tail   tail sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
+XMIY   o1    Y     tail   tail sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
+* lvt loads, so ny leaves the pair 0.2 V of drain headroom at ff_hot
+XMLS   ny    ny    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMLY   o1    ny    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * second stage, 6 uA
 * cascoded load, so VDD does not reach the cascode gate through its output conductance
 XMP3   p3d   pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=16    l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMP3C  gate  pcas  p3d    VDD sky130_fd_pr__pfet_01v8_lvt w=16    l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
-* three times the load density, so o1 sits at ny and the offset stays small
-XMN3   gate  o1    VSS    VSS sky130_fd_pr__nfet_01v8     w=6     l=4   ad=1.74  as=1.74  pd=12.58 ps=12.58
+* same current density as the loads, so o1 sits at ny and the offset stays small
+XMN3   gate  o1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=12    l=4   ad=3.48  as=3.48  pd=24.58 ps=24.58
+
+* drain feedthrough cancel
+* VDD ripple rides on the drain node, and XMC needs about 11 mV of gate per V
+* of drain. 6 fF from VDD into o1 makes that gate step through CC at every
+* frequency, so the loop need not, and X ripple falls about 3 times at 1 MHz.
+* Scale it with CC.
+XCFF   VDD   o1               sky130_fd_pr__cap_mim_m3_1  w=1.58  l=1.58
 
 * Miller compensation
 * 0.58 pF with 34 kohm, whose left-half-plane zero offsets the X pole at low
@@ -93,5 +101,13 @@ XMP1   m1d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=6   ad=8.7  
 XMP1C  drain pc    m1d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
 XMP2   m2d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=6   ad=8.7   as=8.7   pd=60.58 ps=60.58
 XMP2C  Z     pc    m2d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
+
+* ripple cancel at Z
+* The ground-side capacitance of the drain node (XMC junction and overlap) and
+* the well junction of XMP2C together put about 0.2 nA/mV of VDD ripple into Z.
+* 34 fF from m2d to VSS takes that current back out of the Z branch. The value
+* is set on the slice at the dark current, where the read pairs see it, and
+* must be retuned from the extracted netlist because it cancels parasitics.
+XCAN   m2d   VSS              sky130_fd_pr__cap_mim_m3_1  w=4     l=4
 
 .ends safrix_conveyor

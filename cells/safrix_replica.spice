@@ -8,11 +8,12 @@
 * port (GR, tied to G outside) so the loop can be opened where the load is 10 fF.
 XMR   IN    GR    VSS   VSS   sky130_fd_pr__nfet_05v0_nvt    w=0.8  l=4    ad=0.23  as=0.23  pd=2.18  ps=2.18
 
-* input node capacitance
-* 2.45 pF keeps IN integrating above about 2.5 MHz even at 16 uA, where the
-* replica's own conductance reaches 45 uS, so the loop crossover moves less
-* than 2x over the current range.
-XCIN  IN    VSS   sky130_fd_pr__cap_mim_m3_1   w=35  l=35
+* input damping
+* IN carries no added capacitance, because the amplifier noise reaches G as
+* (gds + g_IN + jw C_IN)/gm of the replica. At 2 uA the replica's gds is below
+* 1 uS, so 50 kohm to VCX keeps the IN pole near 9 MHz instead. It carries
+* only offset current, and it holds IN at VCX with no input current.
+XRIN  IN    VCX   VSS   sky130_fd_pr__res_high_po      w=0.35 l=55
 
 * bias
 * gate at VDD keeps the 1.8 V mirror drain below VDD
@@ -20,40 +21,30 @@ XMC   PB    VDD   IREP  VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=1    ad=0.
 XMB   PB    PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * input stage
-* 16 uA tail, the only 5 V device of the stage. The rest of the stage stays
+* 24 uA tail, the only 5 V device of the stage. The rest of the stage stays
 * below 1.7 V, so the pair and loads are 1.8 V devices, which match far better
-* per area than the 5 V ones (1.2 mV sigma here against 2.6 mV with 80 um2
-* 5 V inputs).
-XMT   TAIL  PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
-* 40 um2 per side, four fingers with shared drains to keep Y light
-XM1   Y     IN    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=20   l=2    ad=2.9   as=4.35  pd=2.4   ps=14.3
-XM2   D2    VCX   TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=20   l=2    ad=2.9   as=4.35  pd=2.4   ps=14.3
+* per area than the 5 V ones.
+XMT   TAIL  PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=24   l=2    ad=6.96  as=6.96  pd=48.58 ps=48.58
+* 40 um2 per side for 1.2 mV offset, short and wide for gm
+XM1   Y     IN    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=40   l=1    ad=5.8   as=7.25  pd=4.4   ps=24.3
+XM2   D2    VCX   TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=40   l=1    ad=5.8   as=7.25  pd=4.4   ps=24.3
 * 32 um2 loads, long so their offset is divided by the gm ratio, two fingers
 XM3   D2    D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.58  as=1.16  pd=1.2   ps=6.3
 XM4   Y     D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.58  as=1.16  pd=1.2   ps=6.3
 
-* input keeper
-* With no input current the replica still leaks through its native channel at
-* G near 0 V, and IN would sink to ground. XMK holds IN a few tens of mV below
-* VCX instead, so the loop restarts without a large IN overshoot. XMK is 1/48
-* of the diode, so at IN = VCX it passes about 5 nA, a constant offset current.
-* The 0.25 uA diode current flows into VCX.
-XMKB  VK    PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.5  l=4    ad=0.15  as=0.15  pd=1.58  ps=1.58
-XMKD  VK    VK    VCX   VSS   sky130_fd_pr__nfet_01v8        w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58
-XMK   VDD   VK    IN    VSS   sky130_fd_pr__nfet_01v8        w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
-
 * output stage
-* 20 uA, sets the G pole with CS attached. The 5 V cascode, gate at VDD, keeps
-* the 1.8 V device below VDD while G rises to VDDH.
-XM6   G6    Y     VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XM6C  G     VDD   G6    VSS   sky130_fd_pr__nfet_g5v0d10v5   w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
-XM7   G     PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58
+* 40 uA, sets the rising slew of G into CC and CL. The 5 V cascode, gate at
+* VDD, keeps the 1.8 V device below VDD while G rises to VDDH.
+XM6   G6    Y     VSS   VSS   sky130_fd_pr__nfet_01v8        w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM6C  G     VDD   G6    VSS   sky130_fd_pr__nfet_g5v0d10v5   w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XM7   G     PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=40   l=2    ad=11.6  as=11.6  pd=80.58 ps=80.58
 
 * compensation
-* RZ (160 kohm) sets the mid-band gain, gm1 RZ near 12, above the 1 MHz zero.
-* A lower zero adds phase margin but lengthens the settling tail after a
-* current step, whose time constant is RZ CC.
-XRZ   Y     YZ    VSS   sky130_fd_pr__res_high_po      w=0.35 l=160
-XCC   YZ    G     sky130_fd_pr__cap_mim_m3_1   w=22  l=22
+* CC (1.6 pF) sets the loop crossover, 3 to 7 MHz over 2 to 16 uA. RZ (9 kohm)
+* puts the zero near 11 MHz, above the crossover, so any doublet dies in tens
+* of ns. CL (1 pF) bounds the wideband noise of the output stage at G.
+XRZ   Y     YZ    VSS   sky130_fd_pr__res_high_po      w=0.35 l=10
+XCC   YZ    G     sky130_fd_pr__cap_mim_m3_1   w=28  l=28
+XCL   G     VSS   sky130_fd_pr__cap_mim_m3_1   w=22  l=22
 
 .ends safrix_replica

@@ -96,3 +96,50 @@ that made each figure.
        tick of hold).
      - Datasheet arithmetic, no bench.
      - RESULT_R10
+
+2 Second review
+===============
+
+A second reading of the plan found three more cases. Each was run on the
+shortest bench that shows it, and each that held is kept in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - S1
+     - A row waiting on PRE leaves the conveyor's loop open, because the
+       amplifier senses the bus through XS while X is disconnected. The
+       amplifier rails, and CONV then connects a saturated amplifier.
+     - serious
+     - The row mux connects XS to X while SC is low and to the bus side of
+       the CONV switch while SC is high, through two sense switches and an
+       inverter inside safrix_rowmux, so the loop is always closed.
+     - bench rowmux (the sense node on each side of the changeover); settle
+       bench from the real GND-PRE-CONV sequence with the precharge 5 mV
+       above and below VCX.
+     - RESULT_S1
+   * - S2
+     - The psrr bench can cancel its own tone: the DDS difference scales a
+       tone by 2 sin(pi f T), which is zero for T = 2 us at 1 MHz, and four
+       phases 90 degrees apart can all lie 45 degrees off the peak, reading
+       0.71 of the amplitude.
+     - serious
+     - Samples 1.5 us apart (an odd multiple of 500 ns), eight tone phases,
+       and the rejection from the sine amplitude fitted over the phases.
+     - psrr bench; the script test of four phases 45 degrees off the peak.
+     - RESULT_S2
+   * - S3
+     - The conveyor's mirror and standing-current sinks give about 1.2 mV at
+       FD with M5 at 3 uA/V, more than the whole read-noise limit.
+     - serious
+     - M5 is W/L 0.2, 6.2 uA/V at ff_hot; the noise bench prints each
+       block's share.
+     - noise bench at every corner.
+     - RESULT_S3

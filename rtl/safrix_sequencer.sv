@@ -31,8 +31,8 @@ module safrix_sequencer #(
     localparam int PS       = PR + ROWS;
 
     // timing in 50 ns ticks
-    localparam int INIT_LEN   = 44;
-    localparam int TOGGLES    = 40;
+    localparam int INIT_LEN   = 104;
+    localparam int TOGGLES    = 100;
     localparam int COLSEL_LEN = 4;
     localparam int RST_LEN    = 6;
     localparam int TX_LEN     = 6;

@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # sequencer timing in 50 ns ticks from its reset release at 1 us: integration
 # runs from the end of the initial transfer (tick 11) to the transfer of read i,
-# at 88 + 92 i. The light is shut 500 ns after that transfer, so no read diode
+# at 148 + 92 i. The light is shut 500 ns after that transfer, so no read diode
 # runs into forward bias later.
 TICK = 50e-9
 RELEASE = 1e-6 + TICK
@@ -21,7 +21,7 @@ ORDER = [11, 3, 14, 6, 0, 9, 15, 5, 8, 13, 2, 10, 7, 1, 12, 4]
 
 
 def transfer_tick(column, diode):
-    return 88 + 92 * (2 * (diode - 1) + column)
+    return 148 + 92 * (2 * (diode - 1) + column)
 
 
 def integration_time(column, diode):

@@ -1,0 +1,157 @@
+=====================================
+Safrix current-mode readout slice
+=====================================
+
+1 Design
+========
+
+Safrix reads a 1.5T current-mode pixel array on SKY130. Four photodiodes
+share one floating diffusion (FD), one reset device M0 and one readout device
+M5, with no select switch. M5 works in triode between the row drain bus, which
+the row current conveyor holds at VCX = 0.4 V, and the column source bus,
+which the column foot holds at ground, so its current is linear in FD. The
+conveyor copies that current to its Z output, and the row's DDS stage turns it
+back into a voltage with a native replica of M5 whose gate then follows FD.
+A fully differential switched-capacitor stage takes the difference of a reset
+sample and a signal sample.
+
+The slice is two by two super pixels with two conveyors and two DDS stages.
+The other 126 super pixels of each row and 48 rows of each column are lumped
+bus loads with real native devices. The readout sequencer is synthesisable
+SystemVerilog on a 20 MHz clock.
+
+.. code-block:: text
+
+   PD1..4 -TX- FD -- M5 (native, triode) -- ROW ---- row mux ---- conveyor X       Z
+                |          |                 |      GND PRE CONV    (XS senses      |
+              M0 reset    COL              row load                 the bus side)   |
+                |          |             (126 SP)                                   v
+   VRST -- column mux    foot: GND or VCX                 replica M5R (triode, drain at VCX)
+          (VRH | GND)    col load (48 rows)                 gate G ~ FD --> SC DDS --> OUTP/OUTN
+   RST, TX from bootstrapped drivers (about 1.35 x VDDH)
+
+2 Supplies, references and device split
+=======================================
+
+The slice runs from two supplies, and every reference and bias comes from
+outside. They are listed in the next table.
+
+=========  ==============  ===========================================================
+Name       Value           Use
+=========  ==============  ===========================================================
+VDD        1.8 V +-10 %    conveyors, OTAs, switches, buffers and logic
+VDDH       3.3 V +-10 %    replica amplifiers, 5 V DDS input switches, level shifters,
+                           bootstrapped RST and TX drivers
+VRH        1.7 V           FD reset level on the column reset-drain bus
+VCX        0.4 V           conveyor reference and replica drain level
+VCS, PRE   0.4 V           unselected column sources, row precharge
+VCM        0.9 V           DDS output common mode
+VREF       0.5 V           DDS charge step that centres the output
+IBC        3 uA            conveyor bias, one a row
+IBD        10 uA           DDS bias, one a row
+=========  ==============  ===========================================================
+
+The devices are split by the voltage they see. M5 and the replica are the
+kit's native 5 V NMOS (nfet_05v0_nvt), so M5 conducts across the whole FD
+swing. M0 and the transfer gates are 5 V NMOS with gates driven to about
+1.35 x VDDH, because M0 passes 1.7 V hard only with its gate above 3.3 V at
+ss_cold. The replica's gate reaches VRH, above VDD at ss_cold, so the replica
+amplifier and the CS_P sampling switch are 5 V devices on VDDH. The conveyors,
+row muxes, feet and the OTA behind the sampling capacitors are 1.8 V devices.
+
+3 Why the DDS is differential
+=============================
+
+The DDS subtracts two samples taken up to 32.5 us apart in the full array, on
+capacitors that hold them against switch charge injection, supply ripple and
+leakage. The fully differential stage turns each of these into a common-mode
+error that the SC common-mode feedback removes, and it doubles the output
+swing that fits in VDD at ss_cold. The CS_N side samples VREF at the reset
+sample and ground at the signal sample, which puts the dark output near
+-0.5 V and a 1.0 V FD swing near +0.5 V.
+
+4 Read sequence
+===============
+
+A read of column c and photodiode k runs as follows, with one 50 ns tick as
+the unit.
+
+1. VRST of column c goes to VRH and every other VRST to ground. The foot of
+   column c goes to ground and every other foot to VCS, break before make.
+   RST pulses on every row, so every FD of column c is reset and every other
+   FD is at ground.
+2. Each row in turn is precharged, then connected to its conveyor one tick
+   before PRE opens. After 400 ns of settling the DDS takes the reset sample
+   in a 250 ns window, and the row returns to ground one tick later.
+3. TXk of column c pulses, transferring photodiode k of that column in every
+   row.
+4. Each row is read again, and the DDS takes the signal sample. PAZ falls one
+   tick before the window, and the difference is held until the next read.
+5. RST pulses again with TXk high, which resets photodiode k.
+
+One access takes 700 ns (14 ticks), so a frame of 512 column reads by 100
+accesses takes 36 ms, which is 28 frames per second for the full array. The
+slice reads its 16 photodiodes in 39 us after a 2.2 us initial reset.
+
+5 Bus loading and column-bus crosstalk
+======================================
+
+The bus loads are wire estimates with the kit's poly resistors and MIM
+capacitors, and the devices of the rest of the array. They are given in the
+next table.
+
+=======  ========  =========  ========  ================================================
+Bus      Length    R          C         Load devices
+=======  ========  =========  ========  ================================================
+ROW      2.56 mm   0.55 kOhm  0.6 pF    126 M5 drains, FD at ground, sources at VCS
+COL      1.0 mm    0.2 kOhm   0.3 pF    48 M5 sources, gates on the column's VRST
+VRST     1.0 mm    0.2 kOhm   0.25 pF   (49 M0 drains not modelled)
+TX       1.0 mm    0.4 kOhm   0.2 pF    two super pixels
+RST      2.56 mm   0.55 kOhm  0.4 pF    two super pixels
+=======  ========  =========  ========  ================================================
+
+While a row is read, the next row waits on PRE, so the selected column carries
+two pixel currents through its source bus and foot. The drop that the second
+current makes across the shared 0.2 kOhm wire and the foot appears at the read
+pixel's source, which is column-bus crosstalk. By hand it is about 3 mV at the
+top of the swing (12 uA through about 0.24 kOhm); it is part of every
+transistor run of the slice but has not been measured on its own. The feet of unselected
+columns hold their source buses at VCS, so unselected M5 on the read row have
+no drain-source voltage and add neither current nor shot noise to the
+conveyor. In the full array at ff_hot the leakage of the GND rows into those
+buses is estimated by hand at about 0.14 mA (6,200 devices at about 22 nA),
+which VCS must supply; the slice's own VCS current is part of its power
+figure.
+
+6 Performance
+=============
+
+PERFORMANCE_TABLE
+
+7 Verification
+==============
+
+Every figure above comes from a transistor-level schematic simulation in
+ngspice with the kit's models, run by signoff from signoff/safrix.toml, with
+junction areas on every device and estimated wire loads. Nothing is drawn
+yet, so no figure is from an extracted layout, and no figure comes from the
+model, which is not built yet. The read noise is an estimate from .noise at
+the sampled node plus the sampling capacitor's kT/C, because ngspice has no
+periodic noise analysis. The benches are listed in the next table.
+
+=============  ===========================================================================
+Bench          What it runs
+=============  ===========================================================================
+readout        the whole slice with the sequencer in Icarus through d_cosim, 16 reads
+linearity      21 FD levels written through M0 from the VRST bus, FD probed directly
+settle         sequencer timing, eight accesses at the top and bottom of the swing,
+               precharge 5 mV above and below VCX
+psrr           10 mV at 1 MHz on VDD, eight read pairs 1.5 us apart, fitted sine
+gain           30 mismatch samples, pixel beta divided out, conveyor X offset kept
+noise          .noise of one row at the sampled node, two samples plus kT/C
+stability      conveyor loop with the row mux and bus, replica, DDS and CMFB loops
+startup        supplies ramped, conveyor input and output common mode
+conveyor_rin   conveyor input resistance at 5 uA
+m5, reset,     M5 alone, FD reset through the bootstrapped drivers, row mux sense
+rowmux         changeover and foot resistance
+=============  ===========================================================================
