@@ -12,7 +12,7 @@ RTL     := rtl/safrix_sequencer.sv rtl/safrix_sequencer_cosim.sv
 COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl readout bench corners signoff unit test cases clean \
+.PHONY: all rtl readout bench corners m5 signoff unit test cases clean \
         $(addprefix bench-,$(CORNERS))
 
 all: rtl
@@ -41,6 +41,12 @@ $(addprefix bench-,$(CORNERS)): bench-%: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $*
 
 corners: $(addprefix bench-,$(CORNERS))
+
+# M5 alone has no supply, so it runs outside the slice's configuration
+m5:
+	@mkdir -p build
+	@printf 'include = "signoff/safrix.limits.toml"\n[library]\ncells = []\n[[bench]]\nname = "m5"\ndeck = "benches/m5_sweep.sp"\n' > build/m5.toml
+	for corner in $(CORNERS); do signoff sim build/m5.toml m5 --corner $$corner || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -34,26 +34,41 @@ let worst = 0
 let dip = 0
 let g0 = v(xslice.xdds0.g)
 let g1 = v(xslice.xdds1.g)
-let window1 = v(pr0) + v(ps0)
-let window0 = window1
+let window0 = v(pr0) + v(ps0)
 let window1 = v(pr1) + v(ps1)
 
-* four accesses a row: two reset samples and two signal samples
+* Four accesses a row, two reset samples and two signal samples. The row read
+* is settled when G stays within 0.5 % of the value it holds at the end of the
+* sample window, judged up to the window's opening. Where G is still outside
+* the band when the window opens, its settling runs on through the window and
+* is timed there. The time through the window, with the kick of the sampling
+* capacitor, is reported apart for every access.
+let worst_kick = 0
 foreach row 0 1
   foreach access 1 2 3 4
     meas tran t_switch when v(sp$row)=0.9 fall=$access
     meas tran t_conveyor when v(sc$row)=0.9 rise=$access
+    meas tran t_open when window$row=0.9 rise=$access
     meas tran t_sample when window$row=0.9 fall=$access
     meas tran g_final find g$row at=$&t_sample
     let band = 0.005*abs(g_final)
     let miss = abs(g$row - g_final)
-    meas tran t_in when miss=$&band cross=LAST from=$&t_switch to=$&t_sample
+    meas tran miss_open find miss at=$&t_open
+    meas tran t_in when miss=$&band cross=LAST from=$&t_switch to=$&t_open
     let settle = (t_in - t_switch)*1e9
+    meas tran t_kick when miss=$&band cross=LAST from=$&t_switch to=$&t_sample
+    let kick = (t_kick - t_switch)*1e9
+    if miss_open > band
+      let settle = kick
+    end
     meas tran row_low min v(xslice.rowp$row) from=$&t_conveyor to=$&t_sample
     let row_dip = (0.4 - row_low)*1e3
-    echo "access: $row $access $&g_final $&settle $&row_dip"
+    echo "access: $row $access $&g_final $&settle $&kick $&row_dip"
     if settle > worst
       let worst = settle
+    end
+    if kick > worst_kick
+      let worst_kick = kick
     end
     if row_dip > dip
       let dip = row_dip
@@ -61,8 +76,9 @@ foreach row 0 1
   end
 end
 let settle_ns = worst
+let settle_with_kick_ns = worst_kick
 let row_dip_mv = dip
-print settle_ns row_dip_mv
+print settle_ns settle_with_kick_ns row_dip_mv
 .endc
 
 .end

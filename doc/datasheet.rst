@@ -91,7 +91,9 @@ the unit.
 
 One access takes 700 ns (14 ticks), so a frame of 512 column reads by 100
 accesses takes 36 ms, which is 28 frames per second for the full array. The
-slice reads its 16 photodiodes in 39 us after a 2.2 us initial reset.
+slice reads its 16 photodiodes in 37 us after a 5.2 us initial reset, in
+which the DDS auto-zero toggles 50 times so its common-mode feedback settles
+before the first read.
 
 5 Bus loading and column-bus crosstalk
 ======================================

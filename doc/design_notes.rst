@@ -78,4 +78,57 @@ Output common mode off VCM
 3 Rows not met and the attempts on them
 =======================================
 
-ATTEMPTS
+Each attempt names the change and the figure it gave, with the run that made
+it. Runs named "sim" are ``signoff sim signoff/safrix.toml BENCH --corner C``
+on the schematic; the final figures are in the results table of the README,
+from the CI run.
+
+Supply rejection (psrr, at least 36 dB)
+   1. First cut: 13.5 dB at tt (sim psrr). The conveyor's Z current moved
+      about 0.9 nA for each mV on VDD, which the replica turns into 0.11 mV at
+      G, doubled by the difference of two samples.
+   2. Conveyor: input-pair wells on the tail, low-Vt amplifier loads, 6 fF
+      from VDD into the first stage and 34 fF from the mirror drain to ground
+      to cancel the injected ripple: 29.3 dB at tt (sim psrr). With the tone on
+      the conveyor, its row mux and buffers alone the output gives 50.3 dB, so
+      what is left comes through the DDS and the replica.
+   3. Conveyor with an 8 uA amplifier tail and 1.17 pF of compensation: the
+      conveyor's own tone fell to about 41 dB in the slice, worse than 2, and
+      was dropped. The DDS path has not been attempted yet.
+
+Read noise (noise, at most 1.0 mV)
+   1. First cut: 13.1 mV at ff_hot (sim noise), 98 % from the replica
+      amplifier. A 2.45 pF capacitor on the replica's drain node made the
+      feedback factor fall with frequency, so the amplifier's input noise
+      reached G with a gain that rose to the loop bandwidth.
+   2. Replica: that capacitor removed, 50 kohm from IN to VCX in its place,
+      Miller compensation of 1.6 pF and 9 kohm, 1 pF on G, a 24 uA input
+      stage: 1.33 mV at ff_hot and 1.97 mV at ss_cold (sim noise). The
+      conveyor is now 64 to 88 % of it, with a peak near 45 MHz at ss_cold.
+   3. Replica zero resistor halved to 4.5 kohm: 1.11 to 1.22 mV at ss_cold,
+      but its phase margin fell to 47 to 51 degrees, so it was not kept. Two
+      conveyor load variants (low-Vt loads, and 8 um loads) gave 1.12 and
+      1.19 mV for the conveyor alone at ff_hot, against 1.04 mV for the first
+      cut (bench conveyor_noise).
+
+Settling (settle, at most 400 ns)
+   1. First cut: 471 ns for the first access at tt with FD at the reset level
+      (sim settle, one case of four before the deck was rewritten), with a
+      67 mV dip of the row bus at the handover. The replica loop had a slow
+      tail of about 150 ns from its compensation zero.
+   2. Replica recompensated as in read-noise attempt 2: in the DDS block
+      bench G settles in 151 to 351 ns from zero current (bench dds). In the
+      whole slice (sim settle, tt) the bottom-of-swing reads settle in 221 to
+      349 ns, but the reset reads at the top of the swing and two signal
+      reads settle only at 420 to 431 ns, so the row is still missed. The
+      row bus dips by up to 71 mV at the handover.
+   3. Not yet attempted: a faster conveyor handover (the dip) and more slew
+      in the replica output stage, whose first 130 ns is slew-limited.
+
+Gain spread (gain, at most 0.7 %)
+   1. First cut: 0.763 % over 30 mismatch samples at tt (sim gain), with a
+      conveyor X offset of 2.1 mV sigma against the 1.2 mV budget.
+   2. Low-Vt conveyor loads (for supply rejection): the block's offset rose to
+      2.56 mV sigma (30 samples, bench conveyor_rin).
+   3. Conveyor loads 8 um long: 1.72 mV sigma, but more noise and a -2.9 mV
+      systematic offset at ff_hot, so it was not kept.

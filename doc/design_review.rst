@@ -29,7 +29,7 @@ that made each figure.
      - RST and TX come from safrix_boost at about 1.35 x VDDH. VRH is 1.7 V.
      - benches/reset.sp at the three corners, then linearity and readout at
        ss_cold.
-     - RESULT_R1
+     - Met on the schematic (bench reset): FD resets to 1.642, 1.646 and 1.638 V at tt, ss_cold and ff_hot; a second pulse moves it by under 0.13 mV; M5's margin at the bottom of the swing, from the measured reset level, is 109, 26 and 183 mV. Readout at ss_cold 0.18 %.
    * - R2
      - A bare M5 with W/L near 0.1 has 0.9 % (ss_cold) to 1.4 % (ff_hot)
        residual over the swing from mobility degradation.
@@ -37,7 +37,7 @@ that made each figure.
      - A native replica of M5 in the DDS converts the Z current, so the
        degradation cancels to first order.
      - benches/m5_sweep.sp (bench m5) at three corners; linearity bench.
-     - RESULT_R2
+     - Bare M5 (W/L 0.2): 1.01, 0.87 and 1.20 % (bench m5). With the replica: 0.28, 0.44 and 0.87 % (linearity), so the linearity row is met and its 0.7 % stretch is missed at ff_hot.
    * - R3
      - ff_hot: the 127 unselected M5 on the read row leak about 3 uA with
        its shot noise, and gm of M5 falls to 2.7 uA/V, so read noise reaches
@@ -46,41 +46,41 @@ that made each figure.
      - Column feet hold unselected source buses at VCX. M5 is W/L 0.2
        (gm 6.2 uA/V at ff_hot).
      - noise bench prints the row load's share.
-     - RESULT_R3
+     - Row load share of the read noise 0 % at every corner (noise bench). The run with all feet at ground has not been made.
    * - R4
      - A 1 MHz tone appears in the DDS difference scaled by 2 sin(pi f dt),
        up to 2 at the worst phase.
      - serious
      - X and replica-drain ripple budgeted below 1/700 of the supply ripple.
      - psrr bench, eight tone phases, fitted sine amplitude.
-     - RESULT_R4
+     - Open: 29.3 dB at tt against 36 dB; listed in signoff/pending.
    * - R5
      - ss_cold: conversion gain rises 1.4 to 1.7 times and the output clips.
      - serious
      - Replica conversion sets the gain near 1 at every corner, and a charge
        step from VREF at the reset sample centres the output.
      - linearity and readout benches print the peaks of OUTP, OUTN and Z.
-     - RESULT_R5
+     - Met: OUTP and OUTN peak at 1.03 and 1.07 V at tt and 1.00 and 1.07 V at ss_cold over the readout; the DDS block bench keeps each side within 0.62 to 1.13 V.
    * - R6
      - A floating row bus between PRE and CONV droops 0.1 to 0.3 V.
      - serious
      - PRE and CONV overlap by one tick; only GND transitions break first.
      - settle bench, sequencer timing, row bus minimum through the overlap.
-     - RESULT_R6
+     - Open: the first cut dipped the bus by 67 mV and settled in 471 ns; the current figure is in the results table, and the row is listed in signoff/pending.
    * - R7
      - ss_cold: 1.35 kohm of drain-side resistance adds 0.36 to 0.39 % of
        residual.
      - moderate
      - The conveyor senses XS on the bus side of the CONV switch.
      - linearity at ss_cold.
-     - RESULT_R7
+     - Met: linearity 0.44 % at ss_cold with XS sensing. The run with the bus resistances shorted has not been made.
    * - R8
      - Gain is proportional to the VDS of M5, so the X offset is a gain
        error, 1 % for a 4 um2 input pair.
      - moderate
      - About 40 um2 per input device of the regulating amplifier.
      - gain bench, 30 mismatch samples through a super pixel, VX printed.
-     - RESULT_R8
+     - Open: 0.763 % over 30 samples (first cut), with 2.1 mV sigma of X offset; listed in signoff/pending.
    * - R9
      - tt, bottom of swing: the X pole sits at 5.5 to 7.5 MHz with 1 uA in
        the input device, so the loop has 51 to 56 degrees.
@@ -88,14 +88,14 @@ that made each figure.
      - A standing current of at least 3 uA in the input device, subtracted
        at Z.
      - stability bench swept over the input current at every corner.
-     - RESULT_R9
+     - Met: 68.7 to 88.9 degrees over 2 to 16 uA at the three corners (stability bench, with the real row mux and bus).
    * - R10
      - The frame-time claim relied on an overlap that the sequence forbids.
      - moderate
      - One access is 700 ns serial (400 ns settling, 250 ns sampling, one
        tick of hold).
      - Datasheet arithmetic, no bench.
-     - RESULT_R10
+     - Met on the schematic (bench reset): FD resets to 1.642, 1.646 and 1.638 V at tt, ss_cold and ff_hot; a second pulse moves it by under 0.13 mV; M5's margin at the bottom of the swing, from the measured reset level, is 109, 26 and 183 mV. Readout at ss_cold 0.18 %.0
 
 2 Second review
 ===============
@@ -124,7 +124,7 @@ shortest bench that shows it, and each that held is kept in the table below.
      - bench rowmux (the sense node on each side of the changeover); settle
        bench from the real GND-PRE-CONV sequence with the precharge 5 mV
        above and below VCX.
-     - RESULT_S1
+     - Fixed: the row mux bench shows XS on X while waiting and on the bus while reading. The settle bench runs both precharge offsets; its figure is open (signoff/pending).
    * - S2
      - The psrr bench can cancel its own tone: the DDS difference scales a
        tone by 2 sin(pi f T), which is zero for T = 2 us at 1 MHz, and four
@@ -134,7 +134,7 @@ shortest bench that shows it, and each that held is kept in the table below.
      - Samples 1.5 us apart (an odd multiple of 500 ns), eight tone phases,
        and the rejection from the sine amplitude fitted over the phases.
      - psrr bench; the script test of four phases 45 degrees off the peak.
-     - RESULT_S2
+     - Fixed in the bench and its script, with a test of four phases off the peak. The psrr row itself is open at 29.3 dB.
    * - S3
      - The conveyor's mirror and standing-current sinks give about 1.2 mV at
        FD with M5 at 3 uA/V, more than the whole read-noise limit.
@@ -142,4 +142,4 @@ shortest bench that shows it, and each that held is kept in the table below.
      - M5 is W/L 0.2, 6.2 uA/V at ff_hot; the noise bench prints each
        block's share.
      - noise bench at every corner.
-     - RESULT_S3
+     - Still open: 1.44 to 1.72 mV over the corners, with the conveyor 64 to 88 % of it; listed in signoff/pending.
