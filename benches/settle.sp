@@ -54,12 +54,13 @@ foreach row 0 1
     let band = 0.005*abs(g_final)
     let miss = abs(g$row - g_final)
     meas tran miss_open find miss at=$&t_open
-    meas tran t_in when miss=$&band cross=LAST from=$&t_switch to=$&t_open
-    let settle = (t_in - t_switch)*1e9
     meas tran t_kick when miss=$&band cross=LAST from=$&t_switch to=$&t_sample
     let kick = (t_kick - t_switch)*1e9
     if miss_open > band
       let settle = kick
+    else
+      meas tran t_in when miss=$&band cross=LAST from=$&t_switch to=$&t_open
+      let settle = (t_in - t_switch)*1e9
     end
     meas tran row_low min v(xslice.rowp$row) from=$&t_conveyor to=$&t_sample
     let row_dip = (0.4 - row_low)*1e3

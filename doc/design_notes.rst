@@ -119,8 +119,8 @@ Settling (settle, at most 400 ns)
    2. Replica recompensated as in read-noise attempt 2: in the DDS block
       bench G settles in 151 to 351 ns from zero current (bench dds). In the
       whole slice (sim settle, tt) the bottom-of-swing reads settle in 221 to
-      349 ns, but the reset reads at the top of the swing and two signal
-      reads settle only at 420 to 431 ns, so the row is still missed. The
+      349 ns, but both reset reads at the top of the swing and one signal
+      read settle only at 420 to 431 ns, so the row is still missed. The
       row bus dips by up to 71 mV at the handover.
    3. Not yet attempted: a faster conveyor handover (the dip) and more slew
       in the replica output stage, whose first 130 ns is slew-limited.

@@ -143,3 +143,7 @@ shortest bench that shows it, and each that held is kept in the table below.
        block's share.
      - noise bench at every corner.
      - Still open: 1.44 to 1.72 mV over the corners, with the conveyor 64 to 88 % of it; listed in signoff/pending.
+
+The fixes of S1 and S3 are the ones the second reading proposed, and they
+change blocks (the row mux's sense changeover, the size of M5) rather than
+the plan's signal path. No further review of the changed plan was run.

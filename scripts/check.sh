@@ -25,7 +25,11 @@ fi
 signoff run "$config" | tee build/signoff.log
 signoff_status=${PIPESTATUS[0]}
 verdict=$(tail -n 1 build/signoff.log)
-if [ "$signoff_status" -eq 0 ] && { [ "$verdict" = "SIGNOFF PASS" ] || [ "$verdict" = "SIGNOFF OPEN" ]; }; then
+case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) verdict_ok=1 ;;
+    *) verdict_ok=0 ;;
+esac
+if [ "$signoff_status" -eq 0 ] && [ "$verdict_ok" -eq 1 ]; then
     passed=$((passed + 1))
 else
     echo "sign-off failed: $verdict"
