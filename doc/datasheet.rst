@@ -128,7 +128,47 @@ figure.
 6 Performance
 =============
 
-PERFORMANCE_TABLE
+The figures below come from the CI run of the whole sign-off
+(``signoff run signoff/safrix.toml`` in ``.ci/run`` on a clean clone of commit
+86f0ad8), on the transistor-level schematic at
+the three corners of the next table. None is from an extracted layout or from
+the model. Rows marked open are listed with their reasons in signoff/pending.
+
+=========  ======  =======  =====  ==================
+Corner     VDD     VDDH     Temp   Process, R and C
+=========  ======  =======  =====  ==================
+tt         1.80 V  3.30 V   27 C   typical
+ss_cold    1.62 V  2.97 V   -40 C  slow, high
+ff_hot     1.98 V  3.63 V   85 C   fast, low
+=========  ======  =======  =====  ==================
+
+The results against the specification's limits are given in the next table.
+
+==========================  ============  ========  =========  ========  ========
+Row                         Limit         tt        ss_cold    ff_hot    Status
+==========================  ============  ========  =========  ========  ========
+Readout pattern error       <= 2 %FS      0.15      0.18       no value  open
+Linearity residual          <= 1 %FS      0.28      0.44       0.87      met
+Conveyor input resistance   <= 500 ohm    0.99      0.83       1.29      met
+Row read settling           <= 400 ns     431       369        430       open
+Supply rejection, 1 MHz     >= 36 dB      29.3      31.2       23.1      open
+Gain spread (30 samples)    <= 0.7 %      0.87                           open
+Read noise (estimate)       <= 1.0 mV     1.44      1.72       1.45      open
+Power                       <= 1.1 mW     0.73                           met
+Conveyor loop margin        >= 60 deg     78.1      88.9       68.7      met
+DDS loop margin             >= 60 deg     89.4      89.5       89.4      met
+CMFB loop margin            >= 45 deg     86.9      87.0       86.9      met
+Replica loop margin         >= 60 deg     68.2      66.6       69.1      met
+Start-up                    <= 20 us      1.90      1.91       1.91      met
+==========================  ============  ========  =========  ========  ========
+
+The readout at ff_hot does not finish inside its 20-minute limit, so it has
+no value there. The linearity stretch target of 0.7 % is missed at ff_hot and
+the supply-rejection stretch target of 46 dB at every corner. The model, the
+sequencer bench and the sequencer's flow are not built yet.
+
+At typical the slice draws 0.73 mW over the read sequence, and the two row
+gains fitted in the readout are 0.964 and 0.968 (0.949 and 0.953 at ss_cold).
 
 7 Verification
 ==============

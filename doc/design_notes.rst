@@ -116,7 +116,8 @@ Settling (settle, at most 400 ns)
       (sim settle, one case of four before the deck was rewritten), with a
       67 mV dip of the row bus at the handover. The replica loop had a slow
       tail of about 150 ns from its compensation zero.
-   2. Replica recompensated as in read-noise attempt 2: in the DDS block
+   2. Replica recompensated as in read-noise attempt 2 (CI run of commit
+      86f0ad8: 431, 369 and 430 ns at tt, ss_cold and ff_hot): in the DDS block
       bench G settles in 151 to 351 ns from zero current (bench dds). In the
       whole slice (sim settle, tt) the bottom-of-swing reads settle in 221 to
       349 ns, but both reset reads at the top of the swing and one signal
@@ -129,6 +130,7 @@ Gain spread (gain, at most 0.7 %)
    1. First cut: 0.763 % over 30 mismatch samples at tt (sim gain), with a
       conveyor X offset of 2.1 mV sigma against the 1.2 mV budget.
    2. Low-Vt conveyor loads (for supply rejection): the block's offset rose to
-      2.56 mV sigma (30 samples, bench conveyor_rin).
+      2.56 mV sigma (30 samples, bench conveyor_rin), and the row's spread to
+      0.87 % (CI run of commit 86f0ad8).
    3. Conveyor loads 8 um long: 1.72 mV sigma, but more noise and a -2.9 mV
       systematic offset at ff_hot, so it was not kept.
