@@ -8,6 +8,9 @@ conveyor_rin: row conveyor input resistance, offset, gain and supply rejection
 * and the ripple are all read there. Supply ripple is read at 5 uA and with
 * FD at its dark level.
 
+.include $ROOT/cells/safrix_buffer.spice
+.include $ROOT/cells/safrix_rowload.spice
+
 .param ibias_ref = 3u
 
 * ------------------------------------------------------------------------------

@@ -83,7 +83,7 @@ RPR   prs   pr    500
 RPS   pss   ps    500
 
 * device under test, next-stage load
-XDUT  in outp outn vcm vcx vref ibias paz pr ps vddm vddhm 0 safrix_dds
+XDUT  in vcx outp outn vcm vcx vref ibias paz pr ps vddm vddhm 0 safrix_dds
 CLP   outp  0     0.5p
 CLN   outn  0     0.5p
 

@@ -49,7 +49,7 @@ Xconv  x xs vcx z ibc vdd 0 safrix_conveyor
 
 * replica, its bias sunk as the DDS amplifier does
 Irep   irep 0 4u
-Xrep   z vcx g g irep vdd vddh 0 safrix_replica
+Xrep   z xs vcx g g irep vdd vddh 0 safrix_replica
 
 .control
 * FD to sampled-node gain, from two operating points

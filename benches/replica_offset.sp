@@ -8,7 +8,7 @@ VVCX   vcx    0  0.4
 IREP   irep   0  4u
 IIN    0      in  8u
 CIN    in     0  0.2p
-XREP   in vcx g g irep vdd vddh 0 safrix_replica
+XREP   in vcx vcx g g irep vdd vddh 0 safrix_replica
 .control
 op
 let replica_offset_mv = 1000*(v(in) - v(vcx))

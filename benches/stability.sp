@@ -48,7 +48,7 @@ VRPCX  rp_vcx   0       0.4
 IRPB   rp_irep  0       4u
 IRP    0        rp_in   dc 2u
 CRPZ   rp_in    0       0.2p
-XRP    rp_in rp_vcx rp_g rp_gr rp_irep vdd vddh 0 safrix_replica
+XRP    rp_in rp_vcx rp_vcx rp_g rp_gr rp_irep vdd vddh 0 safrix_replica
 VRPI   rp_gr    rp_g    dc 0 ac 0
 IRPI   0        rp_gr   dc 0 ac 0
 
@@ -67,7 +67,7 @@ VRPVX  rp_vx    0       0.9
 IRQB   rp_qirep  0       4u
 IRQ    0        rp_qin   dc 2u
 CRQZ   rp_qin    0       0.2p
-XRQ    rp_qin rp_vcx rp_qg rp_qgr rp_qirep vdd vddh 0 safrix_replica
+XRQ    rp_qin rp_vcx rp_vcx rp_qg rp_qgr rp_qirep vdd vddh 0 safrix_replica
 VRQI   rp_qgr    rp_qg    dc 0 ac 0
 IRQI   0        rp_qgr   dc 0 ac 0
 

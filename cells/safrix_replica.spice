@@ -1,7 +1,7 @@
 * ==============================================================================
 * safrix_replica.spice      M5 replica and its drain-hold amplifier
 * ==============================================================================
-.subckt safrix_replica IN VCX G GR IREP VDD VDDH VSS
+.subckt safrix_replica IN XS VCX G GR IREP VDD VDDH VSS
 
 * replica of M5
 * W and L of M5 exactly, so both sit in the same model bin. The gate is its own
@@ -27,7 +27,7 @@ XMB   PB    PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=4    l=2    ad=1.
 XMT   TAIL  PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=24   l=2    ad=6.96  as=6.96  pd=48.58 ps=48.58
 * 40 um2 per side for 1.2 mV offset, short and wide for gm
 XM1   Y     IN    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=40   l=1    ad=5.8   as=7.25  pd=4.4   ps=24.3
-XM2   D2    VCX   TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=40   l=1    ad=5.8   as=7.25  pd=4.4   ps=24.3
+XM2   D2    XS    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=40   l=1    ad=5.8   as=7.25  pd=4.4   ps=24.3
 * 32 um2 loads, long so their offset is divided by the gm ratio, two fingers
 XM3   D2    D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.58  as=1.16  pd=1.2   ps=6.3
 XM4   Y     D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.58  as=1.16  pd=1.2   ps=6.3

@@ -66,7 +66,7 @@ Xconv0 x0 xs0 VCX z0 IBC0 VDD VSS safrix_conveyor
 Xbpaz0 PAZ0 paz0 VDD VSS safrix_buffer
 Xbpr0 PR0 pr0 VDD VSS safrix_buffer
 Xbps0 PS0 ps0 VDD VSS safrix_buffer
-Xdds0 z0 OUTP0 OUTN0 VCM VCX VREF IBD0 paz0 pr0 ps0 VDD VDDH VSS safrix_dds
+Xdds0 z0 xs0 OUTP0 OUTN0 VCM VCX VREF IBD0 paz0 pr0 ps0 VDD VDDH VSS safrix_dds
 
 Xrload1 rowp1 rowm1 VCS VSS safrix_rowload
 Xbsg1 SG1 sg1 VDD VSS safrix_buffer
@@ -78,6 +78,6 @@ Xconv1 x1 xs1 VCX z1 IBC1 VDD VSS safrix_conveyor
 Xbpaz1 PAZ1 paz1 VDD VSS safrix_buffer
 Xbpr1 PR1 pr1 VDD VSS safrix_buffer
 Xbps1 PS1 ps1 VDD VSS safrix_buffer
-Xdds1 z1 OUTP1 OUTN1 VCM VCX VREF IBD1 paz1 pr1 ps1 VDD VDDH VSS safrix_dds
+Xdds1 z1 xs1 OUTP1 OUTN1 VCM VCX VREF IBD1 paz1 pr1 ps1 VDD VDDH VSS safrix_dds
 
 .ends safrix_slice
