@@ -6,13 +6,14 @@ CONFIG  ?= signoff/safrix.toml
 BENCH   ?= readout
 CORNER  ?= tt
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 IVERILOG ?= iverilog
 
 RTL     := rtl/safrix_sequencer.sv rtl/safrix_sequencer_cosim.sv
 COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl readout bench corners m5 signoff unit test cases clean \
+.PHONY: all rtl layout readout bench corners m5 signoff unit test cases clean \
         $(addprefix bench-,$(CORNERS))
 
 all: rtl
@@ -26,6 +27,13 @@ rtl: $(COSIM)
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Drawn conveyor and row mux
+# ------------------------------------------------------------------------------
+
+layout:
+	$(KLAYOUT_PYTHON) layout/safrix_core.py build/gds
 
 # ------------------------------------------------------------------------------
 # Benches

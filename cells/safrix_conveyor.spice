@@ -54,7 +54,7 @@ XRSZ   szs   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=47
 
 * first stage, 4 uA tail
 XMPT   tail  pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=10.67 l=2   ad=3.09  as=3.09  pd=21.92 ps=21.92
-* Each half sits in its own well tied to the tail. With the well on VDD, the
+* The pair sits in one well tied to the tail. With the well on VDD, the
 * ripple moved the tail through body effect and the 0.6 pF gate charge
 * pushed about 1 nA/mV into the sensed bus.
 XMIS   ny    XS    tail   tail sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
@@ -70,12 +70,10 @@ XMP3C  gate  pcas  p3d    VDD sky130_fd_pr__pfet_01v8_lvt w=16    l=1   ad=4.64 
 * same current density as the loads, so o1 sits at ny and the offset stays small
 XMN3   gate  o1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=12    l=4   ad=3.48  as=3.48  pd=24.58 ps=24.58
 
-* drain feedthrough cancel
-* VDD ripple rides on the drain node, and XMC needs about 11 mV of gate per V
-* of drain. 6 fF from VDD into o1 makes that gate step through CC at every
-* frequency, so the loop need not, and X ripple falls about 3 times at 1 MHz.
-* Scale it with CC.
-XCFF   VDD   o1               sky130_fd_pr__cap_mim_m3_1  w=1.58  l=1.58
+* drain feedthrough
+* No capacitor from VDD into o1. The drawn cell already couples about 10 fF of
+* VDD and its bias nodes into o1 and gate, more than the feed-forward this
+* node needs, and any added capacitance raises the X ripple when extracted.
 
 * Miller compensation
 * 0.58 pF with 34 kohm, whose left-half-plane zero offsets the X pole at low
@@ -104,10 +102,10 @@ XMP2C  Z     pc    m2d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6 
 
 * ripple cancel at Z
 * The ground-side capacitance of the drain node (XMC junction and overlap) and
-* the well junction of XMP2C together put about 0.2 nA/mV of VDD ripple into Z.
-* 34 fF from m2d to VSS takes that current back out of the Z branch. The value
-* is set on the slice at the dark current, where the read pairs see it, and
-* must be retuned from the extracted netlist because it cancels parasitics.
-XCAN   m2d   VSS              sky130_fd_pr__cap_mim_m3_1  w=4     l=4
+* the well junction of XMP2C put VDD ripple into Z, which a capacitor from m2d
+* to VSS takes back out of the Z branch. 7 um square is the minimum of the Z
+* ripple on the extracted netlist at 5 uA and at the dark current; it cancels
+* parasitics, so it must follow any change of the drawing.
+XCAN   m2d   VSS              sky130_fd_pr__cap_mim_m3_1  w=7     l=7
 
 .ends safrix_conveyor
