@@ -13,7 +13,7 @@ RTL     := rtl/safrix_sequencer.sv rtl/safrix_sequencer_cosim.sv
 COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl layout readout bench corners m5 signoff unit test cases clean \
+.PHONY: all rtl layout readout bench corners crossings m5 signoff unit test cases clean \
         $(addprefix bench-,$(CORNERS))
 
 all: rtl
@@ -39,16 +39,20 @@ layout:
 # Benches
 # ------------------------------------------------------------------------------
 
-readout: rtl
+readout: rtl layout
 	signoff sim $(CONFIG) readout --corner tt
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-$(addprefix bench-,$(CORNERS)): bench-%: rtl
+$(addprefix bench-,$(CORNERS)): bench-%: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $*
 
 corners: $(addprefix bench-,$(CORNERS))
+
+# block benches at the range crossings, results in build/crossings/results.txt
+crossings: rtl layout
+	bash scripts/crossings.sh
 
 # M5 alone has no supply, so it runs outside the slice's configuration
 m5:
@@ -66,11 +70,11 @@ cases:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
-test: rtl
-	@bash scripts/check.sh $(CONFIG)
+test: rtl layout
+	@bash scripts/check.sh
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - step*max(0, floor((time - lead)/P) - 
 
 .control
 save outp0 outn0 pr0 ps0 xslice.xpix00.fd xslice.z0 xslice.xdds0.g vrh
-tran 2n 60u
+tran 2n 60u uic
 
 let out0 = v(outp0) - v(outn0)
 

@@ -4,7 +4,6 @@
 # ==============================================================================
 set -u
 
-config=${1:-signoff/safrix.toml}
 mkdir -p build
 passed=0
 failed=0
@@ -21,20 +20,34 @@ if [ "$unit_status" -ne 0 ] && [ "$unit_failed" -eq 0 ]; then
     failed=$((failed + 1))
 fi
 
-# sign-off, whole
-signoff run "$config" | tee build/signoff.log
-signoff_status=${PIPESTATUS[0]}
-verdict=$(tail -n 1 build/signoff.log)
-case "$verdict" in
-    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) verdict_ok=1 ;;
-    *) verdict_ok=0 ;;
-esac
-if [ "$signoff_status" -eq 0 ] && [ "$verdict_ok" -eq 1 ]; then
-    passed=$((passed + 1))
-else
-    echo "sign-off failed: $verdict"
+# sign-off, whole, on every configuration in signoff/
+configs=()
+for config in signoff/*.toml; do
+    case "$config" in
+        *.limits.toml) ;;
+        *) configs+=("$config") ;;
+    esac
+done
+if [ ${#configs[@]} -eq 0 ]; then
+    echo "no sign-off configuration in signoff/"
     failed=$((failed + 1))
 fi
+for config in "${configs[@]}"; do
+    name=$(basename "$config" .toml)
+    signoff run "$config" | tee "build/signoff_$name.log"
+    signoff_status=${PIPESTATUS[0]}
+    verdict=$(tail -n 1 "build/signoff_$name.log")
+    case "$verdict" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) verdict_ok=1 ;;
+        *) verdict_ok=0 ;;
+    esac
+    if [ "$signoff_status" -eq 0 ] && [ "$verdict_ok" -eq 1 ]; then
+        passed=$((passed + 1))
+    else
+        echo "sign-off of $config failed: $verdict"
+        failed=$((failed + 1))
+    fi
+done
 
 # open items
 echo "== signoff/pending"

@@ -9,10 +9,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # sequencer timing in 50 ns ticks from its reset release at 1 us: integration
 # runs from the end of the initial transfer (tick 11) to the transfer of read i,
 # at 148 + 92 i. The light is shut 500 ns after that transfer, so no read diode
-# runs into forward bias later.
+# runs into forward bias later. The slice starts from power-up with every node
+# at zero, so the light also waits for the initial reset: a photocurrent into a
+# photodiode at 0 V forward biases it and stops the time step.
 TICK = 50e-9
 RELEASE = 1e-6 + TICK
+INTEGRATE = 11
 SHUT = 500e-9
+START = (RELEASE + INTEGRATE * TICK) * 1e9
 PD_FARAD = 15e-15
 SHARE = 0.8
 
@@ -25,7 +29,7 @@ def transfer_tick(column, diode):
 
 
 def integration_time(column, diode):
-    return (transfer_tick(column, diode) - 11) * TICK
+    return (transfer_tick(column, diode) - INTEGRATE) * TICK
 
 
 def main():
@@ -46,7 +50,8 @@ def main():
                 current = swing * PD_FARAD / (SHARE * integration_time(column, diode)) * 1e12
                 shut = (RELEASE + transfer_tick(column, diode) * TICK + SHUT) * 1e9
                 lines.append(f"Ipd{row}{column}{diode} pd{row}{column}{diode} 0 "
-                             f"pwl(0 {current:.2f}p {shut:.0f}n {current:.2f}p {shut + 10:.0f}n 0)"
+                             f"pwl(0 0 {START:.0f}n 0 {START + 10:.0f}n {current:.2f}p "
+                             f"{shut:.0f}n {current:.2f}p {shut + 10:.0f}n 0)"
                              f"    $ FD swing {swing:.2f} V")
                 index += 1
     with open(os.path.join(ROOT, "benches", "pattern.inc"), "w", encoding="utf-8") as handle:

@@ -1,0 +1,129 @@
+# =============================================================================
+# stress.py      Largest voltage across every 1.8 V and 5 V device
+# =============================================================================
+
+import re
+import sys
+
+import runlog
+
+# voltage class of each kit device that the slice uses
+CLASSES = {
+    "nfet_01v8": "1v8", "pfet_01v8": "1v8", "nfet_01v8_lvt": "1v8", "pfet_01v8_lvt": "1v8",
+    "pfet_01v8_hvt": "1v8",
+    "nfet_g5v0d10v5": "5v", "pfet_g5v0d10v5": "5v", "nfet_05v0_nvt": "5v",
+    "diode_pw2nd_05v5": "5v",
+}
+TERMINALS = {"m": 4, "d": 2}
+GROUND = {"0", "gnd"}
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(\S+)\s+(.*)$")
+# a kit device is a subcircuit whose one element is named after it
+KIT_DEVICE = re.compile(r"\.[md]sky130_fd_pr__(\w+)$")
+
+
+def read_devices(path):
+    """Rated devices of an expanded ngspice listing: (name, class, nodes)."""
+    try:
+        handle = open(path, encoding="utf-8", errors="replace")
+    except OSError:
+        raise runlog.RecordError(f"listing {path} is missing")
+    devices = []
+    with handle:
+        for number, line in enumerate(handle, 1):
+            match = LISTING_LINE.match(line)
+            if not match:
+                continue
+            name, rest = match[1].lower(), match[2].split()
+            count = TERMINALS.get(name[0])
+            if count is None:
+                continue
+            if len(rest) <= count:
+                raise runlog.RecordError(f"{path}:{number}: device {name} has too few nodes")
+            device = KIT_DEVICE.search(name)
+            if not device:
+                raise runlog.RecordError(f"{path}:{number}: {name} is not a kit device")
+            kind = CLASSES.get(device[1])
+            if kind is None:
+                raise runlog.RecordError(f"{path}:{number}: {device[1]} has no voltage class")
+            devices.append((name, kind, [node.lower() for node in rest[:count]]))
+    if not devices:
+        raise runlog.RecordError(f"listing {path} holds no rated device")
+    return devices
+
+
+def control(devices):
+    """ngspice lines that print the largest voltage across each terminal pair."""
+    lines = ["* terminal pairs of every rated device", ".control"]
+    for name, kind, nodes in devices:
+        for first in range(len(nodes)):
+            for second in range(first + 1, len(nodes)):
+                a, b = nodes[first], nodes[second]
+                if a == b or {a, b} <= GROUND:
+                    continue
+                if b in GROUND:
+                    difference = f"v({a})"
+                elif a in GROUND:
+                    difference = f"v({b})"
+                else:
+                    difference = f"v({a})-v({b})"
+                lines.append(f"let pair = vecmax(abs({difference}))")
+                lines.append(f'echo "stress: {kind} {name} {a} {b} $&pair"')
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def read_pairs(path):
+    """Records 'stress: CLASS DEVICE NODE NODE VOLTS' of a run log."""
+    try:
+        handle = open(path, encoding="utf-8", errors="replace")
+    except OSError:
+        raise runlog.RecordError(f"run log {path} is missing")
+    pairs = []
+    with handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0] != "stress:":
+                continue
+            if len(words) != 6 or words[1] not in ("1v8", "5v"):
+                raise runlog.RecordError(f"{path}:{number}: a 'stress' record needs a class, a device, two nodes and a value")
+            try:
+                volts = float(words[5])
+            except ValueError:
+                raise runlog.RecordError(f"{path}:{number}: the stress value is not a number")
+            pairs.append((words[1], words[2], words[3], words[4], volts))
+    return pairs
+
+
+def worst(pairs):
+    """The largest pair of each class, with its device."""
+    found = {}
+    for kind, name, a, b, volts in pairs:
+        if kind not in found or volts > found[kind][0]:
+            found[kind] = (volts, name, a, b)
+    for kind in ("1v8", "5v"):
+        if kind not in found:
+            raise runlog.RecordError(f"no {kind} device was measured")
+    return found
+
+
+def report(path):
+    for kind, (volts, name, a, b) in sorted(worst(read_pairs(path)).items()):
+        print(f"stress_{kind}_v = {volts:.4f}")
+        print(f"stress_{kind}_worst: {name} between {a} and {b}")
+
+
+def main(argv):
+    if len(argv) == 4 and argv[1] == "pairs":
+        try:
+            text = control(read_devices(argv[2]))
+            with open(argv[3], "w", encoding="utf-8") as handle:
+                handle.write(text)
+        except runlog.RecordError as error:
+            print(f"error: {error}", file=sys.stderr)
+            sys.exit(1)
+    else:
+        runlog.main(report)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
