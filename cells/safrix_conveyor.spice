@@ -71,9 +71,9 @@ XMP3C  gate  pcas  p3d    VDD sky130_fd_pr__pfet_01v8_lvt w=16    l=1   ad=4.64 
 XMN3   gate  o1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=12    l=4   ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * drain feedthrough
-* No capacitor from VDD into o1. The drawn cell already couples about 10 fF of
-* VDD and its bias nodes into o1 and gate, more than the feed-forward this
-* node needs, and any added capacitance raises the X ripple when extracted.
+* No capacitor from VDD into o1. The drawn cell couples about 8 fF of VDD and
+* its bias nodes into o1, and an added 3 to 6 fF lowers the X ripple at one
+* corner and raises it at another when extracted.
 
 * Miller compensation
 * 0.58 pF with 34 kohm, whose left-half-plane zero offsets the X pole at low
@@ -103,9 +103,9 @@ XMP2C  Z     pc    m2d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6 
 * ripple cancel at Z
 * The ground-side capacitance of the drain node (XMC junction and overlap) and
 * the well junction of XMP2C put VDD ripple into Z, which a capacitor from m2d
-* to VSS takes back out of the Z branch. 7 um square is the minimum of the Z
-* ripple on the extracted netlist at 5 uA and at the dark current; it cancels
-* parasitics, so it must follow any change of the drawing.
-XCAN   m2d   VSS              sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+* to VSS takes back out of the Z branch. 6.2 um square balances the Z ripple at
+* 5 uA and at the dark current over the corners on the extracted netlist; it
+* cancels parasitics, so it must follow any change of the drawing.
+XCAN   m2d   VSS              sky130_fd_pr__cap_mim_m3_1  w=6.2   l=6.2
 
 .ends safrix_conveyor

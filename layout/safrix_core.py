@@ -102,7 +102,7 @@ class Cell:
     # MOS stack: one diffusion, gates between listed strips
     # --------------------------------------------------------------------------
 
-    def stack(self, x, strips, gates, width, length, kind, lvt=False, supply="VSS"):
+    def stack(self, x, strips, gates, width, length, kind, lvt=False, supply="VSS", joined=False):
         """Draw one diffusion with len(gates) fingers, return its right edge."""
         top = DIFF_Y + width
         gate_x = []
@@ -140,9 +140,21 @@ class Cell:
                 self.cut("licon", cx, head, 0.17)
                 self.box("npc", cx - 0.2, head - 0.2, cx + 0.2, head + 0.2)
                 self.box("li", cx - 0.085, head - 0.165, cx + 0.085, head + 0.165)
+                if joined:
+                    continue
                 self.cut("mcon", cx, head, 0.17)
                 self.box("m1", cx - STRIP / 2, head - 0.145, cx + STRIP / 2, head + 0.145)
                 self.pin(net, cx, head)
+
+            # Gates joined on li and taken up by one riser past the end, so
+            # no gate riser runs beside the drain risers between the fingers.
+            if joined:
+                assert len(set(gates)) == 1
+                cx = right + 0.3
+                self.box("li", gate_x[0] + length / 2 - 0.085, head - 0.085, cx + 0.085, head + 0.085)
+                self.cut("mcon", cx, head, 0.17)
+                self.box("m1", cx - STRIP / 2, head - 0.145, cx + STRIP / 2, head + 0.145)
+                self.pin(gates[0], cx, head)
         else:
             assert len(set(gates)) == 1
             bar = top + 0.3
@@ -333,7 +345,7 @@ def conveyor(layout):
     x = c.stack(x, ["VDD", "pb", "VDD"], ["pb", "pb"], 4, 2, "p", lvt=True, supply="VDD") + 0.6
     x = c.stack(x, ["VDD", "pcd", "VDD"], ["pcd", "pcd"], 2, 2, "p", lvt=True, supply="VDD") + 0.6
     x = c.stack(x, ["VDD", "p3d", "VDD", "p3d", "VDD"], ["pb"] * 4, 4, 2, "p", lvt=True, supply="VDD") + 0.6
-    x = c.stack(x, ["p3d", "gate", "p3d", "gate", "p3d"], ["pcas"] * 4, 4, 1, "p", lvt=True, supply="VDD") + 0.6
+    x = c.stack(x, ["p3d", "gate", "p3d", "gate", "p3d"], ["pcas"] * 4, 4, 1, "p", lvt=True, supply="VDD", joined=True) + 0.6
 
     # mirror, dummies on VDD, then P1 P1 P2 P2 P2 P2 P1 P1
     x = c.stack(x, ["VDD", "VDD", "m1d", "VDD", "m2d", "VDD", "m2d", "VDD", "m1d", "VDD", "VDD"],
@@ -344,7 +356,7 @@ def conveyor(layout):
     x = c.stack(x, ["VDD", "VDD"], ["VDD"], 5, 2, "p", lvt=True, supply="VDD") + 0.6
     for unit in "ABBAABBA":
         strips = ["m1d", "drain", "m1d"] if unit == "A" else ["m2d", "Z", "m2d"]
-        x = c.stack(x, strips, ["pc", "pc"], 5, 2, "p", lvt=True, supply="VDD") + 0.6
+        x = c.stack(x, strips, ["pc", "pc"], 5, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
     x = c.stack(x, ["VDD", "VDD"], ["VDD"], 5, 2, "p", lvt=True, supply="VDD") + 0.6
     c.rail(well + 0.2, x - 0.2, well=True)
     c.box("nwell", well, -0.1, x, DIFF_Y + 7.5 + 0.4)
@@ -358,7 +370,7 @@ def conveyor(layout):
     x = start_n = x + 1.0
     c.tie("VSS", x + 0.3)
     x += 1.0
-    x = c.stack(x, ["X", "drain", "X", "drain", "X"], ["gate"] * 4, 5, 1, "n", lvt=True) + 0.6
+    x = c.stack(x, ["X", "drain", "X", "drain", "X"], ["gate"] * 4, 5, 1, "n", lvt=True, joined=True) + 0.6
     x = c.stack(x, ["VSS", "gate", "VSS", "gate", "VSS"], ["o1"] * 4, 3, 4, "n", lvt=True) + 0.6
 
     # loads, dummies on ground, then LS LS LY LY LY LY LS LS
@@ -394,7 +406,8 @@ def conveyor(layout):
     for first, last, length, count in resistors:
         x = c.resistor(x, first, last, length, count) + 1.0
     c.box("m1", start_n, RAIL[0], x, RAIL[1])
-    c.tie("VSS", x + 0.3)
+    end = x + 0.3
+    c.tie("VSS", end)
     c.label("VSS", "m1", start_n + 0.3, sum(RAIL) / 2)
     c.label("VDD", "m1", vdd_point, sum(RAIL) / 2)
 
@@ -407,16 +420,21 @@ def conveyor(layout):
     x = c.capacitor(x, 20, 20, "pc", "VDD") + 1.0
     x = c.capacitor(x, 10, 10, "drain", "VDD") + 1.0
     x = c.capacitor(x, 17, 17, "cz", "o1") + 1.0
-    x = c.capacitor(x, 7, 7, "m2d", "VSS") + 1.0
+    x = c.capacitor(x, 6.2, 6.2, "m2d", "VSS") + 1.0
 
     # --------------------------------------------------------------------------
     # Channel, XS between two ground tracks
     # --------------------------------------------------------------------------
 
-    order = ["VSS", "XS", "VSSX", "Y", "tail", "ny", "o1", "cz", "gate", "X", "drain", "Z",
-             "m1d", "m2d", "pc", "pcd", "pb", "pcas", "p3d", "IBIAS", "nbf", "nbs", "nts",
-             "ncs", "sxs", "szs", "VDD"]
+    order = ["VSS", "XS", "VSSX", "Y", "tail", "ny", "o1", "cz", "gate", "VSSA", "X", "drain", "Z",
+             "m1d", "m2d", "VSSB", "VDD", "pcas", "pb", "pc", "pcd", "p3d", "VSSC", "IBIAS", "nbf",
+             "nbs", "nts", "ncs", "sxs", "szs"]
     c.landings.setdefault("VSSX", []).append(2.0 - 0.8)
+
+    # ground shields, tied to the VSS track by one riser at the right end
+    for shield in ["VSSA", "VSSB", "VSSC"]:
+        c.landings.setdefault(shield, []).append(0.3)
+        c.pins.setdefault(shield, []).append((end, RAIL[1] - 0.1))
     top = c.channel(order)
     c.cut("via2", 2.0 - 0.8, c.tracks["VSSX"], 0.2)
     ceiling = max(top, 31.4)
