@@ -17,7 +17,7 @@ Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - 0.5*((time - lead - P*floor((time - l
 .include $ROOT/benches/rowdrive.inc
 
 .control
-save outp0 outn0 pr0 ps0 vcx xslice.xpix00.fd xslice.rowp0 xslice.colp0 xslice.xs0
+save outp0 outn0 pr0 ps0 vcx xslice.xpix00.fd xslice.rowp0 xslice.colp0 xslice.xs0 xslice.z0
 + @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
 tran 2n 11.1u
 
@@ -30,6 +30,7 @@ let t_held = t_signal + 100n
 let out0 = v(outp0) - v(outn0)
 let vds5 = v(xslice.rowp0) - v(xslice.colp0)
 let vx = v(xslice.xs0) - v(vcx)
+let vin = v(xslice.z0) - v(xslice.xs0)
 
 * pixel: FD, drain current and VDS at both samples
 let id5 = @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
@@ -39,7 +40,11 @@ meas tran id_reset find id5 at=$&t_reset
 meas tran id_signal find id5 at=$&t_signal
 meas tran vds_reset find vds5 at=$&t_reset
 meas tran vds_signal find vds5 at=$&t_signal
+
+* offsets that set the spread: the conveyor's X against VCX, and the replica
+* amplifier's IN against XS
 meas tran vx_signal find vx at=$&t_signal
+meas tran vin_signal find vin at=$&t_signal
 
 * outputs of the dark pair and the signal pair
 meas tran out_dark find out0 at=$&t_dark_held
@@ -50,8 +55,9 @@ meas tran out find out0 at=$&t_held
 let dfd = fd_reset - fd_signal
 let beta5 = (id_reset - id_signal)/(dfd*(vds_reset + vds_signal)/2)
 let gain = (out - out_dark)/dfd * 20e-6/beta5
-let vx_mv = 1e3*vx_signal
-print dfd beta5 vx_mv gain
+let x_offset_mv = 1e3*vx_signal
+let replica_offset_mv = 1e3*vin_signal
+print dfd beta5 x_offset_mv replica_offset_mv gain
 .endc
 
 .end

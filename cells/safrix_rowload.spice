@@ -4,8 +4,11 @@
 .subckt safrix_rowload ROWP ROWM VCS VSUB
 
 * bus wire
-* generic poly at about 51 ohm/sq in this width, 0.55 kohm
-XRW ROWP ROWM sky130_fd_pr__res_generic_po w=1 l=10.8
+* metal 3, 2 um wide and 2.56 mm long, about 60 ohm. The kit's metal-3 card
+* is a model for the R element only (no subcircuit), and it carries the
+* corner sheet resistance and temperature coefficient. ngspice ignores its
+* tref, so the coefficient acts from 27 C instead of 30 C (under 1 %).
+RW  ROWP ROWM sky130_fd_pr__res_generic_m3 w=2 l=2560
 
 * wire capacitance, 0.3 pF each end
 XCP ROWP VSUB sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -21,15 +21,21 @@ Xlsh1 COLSEL1 selh1 selhb1 VDD VDDH VSS safrix_levelshift
 Xcmux1 vrstm1 VRH selh1 selhb1 VDDH VSS safrix_colmux
 Xvrst1 vrstm1 vrst1 VSS safrix_line squares=4.15 side=7.8
 
+* quiet gate supply
+* The CONV gates and the foot gates are static through a read and draw only
+* their edge charge, so their buffers run from a filtered copy of VDD. Their
+* ripple otherwise reaches G through the switch capacitance.
+Xgate VDD vgate VSS safrix_gatesupply
+
 * column source buses and feet
-Xbft0 FOOT0 foot0 VDD VSS safrix_buffer
-Xbfb0 FOOTB0 footb0 VDD VSS safrix_buffer
+Xbft0 FOOT0 footd0 vgate VSS safrix_buffer
+Xbfb0 FOOTB0 footbd0 vgate VSS safrix_buffer
 Xcload0 colp0 colf0 vrst0 VSS safrix_colload
-Xfoot0 colf0 VCS foot0 footb0 VDD VSS safrix_colfoot
-Xbft1 FOOT1 foot1 VDD VSS safrix_buffer
-Xbfb1 FOOTB1 footb1 VDD VSS safrix_buffer
+Xfoot0 colf0 VCS footd0 footbd0 VDD VSS safrix_colfoot
+Xbft1 FOOT1 footd1 vgate VSS safrix_buffer
+Xbfb1 FOOTB1 footbd1 vgate VSS safrix_buffer
 Xcload1 colp1 colf1 vrst1 VSS safrix_colload
-Xfoot1 colf1 VCS foot1 footb1 VDD VSS safrix_colfoot
+Xfoot1 colf1 VCS footd1 footbd1 VDD VSS safrix_colfoot
 
 * reset row lines
 Xbrst0 RST0 rstd0 VDD VDDH VSS safrix_boost
@@ -57,27 +63,27 @@ Xtxl14 txd14 txl14 VSS safrix_line squares=8.3 side=6.9
 
 * row buses, muxes, conveyors and DDS stages
 Xrload0 rowp0 rowm0 VCS VSS safrix_rowload
-Xbsg0 SG0 sg0 VDD VSS safrix_buffer
-Xbsp0 SP0 sp0 VDD VSS safrix_buffer
-Xbsc0 SC0 sc0 VDD VSS safrix_buffer
-Xbsk0 SK0 sk0 VDD VSS safrix_buffer
-Xrmux0 rowm0 x0 xs0 PRE CAL sg0 sp0 sc0 sk0 VDD VSS safrix_rowmux
+Xbsg0 SG0 sgd0 VDD VSS safrix_buffer
+Xbsp0 SP0 spd0 VDD VSS safrix_buffer
+Xbsc0 SC0 scd0 vgate VSS safrix_buffer
+Xbsk0 SK0 skd0 VDD VSS safrix_buffer
+Xrmux0 rowm0 x0 xs0 PRE CAL sgd0 spd0 scd0 skd0 VDD VSS safrix_rowmux
 Xconv0 x0 xs0 VCX z0 IBC0 VDD VSS safrix_conveyor
-Xbpaz0 PAZ0 paz0 VDD VSS safrix_buffer
-Xbpr0 PR0 pr0 VDD VSS safrix_buffer
-Xbps0 PS0 ps0 VDD VSS safrix_buffer
-Xdds0 z0 xs0 OUTP0 OUTN0 VCM VCX VREF IBD0 paz0 pr0 ps0 VDD VDDH VSS safrix_dds
+Xbpaz0 PAZ0 pazd0 VDD VSS safrix_buffer
+Xbpr0 PR0 prd0 VDD VSS safrix_buffer
+Xbps0 PS0 psd0 VDD VSS safrix_buffer
+Xdds0 z0 xs0 OUTP0 OUTN0 VCM VCX VREF IBD0 pazd0 prd0 psd0 VDD VDDH VSS safrix_dds
 
 Xrload1 rowp1 rowm1 VCS VSS safrix_rowload
-Xbsg1 SG1 sg1 VDD VSS safrix_buffer
-Xbsp1 SP1 sp1 VDD VSS safrix_buffer
-Xbsc1 SC1 sc1 VDD VSS safrix_buffer
-Xbsk1 SK1 sk1 VDD VSS safrix_buffer
-Xrmux1 rowm1 x1 xs1 PRE CAL sg1 sp1 sc1 sk1 VDD VSS safrix_rowmux
+Xbsg1 SG1 sgd1 VDD VSS safrix_buffer
+Xbsp1 SP1 spd1 VDD VSS safrix_buffer
+Xbsc1 SC1 scd1 vgate VSS safrix_buffer
+Xbsk1 SK1 skd1 VDD VSS safrix_buffer
+Xrmux1 rowm1 x1 xs1 PRE CAL sgd1 spd1 scd1 skd1 VDD VSS safrix_rowmux
 Xconv1 x1 xs1 VCX z1 IBC1 VDD VSS safrix_conveyor
-Xbpaz1 PAZ1 paz1 VDD VSS safrix_buffer
-Xbpr1 PR1 pr1 VDD VSS safrix_buffer
-Xbps1 PS1 ps1 VDD VSS safrix_buffer
-Xdds1 z1 xs1 OUTP1 OUTN1 VCM VCX VREF IBD1 paz1 pr1 ps1 VDD VDDH VSS safrix_dds
+Xbpaz1 PAZ1 pazd1 VDD VSS safrix_buffer
+Xbpr1 PR1 prd1 VDD VSS safrix_buffer
+Xbps1 PS1 psd1 VDD VSS safrix_buffer
+Xdds1 z1 xs1 OUTP1 OUTN1 VCM VCX VREF IBD1 pazd1 prd1 psd1 VDD VDDH VSS safrix_dds
 
 .ends safrix_slice
