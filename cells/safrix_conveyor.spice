@@ -103,9 +103,10 @@ XMP2C  Z     pc    m2d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6 
 * ripple cancel at Z
 * The ground-side capacitance of the drain node (XMC junction and overlap) and
 * the well junction of XMP2C put VDD ripple into Z, which a capacitor from m2d
-* to VSS takes back out of the Z branch. 6.2 um square balances the Z ripple at
-* 5 uA and at the dark current over the corners on the extracted netlist; it
-* cancels parasitics, so it must follow any change of the drawing.
-XCAN   m2d   VSS              sky130_fd_pr__cap_mim_m3_1  w=6.2   l=6.2
+* to VSS takes back out of the Z branch. 6.5 um square gives the lowest worst
+* case of the Z ripple at 5 uA and at the dark current over the corners on the
+* extracted netlist; it cancels parasitics, so it must follow any change of
+* the drawing.
+XCAN   m2d   VSS              sky130_fd_pr__cap_mim_m3_1  w=6.5   l=6.5
 
 .ends safrix_conveyor

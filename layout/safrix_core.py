@@ -336,16 +336,34 @@ def conveyor(layout):
     c.tie("tail", x - 0.3)
 
     # --------------------------------------------------------------------------
-    # PMOS on VDD: bias, tail, second stage, mirror and cascodes
+    # PMOS bias sink and its resistors, beside the PMOS they bias
     # --------------------------------------------------------------------------
 
-    well = x + 1.4
+    # Kept next to XMPB and XMP3C, so pb and pcas stay a few um long. Their
+    # ground capacitance, over the whole cell, lagged them behind VDD.
+    x = start_bias = x + 1.0
+    c.tie("VSS", x + 0.3)
+    x += 1.0
+    x = c.stack(x, ["nts", "pcas", "nts"], ["IBIAS", "IBIAS"], 2, 4, "n") + 0.6
+    c.rail(start_bias, x, well=False)
+    x += 0.6
+    x = c.resistor(x, "nts", "VSS", 47, 3) + 1.0
+    x = c.resistor(x, "pb", "pcas", 80, 6) + 1.0
+    c.box("m1", start_bias, RAIL[0], x, RAIL[1])
+
+    # --------------------------------------------------------------------------
+    # PMOS on VDD: second stage, bias, tail, mirror and cascodes
+    # --------------------------------------------------------------------------
+
+    # pb gates joined on li, one riser a device, because every riser over the
+    # substrate adds about 0.8 fF from pb to ground
+    well = x + 0.4
     start = x = well + 0.6
-    x = c.stack(x, ["VDD", "tail", "VDD"], ["pb", "pb"], 5.335, 2, "p", lvt=True, supply="VDD") + 0.6
-    x = c.stack(x, ["VDD", "pb", "VDD"], ["pb", "pb"], 4, 2, "p", lvt=True, supply="VDD") + 0.6
-    x = c.stack(x, ["VDD", "pcd", "VDD"], ["pcd", "pcd"], 2, 2, "p", lvt=True, supply="VDD") + 0.6
-    x = c.stack(x, ["VDD", "p3d", "VDD", "p3d", "VDD"], ["pb"] * 4, 4, 2, "p", lvt=True, supply="VDD") + 0.6
     x = c.stack(x, ["p3d", "gate", "p3d", "gate", "p3d"], ["pcas"] * 4, 4, 1, "p", lvt=True, supply="VDD", joined=True) + 0.6
+    x = c.stack(x, ["VDD", "p3d", "VDD", "p3d", "VDD"], ["pb"] * 4, 4, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
+    x = c.stack(x, ["VDD", "pb", "VDD"], ["pb", "pb"], 4, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
+    x = c.stack(x, ["VDD", "tail", "VDD"], ["pb", "pb"], 5.335, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
+    x = c.stack(x, ["VDD", "pcd", "VDD"], ["pcd", "pcd"], 2, 2, "p", lvt=True, supply="VDD") + 0.6
 
     # mirror, dummies on VDD, then P1 P1 P2 P2 P2 P2 P1 P1
     x = c.stack(x, ["VDD", "VDD", "m1d", "VDD", "m2d", "VDD", "m2d", "VDD", "m1d", "VDD", "VDD"],
@@ -383,7 +401,6 @@ def conveyor(layout):
     x = c.stack(x, ["nbs", "IBIAS", "nbs"], ["IBIAS", "IBIAS"], 2, 4, "n") + 0.6
     x = c.stack(x, ["szs", "Z", "szs"], ["nbf", "nbf"], 2, 4, "n") + 0.6
     x = c.stack(x, ["VSS", "VSS"], ["VSS"], 2, 4, "n") + 0.6
-    x = c.stack(x, ["nts", "pcas", "nts"], ["IBIAS", "IBIAS"], 2, 4, "n") + 0.6
     x = c.stack(x, ["ncs", "pc", "ncs"], ["IBIAS", "IBIAS"], 1, 4, "n") + 0.6
     c.rail(start_n, x, well=False)
 
@@ -396,10 +413,9 @@ def conveyor(layout):
     # every segment adds one contact head (about 0.7 kohm) to the extracted
     # value. An odd count ends on the ground rail.
     resistors = [
-        ("sxs",   "VSS",  47,  3), ("nbs", "VSS", 47, 3), ("szs", "VSS", 47, 3), ("nts", "VSS", 47, 3),
+        ("sxs",   "VSS",  47,  3), ("nbs", "VSS", 47, 3), ("szs", "VSS", 47, 3),
         ("ncs",   "VSS",  94,  7),
         ("IBIAS", "nbf",  190, 12),
-        ("pb",    "pcas", 80,  6),
         ("pcd",   "pc",   280, 18),
         ("gate",  "cz",   33,  2),
     ]
@@ -420,7 +436,7 @@ def conveyor(layout):
     x = c.capacitor(x, 20, 20, "pc", "VDD") + 1.0
     x = c.capacitor(x, 10, 10, "drain", "VDD") + 1.0
     x = c.capacitor(x, 17, 17, "cz", "o1") + 1.0
-    x = c.capacitor(x, 6.2, 6.2, "m2d", "VSS") + 1.0
+    x = c.capacitor(x, 6.5, 6.5, "m2d", "VSS") + 1.0
 
     # --------------------------------------------------------------------------
     # Channel, XS between two ground tracks
