@@ -58,22 +58,22 @@ VPAZN pazn  0     pwl
 + 2803n 0  3000n 0  3003n 1  3200n 1  3203n 0  3400n 0
 + 3403n 1  3600n 1  3603n 0  3800n 0  3803n 1  4000n 1
 + 4003n 0  4200n 0  4203n 1  4400n 1  4403n 0  4600n 0
-+ 4603n 1  4800n 1  4803n 0  5000n 0  5003n 1  10300n 1
-+ 10303n 0  10900n 0  10903n 1  17300n 1  17303n 0  17900n 0
-+ 17903n 1  24300n 1  24303n 0  24900n 0  24903n 1  31300n 1
-+ 31303n 0  31900n 0  31903n 1  38300n 1  38303n 0  38900n 0
-+ 38903n 1  72800n 1  72803n 0  73400n 0  73403n 1
++ 4603n 1  4800n 1  4803n 0  5100n 0  5103n 1  10050n 1
++ 10053n 0  10900n 0  10903n 1  17050n 1  17053n 0  17900n 0
++ 17903n 1  24050n 1  24053n 0  24900n 0  24903n 1  31050n 1
++ 31053n 0  31900n 0  31903n 1  38050n 1  38053n 0  38900n 0
++ 38903n 1  72550n 1  72553n 0  73400n 0  73403n 1
 VPRN  prn   0     pwl
-+ 0n 0  5400n 0  5403n 1  5650n 1  5653n 0  12400n 0
-+ 12403n 1  12650n 1  12653n 0  19400n 0  19403n 1  19650n 1
-+ 19653n 0  26400n 0  26403n 1  26650n 1  26653n 0  33400n 0
-+ 33403n 1  33650n 1  33653n 0  40400n 0  40403n 1  40650n 1
++ 0n 0  5100n 0  5103n 1  5650n 1  5653n 0  12100n 0
++ 12103n 1  12650n 1  12653n 0  19100n 0  19103n 1  19650n 1
++ 19653n 0  26100n 0  26103n 1  26650n 1  26653n 0  33100n 0
++ 33103n 1  33650n 1  33653n 0  40100n 0  40103n 1  40650n 1
 + 40653n 0
 VPSN  psn   0     pwl
-+ 0n 0  10400n 0  10403n 1  10650n 1  10653n 0  17400n 0
-+ 17403n 1  17650n 1  17653n 0  24400n 0  24403n 1  24650n 1
-+ 24653n 0  31400n 0  31403n 1  31650n 1  31653n 0  38400n 0
-+ 38403n 1  38650n 1  38653n 0  72900n 0  72903n 1  73150n 1
++ 0n 0  10100n 0  10103n 1  10650n 1  10653n 0  17100n 0
++ 17103n 1  17650n 1  17653n 0  24100n 0  24103n 1  24650n 1
++ 24653n 0  31100n 0  31103n 1  31650n 1  31653n 0  38100n 0
++ 38103n 1  38650n 1  38653n 0  72600n 0  72603n 1  73150n 1
 + 73153n 0
 EPAZ  pazs  0     pazn 0 {vdd}
 EPR   prs   0     prn  0 {vdd}
@@ -89,7 +89,7 @@ CLN   outn  0     0.5p
 
 .control
 set wr_singlescale
-save v(outp) v(outn) v(xdut.g) v(in) i(VDDM) i(VDDHM) i(VIBM) v(xdut.cmc)
+save v(outp) v(outn) v(xdut.g) v(xdut.xcore.cpl) v(in) i(VDDM) i(VDDHM) i(VIBM) v(xdut.cmc)
 tran 2n 73.5u 0 2n
 let vd = v(outp)-v(outn)
 let vcmo = (v(outp)+v(outn))/2
@@ -136,35 +136,41 @@ let iddh_ua = 1e6*ivddh
 meas tran cm_powerup find vcmo at=4900n
 meas tran cm_steady find vcmo at=38900n
 let cm_powerup_error_mv = 1000*(cm_powerup - cm_steady)
-* G settling to 0.5 % of its value at the end of the sample, from the access
-* start: the reset access of the first read (FD 1.7 V) and the signal accesses
-* at FD 1.2 V and 0.7 V. The worst is printed, and 400 means not settled
-* before the sample opens.
+* G and the plate settling to 0.5 % of their values at the end of the sample
+* window, from the access start: the reset access of the first read (FD 1.7 V)
+* and the signal accesses at FD 1.2 V and 0.7 V. The worst is printed. The
+* plate holds the last sample until its window opens.
 let g = v(xdut.g)
-meas tran gf1 find g at=5649n
-meas tran gf2 find g at=24649n
-meas tran gf3 find g at=38649n
-let ge1 = abs(g - gf1)/gf1
-let ge2 = abs(g - gf2)/gf2
-let ge3 = abs(g - gf3)/gf3
-let tw1 = time - 5000n
-let tw2 = time - 24000n
-let tw3 = time - 38000n
-let late1 = tw1*(tw1 ge 0)*(tw1 lt 400n)*(ge1 gt 0.005)
-let late2 = tw2*(tw2 ge 0)*(tw2 lt 400n)*(ge2 gt 0.005)
-let late3 = tw3*(tw3 ge 0)*(tw3 lt 400n)*(ge3 gt 0.005)
+let plate = v(xdut.xcore.cpl)
 let gs = vector(3)
-let gs[0] = 1e9*vecmax(late1)
-let gs[1] = 1e9*vecmax(late2)
-let gs[2] = 1e9*vecmax(late3)
+let ps = vector(3)
+let index = 0
+foreach start 5000n 24000n 38000n
+  let t_end = $start + 649n
+  meas tran g_final find g at=$&t_end
+  meas tran plate_final find plate at=$&t_end
+  let since = time - $start
+  let inside = (since ge 0)*(since le 649n)
+  let gs[index] = 1e9*vecmax(since*inside*(abs(g - g_final) gt 0.005*abs(g_final)))
+  let ps[index] = 1e9*vecmax(since*inside*(abs(plate - plate_final) gt 0.005*abs(plate_final)))
+  let index = index + 1
+end
 let g_settle_ns = vecmax(gs)
 let g_settle_reset_ns = gs[0]
 let g_settle_1v2_ns = gs[1]
 let g_settle_0v7_ns = gs[2]
+let plate_settle_ns = vecmax(ps)
+let plate_settle_reset_ns = ps[0]
+let plate_settle_1v2_ns = ps[1]
+let plate_settle_0v7_ns = ps[2]
 echo "g_settle_reset_ns = $&g_settle_reset_ns"
 echo "g_settle_1v2_ns = $&g_settle_1v2_ns"
 echo "g_settle_0v7_ns = $&g_settle_0v7_ns"
 echo "g_settle_ns = $&g_settle_ns"
+echo "plate_settle_reset_ns = $&plate_settle_reset_ns"
+echo "plate_settle_1v2_ns = $&plate_settle_1v2_ns"
+echo "plate_settle_0v7_ns = $&plate_settle_0v7_ns"
+echo "plate_settle_ns = $&plate_settle_ns"
 echo "dds_out_dark_v = $&dds_out_dark_v"
 echo "dds_out_full_v = $&dds_out_full_v"
 echo "dds_residual_pct = $&dds_residual_pct"
@@ -174,6 +180,6 @@ echo "dds_hold_error_mv = $&dds_hold_error_mv"
 echo "cm_hold_drift_mv = $&cm_hold_drift_mv"
 echo "cm_powerup_error_mv = $&cm_powerup_error_mv"
 echo "iddh_ua = $&iddh_ua"
-wrdata dds_dev.txt v(outp) v(outn) v(xdut.g) v(in) v(xdut.cmc)
+wrdata dds_dev.txt v(outp) v(outn) v(xdut.g) v(xdut.xcore.cpl) v(in) v(xdut.cmc)
 .endc
 .end

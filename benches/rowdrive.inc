@@ -5,15 +5,17 @@
 * A period P holds a reset read and, H later, a signal read of pixel (0, 0).
 * The decks set H, P and lead, and the reset level on vrh_src. Edges are 2 ns
 * and every control reaches the slice through 1 kohm, as from the sequencer.
+* The sample windows follow the sequencer: the plate is connected 100 ns after
+* the precharge release and the sample is taken 650 ns after it.
 
 * row 0: reset, ground, precharge, conveyor, samples
 Vrst0 rst0_src 0 pwl(0 0 {50n} 0 {50n+2n} {vdd} {250n} {vdd} {250n+2n} 0 {H+50n} 0 {H+50n+2n} {vdd} {H+250n} {vdd} {H+250n+2n} 0 {P} 0) td={lead} r=0
 Vsg0  sg0_src  0 pwl(0 {vdd} {300n} {vdd} {300n+2n} 0 {1200n} 0 {1200n+2n} {vdd} {H+300n} {vdd} {H+300n+2n} 0 {H+1200n} 0 {H+1200n+2n} {vdd} {P} {vdd}) td={lead} r=0
 Vsp0  sp0_src  0 pwl(0 0 {350n} 0 {350n+2n} {vdd} {450n} {vdd} {450n+2n} 0 {H+350n} 0 {H+350n+2n} {vdd} {H+450n} {vdd} {H+450n+2n} 0 {P} 0) td={lead} r=0
 Vsc0  sc0_src  0 pwl(0 0 {400n} 0 {400n+2n} {vdd} {1150n} {vdd} {1150n+2n} 0 {H+400n} 0 {H+400n+2n} {vdd} {H+1150n} {vdd} {H+1150n+2n} 0 {P} 0) td={lead} r=0
-Vpr0  pr0_src  0 pwl(0 0 {850n} 0 {850n+2n} {vdd} {1100n} {vdd} {1100n+2n} 0 {P} 0) td={lead} r=0
-Vps0  ps0_src  0 pwl(0 0 {H+850n} 0 {H+850n+2n} {vdd} {H+1100n} {vdd} {H+1100n+2n} 0 {P} 0) td={lead} r=0
-Vpaz0 paz0_src 0 pwl(0 {vdd} {H+800n} {vdd} {H+800n+2n} 0 {P-50n} 0 {P-50n+2n} {vdd} {P} {vdd}) td={lead} r=0
+Vpr0  pr0_src  0 pwl(0 0 {550n} 0 {550n+2n} {vdd} {1100n} {vdd} {1100n+2n} 0 {P} 0) td={lead} r=0
+Vps0  ps0_src  0 pwl(0 0 {H+550n} 0 {H+550n+2n} {vdd} {H+1100n} {vdd} {H+1100n+2n} 0 {P} 0) td={lead} r=0
+Vpaz0 paz0_src 0 pwl(0 {vdd} {H+450n} {vdd} {H+450n+2n} 0 {P-50n} 0 {P-50n+2n} {vdd} {P} {vdd}) td={lead} r=0
 
 * held levels: column 0 selected, row 1 on ground, no transfer
 Vhigh high_src 0 pwl(0 0 0.5u {vdd})

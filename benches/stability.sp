@@ -54,7 +54,7 @@ IRPI   0        rp_gr   dc 0 ac 0
 
 * sampling capacitor through copies of the input resistor and switch, to a
 * virtual ground
-XRPSR  rp_g  rp_gs  0   sky130_fd_pr__res_high_po  w=0.35 l=10
+XRPSR  rp_g  rp_gs  0   sky130_fd_pr__res_high_po  w=0.35 l=2
 XRPSN  rp_gs vddh   rp_cl  0     sky130_fd_pr__nfet_g5v0d10v5  w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRPSP  rp_gs 0      rp_cl  vddh  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRPC1  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=8 l=8

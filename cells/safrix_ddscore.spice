@@ -37,9 +37,10 @@ XLI3  SHB   SH    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.
 XLI4  SHB   SH    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * G input switch
-* RG (10 kohm) softens the kick on G when CS connects. The switch has small
-* 5 V gates to keep the signal-dependent charge injection small.
-XRG   G     GS    VSS   sky130_fd_pr__res_high_po      w=0.35 l=10
+* RG (2 kohm) and the switch put the plate a few ns behind G, so G's own loop
+* is the only slow pole of the sampled path. The switch has small 5 V gates to
+* keep the signal-dependent charge injection small.
+XRG   G     GS    VSS   sky130_fd_pr__res_high_po      w=0.35 l=2
 XTN   GS    SH    CPL   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XTP   GS    SHB   CPL   VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 

@@ -3,6 +3,8 @@
 * ==============================================================================
 .subckt safrix_replica IN XS VCX G GR IREP VDD VDDH VSS
 
+* VDD is kept in the port list only; no device of the cell uses it
+
 * replica of M5
 * W and L of M5 exactly, so both sit in the same model bin. The gate is its own
 * port (GR, tied to G outside) so the loop can be opened where the load is 10 fF.
@@ -16,8 +18,10 @@ XMR   IN    GR    VSS   VSS   sky130_fd_pr__nfet_05v0_nvt    w=0.8  l=4    ad=0.
 XRIN  IN    VCX   VSS   sky130_fd_pr__res_high_po      w=0.35 l=55
 
 * bias
-* gate at VDD keeps the 1.8 V mirror drain below VDD
-XMC   PB    VDD   IREP  VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Both cascode gates sit on PB, one PMOS drop below VDDH, so a tone on VDD no
+* longer reaches G through them. XMC keeps the 1.8 V mirror drain in the DDS
+* amplifier between 0.37 V (ss_cold) and 1.2 V (ff_hot).
+XMC   PB    PB    IREP  VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMB   PB    PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * input stage
@@ -33,10 +37,10 @@ XM3   D2    D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.
 XM4   Y     D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.58  as=1.16  pd=1.2   ps=6.3
 
 * output stage
-* 40 uA, sets the rising slew of G into CC and CL. The 5 V cascode, gate at
-* VDD, keeps the 1.8 V device below VDD while G rises to VDDH.
+* 40 uA, sets the rising slew of G into CC and CL. The 5 V cascode, gate on
+* PB, keeps the 1.8 V device below VDD while G rises to VDDH.
 XM6   G6    Y     VSS   VSS   sky130_fd_pr__nfet_01v8        w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
-XM6C  G     VDD   G6    VSS   sky130_fd_pr__nfet_g5v0d10v5   w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XM6C  G     PB    G6    VSS   sky130_fd_pr__nfet_g5v0d10v5   w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XM7   G     PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=40   l=2    ad=11.6  as=11.6  pd=80.58 ps=80.58
 
 * compensation

@@ -41,6 +41,8 @@ module safrix_sequencer #(
     localparam int ACCESS     = 14;
     localparam int SETTLE     = 8;
     localparam int WINDOW     = 5;
+    localparam int SAMPLE_AT  = 1 + SETTLE + WINDOW;
+    localparam int PLATE      = 2;
     localparam int READ_LEN   = FIRST + ACCESS * ROWS + 3;
 
     typedef enum logic [2:0] {
@@ -164,13 +166,18 @@ module safrix_sequencer #(
                     next_ctrl[SK + r] = 1'b0;
 
                     // sample window
+                    // The plate is connected PLATE ticks after the precharge
+                    // release, once G has left its idle level, and tracks G
+                    // until the window closes SETTLE + WINDOW ticks after the
+                    // release, which takes the sample. PAZ falls first in a
+                    // signal read, so the OTA output stays inside VDD.
                     if (phase == READ_RESET) begin
-                        next_ctrl[PR + r] = (tick >= start + 1 + SETTLE)
-                                          && (tick < start + 1 + SETTLE + WINDOW);
+                        next_ctrl[PR + r] = (tick >= start + 1 + PLATE)
+                                          && (tick < start + SAMPLE_AT);
                     end else begin
-                        next_ctrl[PS + r] = (tick >= start + 1 + SETTLE)
-                                          && (tick < start + 1 + SETTLE + WINDOW);
-                        if (tick == start + SETTLE) next_ctrl[PAZ + r] = 1'b0;
+                        next_ctrl[PS + r] = (tick >= start + 1 + PLATE)
+                                          && (tick < start + SAMPLE_AT);
+                        if (tick == start + 1) next_ctrl[PAZ + r] = 1'b0;
                     end
                 end
             end

@@ -8,7 +8,13 @@ import os
 import runlog
 
 BOLTZMANN = 1.380649e-23
-SHARES = {"row load": ".xrload.", "conveyor": ".xconv.", "replica": ".xrep.", "pixel": ".xpix."}
+BLOCKS = {"row load": ".xrload.", "conveyor": ".xconv.", "replica": ".xrep.", "pixel": ".xpix."}
+
+# The plate switches, RG and the auto-zero switches make the kT/C terms of the
+# SC stage, which sc_terms() adds; in .noise the fully-on 5 V switch gives
+# negative or nan thermal noise, so these devices are left out of the sum.
+PLATE_NETWORK = ".xcore."
+AMPLIFIER = ".xota."
 
 
 def read_parts(path):
@@ -44,41 +50,80 @@ def device_parts(parts):
     return devices
 
 
-def read_noise(total_v, gain, cap_f, temp_c):
-    """Two samples, each with the sampled node's noise and the capacitor's kT/C."""
+def sampled_power(devices):
+    """Power across CS from every device outside the plate network, V^2."""
+    power = 0.0
+    for name, value in devices.items():
+        if PLATE_NETWORK in name:
+            continue
+        if not math.isfinite(value):
+            raise runlog.RecordError(f"noise of {name} is not finite")
+        power += value ** 2
+    if power <= 0:
+        raise runlog.RecordError("no noise outside the plate network")
+    return power
+
+
+def sc_terms(cs_f, cf_f, cn_f, temp_c):
+    """kT/C terms of the SC stage over two samples, referred to the plate, V^2.
+
+    plate: CS at each sample. reference side: CS_N at each sample, its charge
+    over CS. auto-zero: the charge frozen on XP and on XN when PAZ falls, with
+    CS and CF on each node, over CS.
+    """
+    for label, value in (("CS", cs_f), ("CF", cf_f), ("CS_N", cn_f)):
+        if not value > 0:
+            raise runlog.RecordError(f"{label} must be positive")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    return {
+        "plate": 2 * kt / cs_f,
+        "reference side": 2 * kt * cn_f / cs_f ** 2,
+        "auto-zero": 2 * kt * (cs_f + cf_f) / cs_f ** 2,
+    }
+
+
+def read_noise(sampled_v, gain, terms):
+    """Two samples of the sampled noise plus the SC terms, referred to FD."""
     if gain <= 0:
-        raise runlog.RecordError("the FD to sampled-node gain must be positive")
-    if cap_f <= 0:
-        raise runlog.RecordError("the sampling capacitance must be positive")
-    ktc = BOLTZMANN * (temp_c + 273.15) / cap_f
-    one_sample = (total_v ** 2 + ktc) / gain ** 2
-    return math.sqrt(2 * one_sample)
+        raise runlog.RecordError("the FD to plate gain must be positive")
+    power = 2 * sampled_v ** 2 + sum(terms.values())
+    return math.sqrt(power) / gain
 
 
-def shares(total_v, devices):
-    result = {}
-    for label, key in SHARES.items():
-        power = sum(value ** 2 for name, value in devices.items() if key in name)
-        result[label] = power / total_v ** 2 * 100
+def shares(devices, terms):
+    """Each block's part of the read-noise power, in %."""
+    sampled = {label: 2 * sum(value ** 2 for name, value in devices.items() if key in name)
+               for label, key in BLOCKS.items()}
+    sampled["SC stage"] = 2 * sum(value ** 2 for name, value in devices.items()
+                                  if AMPLIFIER in name) + sum(terms.values())
+    total = 2 * sampled_power(devices) + sum(terms.values())
+    result = {label: power / total * 100 for label, power in sampled.items()}
+    result["other"] = 100 - sum(result.values())
     return result
 
 
 def report(path):
     folder = os.path.dirname(path)
     gains = runlog.read_records(path, "noise_gain", ["gain"])
-    caps = runlog.read_records(path, "noise_cs", ["farad"])
+    caps = runlog.read_records(path, "noise_caps", ["cs", "cf", "cn"])
     if len(gains) != 1 or len(caps) != 1:
-        raise runlog.RecordError("expected one 'noise_gain' and one 'noise_cs' record")
+        raise runlog.RecordError("expected one 'noise_gain' and one 'noise_caps' record")
     try:
         temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise runlog.RecordError("SIGNOFF_TEMP is not set to a temperature")
-    parts = read_parts(os.path.join(folder, "noise_parts.txt"))
-    total = parts["onoise_total"]
-    for label, pct in shares(total, device_parts(parts)).items():
-        print(f"share_{label.replace(' ', '_')}_pct = {pct:.2f}")
-    print(f"sampled_node_uv = {total * 1e6:.2f}")
-    print(f"read_noise_mv = {read_noise(total, gains[0]['gain'], caps[0]['farad'], temp) * 1e3:.4f}")
+
+    devices = device_parts(read_parts(os.path.join(folder, "noise_parts.txt")))
+    sampled = math.sqrt(sampled_power(devices))
+    terms = sc_terms(caps[0]["cs"], caps[0]["cf"], caps[0]["cn"], temp)
+    gain = gains[0]["gain"]
+
+    for label, pct in shares(devices, terms).items():
+        print(f"share_{label.replace(' ', '_').replace('-', '_').lower()}_pct = {pct:.2f}")
+    print(f"sampled_plate_uv = {sampled * 1e6:.2f}")
+    for label, power in terms.items():
+        print(f"sc_{label.replace(' ', '_').replace('-', '_')}_uv = {math.sqrt(power) / gain * 1e6:.2f}")
+    print(f"read_noise_mv = {read_noise(sampled, gain, terms) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -134,31 +134,62 @@ def run_noise(folder, temp="27"):
                           capture_output=True, text=True, env=environment)
 
 
+def test_noise_sc_terms_known_answer():
+    # kT at 27 C is 4.144e-21 J; unequal capacitors catch a swapped CF and CS_N
+    terms = noise.sc_terms(1e-12, 0.5e-12, 2e-12, 27.0)
+    assert terms["plate"] == pytest.approx(8.288e-9, rel=1e-3)
+    assert terms["reference side"] == pytest.approx(16.576e-9, rel=1e-3)
+    assert terms["auto-zero"] == pytest.approx(12.432e-9, rel=1e-3)
+
+
+def test_noise_sc_terms_of_the_dds_at_85c():
+    # 0.55 pF units: 0.19 mV for the auto-zero on XP and XN, 0.13 mV for CS_N
+    terms = noise.sc_terms(0.55e-12, 0.55e-12, 0.55e-12, 85.0)
+    assert math.sqrt(terms["auto-zero"]) == pytest.approx(189.6e-6, rel=1e-3)
+    assert math.sqrt(terms["reference side"]) == pytest.approx(134.1e-6, rel=1e-3)
+
+
 def test_noise_known_answer():
-    # 300 uV at the sampled node and 64.4 uV of kT/C on 1 pF, two samples
-    assert noise.read_noise(300e-6, 1.0, 1e-12, 27.0) == pytest.approx(433.9e-6, rel=1e-3)
-    assert noise.read_noise(300e-6, 2.0, 1e-12, 27.0) == pytest.approx(433.9e-6 / 2, rel=1e-3)
+    # 300 uV across CS twice, with 64.4 uV of kT/C a sample on each of the four 1 pF terms
+    terms = noise.sc_terms(1e-12, 1e-12, 1e-12, 27.0)
+    assert noise.read_noise(300e-6, 1.0, terms) == pytest.approx(461.7e-6, rel=1e-3)
+    assert noise.read_noise(300e-6, 2.0, terms) == pytest.approx(461.7e-6 / 2, rel=1e-3)
+
+
+def test_noise_plate_network_left_out():
+    devices = noise.device_parts(noise.read_parts(case("noise_known/noise_parts.txt")))
+    assert len(devices) == 6
+    assert noise.sampled_power(devices) == pytest.approx(8.5e-8, rel=1e-6)
 
 
 def test_noise_shares_count_each_device_once():
-    parts = noise.read_parts(case("noise_known/noise_parts.txt"))
-    devices = noise.device_parts(parts)
-    assert len(devices) == 4
-    result = noise.shares(parts["onoise_total"], devices)
-    assert result["row load"] == pytest.approx(25.0, abs=0.01)
-    assert result["conveyor"] == pytest.approx(44.44, abs=0.01)
-    assert result["replica"] == pytest.approx(27.78, abs=0.01)
+    devices = noise.device_parts(noise.read_parts(case("noise_known/noise_parts.txt")))
+    terms = noise.sc_terms(1e-12, 1e-12, 1e-12, 27.0)
+    result = noise.shares(devices, terms)
+    assert result["row load"] == pytest.approx(22.15, abs=0.01)
+    assert result["conveyor"] == pytest.approx(39.38, abs=0.01)
+    assert result["replica"] == pytest.approx(19.69, abs=0.01)
+    assert result["SC stage"] == pytest.approx(18.78, abs=0.01)
+    assert result["pixel"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_noise_cli():
     result = run_noise("noise_known")
     assert result.returncode == 0, result.stderr
-    assert "read_noise_mv = 0.4339" in result.stdout
+    assert "read_noise_mv = 0.4507" in result.stdout
+    assert "share_sc_stage_pct = 18.78" in result.stdout
+
+
+def test_noise_kept_device_not_finite_fails():
+    with pytest.raises(noise.runlog.RecordError, match="not finite"):
+        noise.sampled_power({"m.xconv.xm3": float("nan")})
 
 
 @pytest.mark.parametrize("folder, temp, words", [
     ("noise_no_total", "27", "no onoise_total"),
     ("noise_known", "", "SIGNOFF_TEMP"),
+    ("noise_no_caps", "27", "one 'noise_caps'"),
+    ("noise_caps_garbled", "27", "'noise_caps' needs 3 values"),
 ])
 def test_noise_bad_input_fails(folder, temp, words):
     result = run_noise(folder, temp)

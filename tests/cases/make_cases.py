@@ -40,9 +40,12 @@ def pairs(amplitude, phase_count, offset_deg=0.0):
     return lines
 
 
-def noise_case(folder, with_total=True):
+def noise_case(folder, with_total=True, caps="1e-12 1e-12 1e-12", plate_switch="nan"):
     os.makedirs(os.path.join(HERE, folder), exist_ok=True)
-    write(os.path.join(folder, "run.log"), "noise: gain 1, 1 pF", ["noise_gain: 1.0", "noise_cs: 1e-12"])
+    records = ["noise_gain: 1.0"]
+    if caps is not None:
+        records.append(f"noise_caps: {caps}")
+    write(os.path.join(folder, "run.log"), "noise: gain 1", records)
     parts = {
         "onoise_total": 300e-6,
         "onoise_total.m.xrload.xm1.msky130_fd_pr__nfet_05v0_nvt": 150e-6,
@@ -51,18 +54,24 @@ def noise_case(folder, with_total=True):
         "onoise_total.m.xconv.xm3.msky130_fd_pr__nfet_01v8.1overf": 20e-6,
         "onoise_total_r.xrep.xrz.rbody": 100e-6,
         "onoise_total_r.xrep.xrz.rbody_thermal": 100e-6,
-        "onoise_total.m.xrep.xm1.msky130_fd_pr__pfet_01v8": 122.5e-6,
+        "onoise_total.m.xrep.xm1.msky130_fd_pr__pfet_01v8": 100e-6,
+        "onoise_total.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt": 50e-6,
+        "onoise_total.m.xcore.xtn.msky130_fd_pr__nfet_g5v0d10v5": plate_switch,
         "inoise_total": 1.0,
     }
     if not with_total:
         del parts["onoise_total"]
-    write(os.path.join(folder, "noise_parts.txt"), "noise parts",
-          [f"{name} = {value:.6e}" for name, value in parts.items()])
+    lines = []
+    for name, value in parts.items():
+        lines.append(f"{name} = {value}" if isinstance(value, str) else f"{name} = {value:.6e}")
+    write(os.path.join(folder, "noise_parts.txt"), "noise parts", lines)
 
 
 if __name__ == "__main__":
     noise_case("noise_known")
     noise_case("noise_no_total", with_total=False)
+    noise_case("noise_no_caps", caps=None)
+    noise_case("noise_caps_garbled", caps="1e-12 1e-12")
     header = ["Circuit: readout", "power_mw = 0.5"]
     write("pattern_row0.log", "pattern: row 0 off by 4.5 mV", header + row_reads(0, 0.0045) + row_reads(1, 0.0))
     write("pattern_row1.log", "pattern: row 1 off by 9 mV, row 0 by 4.5 mV",
