@@ -19,7 +19,7 @@ Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - 0.5*((time - lead - P*floor((time - l
 .control
 save outp0 outn0 pr0 ps0 vcx xslice.xpix00.fd xslice.rowp0 xslice.colp0 xslice.xs0 xslice.z0
 + @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
-tran 2n 11.1u
+tran 2n 11.1u uic
 
 meas tran t_dark when v(ps0)=0.9 fall=3
 meas tran t_reset when v(pr0)=0.9 fall=4

@@ -18,7 +18,7 @@ Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 
 .control
 save outp0 outn0 pr0 ps0 vdd
-tran 2n 33u
+tran 2n 33u uic
 
 * tone amplitude as it reaches the slice
 meas tran vdd_top max v(vdd) from=5u to=33u
