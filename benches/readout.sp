@@ -27,9 +27,11 @@ Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 .include $ROOT/benches/pattern.inc
 
 .control
-
-* every node is kept, because the stress check reads them all
-listing expand > stress_listing.txt
+save outp0 outn0 outp1 outn1 pr0 pr1 ps0 ps1 done
++ xslice.xpix00.fd xslice.xpix01.fd xslice.xpix10.fd xslice.xpix11.fd
++ xslice.z0 xslice.z1 xslice.xdds0.g xslice.xdds1.g
++ vdd vddh vdd#branch vddh#branch vvrh#branch vvcx#branch vvcs#branch vpre#branch vcal#branch
++ vvcm#branch vvref#branch
 tran 2n 45u uic
 
 * every read: FD at both samples and the held difference after the signal sample
@@ -71,12 +73,6 @@ let supply_mw = 1e3*supply_w
 let reference_mw = 1e3*reference_w
 let power_mw = supply_mw + reference_mw
 print supply_mw reference_mw power_mw
-
-* largest voltage across every rated device, from power-up on
-* ngspice takes a '>' on any command line as its own redirection, so the
-* script writes its file itself
-shell python3 $ROOT/scripts/stress.py pairs stress_listing.txt stress_pairs.cir
-source stress_pairs.cir
 .endc
 
 .end

@@ -59,6 +59,12 @@ ss_cold. The replica's gate reaches VRH, above VDD at ss_cold, so the replica
 amplifier and the CS_P sampling switch are 5 V devices on VDDH. The conveyors,
 row muxes, feet and the OTA behind the sampling capacitors are 1.8 V devices.
 
+The CONV switch gates and the column foot gates are static through a read,
+so their buffers run from a filtered copy of VDD (safrix_gatesupply, 80 kohm
+and 10 pF, then 400 kohm and 2 pF), which keeps supply ripple off the row bus
+and the column source. The filtered level reaches 1.78 V about 10 us after
+power-up at tt, and the first access starts after 6.9 us.
+
 3 Why the DDS is differential
 =============================
 
@@ -81,12 +87,15 @@ the unit.
    RST pulses on every row, so every FD of column c is reset and every other
    FD is at ground.
 2. Each row in turn is precharged, then connected to its conveyor one tick
-   before PRE opens. After 400 ns of settling the DDS takes the reset sample
-   in a 250 ns window, and the row returns to ground one tick later.
+   before PRE opens. The sample window opens 100 ns after PRE opens, so the
+   CS plate tracks G while the row settles, and the reset sample is taken
+   when the window closes, 650 ns after PRE opens. The row returns to ground
+   one tick later.
 3. TXk of column c pulses, transferring photodiode k of that column in every
    row.
-4. Each row is read again, and the DDS takes the signal sample. PAZ falls one
-   tick before the window, and the difference is held until the next read.
+4. Each row is read again, and the DDS takes the signal sample in the same
+   window. PAZ falls as PRE opens, before the plate connects, and the
+   difference is held until the next read.
 5. RST pulses again with TXk high, which resets photodiode k.
 
 One access takes 700 ns (14 ticks), so a frame of 512 column reads by 100
@@ -98,14 +107,17 @@ before the first read.
 5 Bus loading and column-bus crosstalk
 ======================================
 
-The bus loads are wire estimates with the kit's poly resistors and MIM
-capacitors, and the devices of the rest of the array. They are given in the
-next table.
+The bus loads are wire estimates with the kit's resistor models and MIM
+capacitors, and the devices of the rest of the array. The row bus is metal 3,
+2 um wide (the kit's res_generic_m3, 54.5 to 59.6 ohm over the corners), so a
+pixel at the far end of the bus has 0.012 % less gain than one at the near
+end at ff_hot. The other wires are poly estimates. They are given in the next
+table.
 
 =======  ========  =========  ========  ================================================
 Bus      Length    R          C         Load devices
 =======  ========  =========  ========  ================================================
-ROW      2.56 mm   0.55 kOhm  0.6 pF    126 M5 drains, FD at ground, sources at VCS
+ROW      2.56 mm   60 Ohm     0.6 pF    126 M5 drains, FD at ground, sources at VCS
 COL      1.0 mm    0.2 kOhm   0.3 pF    48 M5 sources, gates on the column's VRST
 VRST     1.0 mm    0.2 kOhm   0.25 pF   (49 M0 drains not modelled)
 TX       1.0 mm    0.4 kOhm   0.2 pF    two super pixels
@@ -125,7 +137,38 @@ buses is estimated by hand at about 0.14 mA (6,200 devices at about 22 nA),
 which VCS must supply; the slice's own VCS current is part of its power
 figure.
 
-6 Performance
+6 Drawn conveyor and row mux
+============================
+
+The row conveyor and its row mux are drawn by one klayout.db script
+(layout/safrix_core.py), and every slice bench simulates them from their
+extracted layout (capacitance only). Conveyors alternate on the two sides of
+the array, so the cell fits within two super-pixel rows. The drawn cells are
+given in the next table.
+
+===============  =================  ==================================================
+Cell             Size               Matching
+===============  =================  ==================================================
+safrix_conveyor  402.9 x 36.7 um    input pair and mirror common-centroid with
+                                    dummies, cascodes interdigitated, sinks beside
+                                    their reference, serpentine res_high_po with
+                                    dummies, XS between ground tracks under a
+                                    metal-3 cover, PMOS bias beside its mirror
+safrix_rowmux    17.2 x 8.7 um      six nfet switches in one row, the changeover
+                                    inverter's pfet in its own well
+===============  =================  ==================================================
+
+.. image:: safrix_core.png
+   :width: 100%
+
+Both cells pass the kit's KLayout rules, Magic's full rules and LVS. The
+extracted poly resistors read 2 to 5 % above their drawn values, one contact
+head for each serpentine segment. The cancellation capacitor at the mirror
+(XCAN) is tuned on the extracted netlist, and the feed-forward capacitor into
+the first stage of the schematic was removed, because the drawing couples as
+much from VDD by itself.
+
+7 Performance
 =============
 
 The figures below come from the CI run of the whole sign-off
@@ -170,30 +213,40 @@ sequencer bench and the sequencer's flow are not built yet.
 At typical the slice draws 0.73 mW over the read sequence, and the two row
 gains fitted in the readout are 0.964 and 0.968 (0.949 and 0.953 at ss_cold).
 
-7 Verification
+8 Verification
 ==============
 
-Every figure above comes from a transistor-level schematic simulation in
-ngspice with the kit's models, run by signoff from signoff/safrix.toml, with
-junction areas on every device and estimated wire loads. Nothing is drawn
-yet, so no figure is from an extracted layout, and no figure comes from the
-model, which is not built yet. The read noise is an estimate from .noise at
-the sampled node plus the sampling capacitor's kT/C, because ngspice has no
-periodic noise analysis. The benches are listed in the next table.
+Every figure comes from ngspice with the kit's models, run by signoff. The
+conveyor and row mux are simulated from their extracted layout (capacitance
+only) in every slice bench, and the other blocks from their schematics, with
+junction areas on every device and estimated wire loads. No figure comes from
+the model, which is not built yet. The slice benches start from power-up with
+every node at zero, and the photocurrents start after the initial reset. The
+read noise is an estimate from .noise across the sampling capacitor, with the
+SC stage's kT/C terms added, because ngspice has no periodic noise analysis.
+The noise, stability and supply benches hold the SC common-mode node at its
+operating point with a 1 Gohm servo, because the SC common-mode feedback
+holds it only by charge. The benches are listed in the next table.
 
 =============  ===========================================================================
 Bench          What it runs
 =============  ===========================================================================
-readout        the whole slice with the sequencer in Icarus through d_cosim, 16 reads
+readout        the whole slice with the sequencer in Icarus through d_cosim, 16 reads,
+               and the largest voltage across every 1.8 V and 5 V device from power-up
 linearity      21 FD levels written through M0 from the VRST bus, FD probed directly
 settle         sequencer timing, eight accesses at the top and bottom of the swing,
-               precharge 5 mV above and below VCX
+               precharge 5 mV above and below VCX, judged at the CS plate
 psrr           10 mV at 1 MHz on VDD, eight read pairs 1.5 us apart, fitted sine
-gain           30 mismatch samples, pixel beta divided out, conveyor X offset kept
-noise          .noise of one row at the sampled node, two samples plus kT/C
+gain           30 mismatch samples, pixel beta divided out, X and replica offsets printed
+noise          .noise of one row across CS in the reset sample, two samples plus kT/C
 stability      conveyor loop with the row mux and bus, replica, DDS and CMFB loops
-startup        supplies ramped, conveyor input and output common mode
-conveyor_rin   conveyor input resistance at 5 uA
+startup        supplies ramped from zero, conveyor input and output common mode
+conveyor_rin   conveyor input resistance at 5 uA through the row mux, X and Z ripple
+supply         ripple at G per volt of VDD at 1 MHz, one supply entry at a time
 m5, reset,     M5 alone, FD reset through the bootstrapped drivers, row mux sense
 rowmux         changeover and foot resistance
 =============  ===========================================================================
+
+Settling is timed from PRE opening, the edge at which the row bus switches
+from precharge to the conveyor, to the last time the CS plate leaves 0.5 % of
+the value it holds when the sample window closes.

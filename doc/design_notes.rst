@@ -75,8 +75,32 @@ Output common mode off VCM
    mode settles about 20 mV below VCM. The startup bench judges the common
    mode against its own final value, and X against VCX.
 
-3 Rows not met and the attempts on them
-=======================================
+Readout at ff_hot never left its operating point
+   The whole slice's DC operating point did not converge at ff_hot, so the
+   readout made no transient step inside its 20-minute limit. The slice
+   benches now start from power-up with every node and source at zero
+   (``tran ... uic``), which is what their ramped supplies describe, and the
+   photocurrents start with the integration after the initial reset, because
+   a photocurrent into a photodiode at 0 V forward biases it and stops the
+   step. The readout at ff_hot then runs in about 5 minutes and reads its
+   pattern within 0.18 % (sim readout, ff_hot, commit 910df76).
+
+Control buffers shorted input to output
+   SPICE names are not case sensitive, so ``Xbsg0 SG0 sg0`` in the slice tied
+   each control buffer's input to its own output. Every buffer (SG, SP, SC,
+   SK, PAZ, PR, PS and the feet) was a latch that the sequencer's 1 kohm
+   drivers overpowered at each edge. The buffered nets are now named with a
+   d (sgd0, prd0, footd0 and so on). It came to light while the worst case of
+   the device stress check (an internal node of the DDS sample gate) was
+   traced; that excursion remains after the fix (section 4).
+
+Redirection inside an ngspice control block
+   ngspice takes a '>' on any control line as its own output redirection,
+   including a ``shell`` line, so the stress check's generator writes its
+   file itself instead of to its standard output.
+
+3 Rows not met on the first slice
+=================================
 
 Each attempt names the change and the figure it gave, with the run that made
 it. Runs named "sim" are ``signoff sim signoff/safrix.toml BENCH --corner C``
@@ -134,3 +158,247 @@ Gain spread (gain, at most 0.7 %)
       0.87 % (CI run of commit 86f0ad8).
    3. Conveyor loads 8 um long: 1.72 mV sigma, but more noise and a -2.9 mV
       systematic offset at ff_hot, so it was not kept.
+
+4 Changes after the first slice
+===============================
+
+The plan's changes after the first slice (sense-node reference for the
+replica, filtered gate level, replica cascodes on a bias, sampled path with one
+dominant pole, metal-3 row bus, drawn core) are a new design, so each row that
+it still misses gets at most three recorded attempts on it here. Runs named
+"sim" are ``signoff sim signoff/safrix.toml BENCH --corner C``. From commit
+84fd5a6 on, the conveyor and row mux in every slice bench are the extracted
+layout (capacitance only); the rest is schematic.
+
+Supply entries at G
+   The supply bench (bench supply) gives the ripple at G per volt of VDD at
+   1 MHz, one entry at a time, with the row on CONV and FD at the reset level.
+   The table below is from sim supply at each corner, with the drawn
+   conveyor. The "before" figures bypass the filtered gate level.
+
+   ==================================  ===================  ===================  ===================
+   Entry                               tt                   ss_cold              ff_hot
+   ==================================  ===================  ===================  ===================
+   conveyor supply (extracted)         0.0203               0.0107               0.0436
+   replica VDD pin                     0 (was 0.0026)       0 (was 0.0020)       0 (was 0.0032)
+   CONV gate                           0.0090 to 0.00028    0.0087 to 0.00019    0.0101 to 0.00048
+   selected foot gate                  0.00041 to 1.3e-5    0.00076 to 1.7e-5    0.00020 to 1.2e-5
+   OTA                                 2.9e-5               2.1e-4               2.5e-5
+   all together                        0.0204               0.0104               0.0438
+   ==================================  ===================  ===================  ===================
+
+   The OTA entry needs a DC servo on its common-mode node in the ac bench,
+   because without one the operating point leaves the outputs at VDD and
+   reads 0.0025 V/V that is not there. The DDS core's own entries come from
+   switching and an ac run cannot show them. A transient split at tt on the
+   schematic conveyor, with the tone on one supply group at a time, gave 64.1
+   dB with the tone on the conveyor alone, 35.9 dB on the replica's VDD pin
+   (before its cascodes moved to a bias), 39.4 dB on the DDS core's VDD pin
+   (through the high level of its switch drivers, which sets the injected
+   charge) and 41.6 dB on the OTA.
+
+Supply rejection (psrr, at least 36 dB)
+   1. CONV and foot gates from a filtered level (safrix_gatesupply, 80 kohm
+      and 10 pF then 400 kohm and 2 pF, about 25 times at 1 MHz), row bus on
+      metal 3, schematic conveyor: 28.2 to 34.8 dB at tt (sim psrr).
+   2. Replica cascode gates on its PMOS bias instead of VDD: the replica's
+      entry at G falls from 0.0026 to 0.0032 V/V to nothing measurable.
+   3. Drawn conveyor in the slice (extracted): 26.0 dB at tt, 37.7 dB at
+      ss_cold and 19.3 dB at ff_hot (sim psrr), because the extracted
+      conveyor's entry (0.020, 0.011 and 0.044 V/V at G) is three to four times
+      the schematic's. Its drawing and cancellation were then reworked
+      (section 5).
+
+Settling (settle, at most 400 ns)
+   The row is judged at the CS plate (node CPL of the DDS core) against its
+   value when the sample window closes, timed from PRE opening (the row bus
+   switching from precharge to the conveyor). The sequencer now opens the
+   window 100 ns after PRE opens and closes it 650 ns after, so the plate
+   tracks G and the sample is taken at the close. In a signal read PAZ falls
+   as PRE opens, before the plate connects. No phase length changed.
+
+   1. Window opened at PRE opening for reset reads and 100 ns later for
+      signal reads: the plate settled in 242 ns (bench dds, tt), but OUTP
+      dipped to 0.30 V during the reset auto-zero. Dropped.
+   2. RG from 10 kohm to 2 kohm, so the plate sits a few ns behind G and the
+      replica loop is the only slow pole, with both windows 100 ns after PRE
+      opens: the plate settles in 313, 317 and 339 ns for the reset level at
+      tt, ss_cold and ff_hot (bench dds), with the outputs inside 0.62 to
+      1.13 V.
+   3. The whole slice (sim settle): 335, 348 and 353 ns at tt, ss_cold and
+      ff_hot, with the row bus dipping 64 to 69 mV at the handover and the
+      output peaking at 1.10, 1.06 and 1.15 V. The row is met.
+
+Read noise (noise, at most 1.0 mV)
+   The noise bench now holds the DDS leaves in the reset sample with the
+   plate connected and takes .noise across CS, so the sampled path's own
+   bandwidth is in the figure. scripts/noise.py leaves the plate network out of
+   the sum and adds the kT/C terms in its place (the plate and the CS_N side
+   at both samples, and the auto-zero charge on XP and XN), and prints each
+   block's share. At ff_hot the SC terms are 147 uV (plate), 147 uV (CS_N
+   side) and 208 uV (auto-zero).
+
+   1. Noise across the plate with RG at 10 kohm and the SC terms: 1.200 mV at
+      ff_hot (sim noise).
+   2. RG at 2 kohm (settling attempt 2): 1.278 mV at ff_hot, because the plate
+      no longer filters G's wideband noise.
+   3. Replica input resistor 50 kohm raised to 100 and 150 kohm: 1.258 and
+      1.275 mV against 1.280 mV at ff_hot on a development copy of the deck,
+      because the loop bandwidth rises with it. Not kept.
+
+   The figures with the final design are 0.998, 0.675 and 1.271 mV at tt,
+   ss_cold and ff_hot (sim noise). At ff_hot the conveyor is 59 % of the
+   power (mirror XMP1/XMP2 about 28 %, amplifier loads about 14 %, sinks and
+   their degeneration about 12 %), the replica 23 %, the SC stage 12 % and
+   the pixel 5 %. The spectrum is flat near 490 nV/rtHz up to about 1 MHz and
+   rolls off at the replica loop's bandwidth (2 to 3 MHz). The plan's estimate
+   of 0.90 mV filtered G with a 3 MHz pole on top of that loop, which one
+   dominant pole does not give. Meeting 1.0 mV at ff_hot needs about 35 % less
+   noise power across CS, which must come from the conveyor's mirror, loads
+   and sinks, now drawn. The row stays open after its three attempts.
+
+Gain spread (gain, at most 0.7 %)
+   With the replica referenced to the row's sense node XS, 30 mismatch
+   samples at tt give 0.558 % (sim gain, 30 samples). The conveyor's X offset
+   is 2.39 mV sigma and the replica amplifier's 1.26 mV. A fit of the gain
+   against both offsets gives -0.016 %/mV for the X offset, which the XS
+   reference cancels, and -0.22 %/mV for the replica's, which accounts for
+   about 0.28 % rms. The two offsets explain 23 % of the variance, and the
+   rest (about 0.49 % rms) comes from the replica's beta against M5, the Z
+   mirror and CS/CF.
+
+Row bus
+   The row bus is the kit's metal-3 wire model (res_generic_m3, 2 um wide and
+   2560 um long), 59.6, 54.5 and 58.5 ohm at tt, ss_cold and ff_hot, with
+   0.3 pF at each end. ngspice ignores the card's tref, so its temperature
+   coefficient acts from 27 C instead of 30 C. At ff_hot the read pixel at the
+   far end of the bus gives a residual of 0.217 % and a gain of 0.98903, and
+   at the near end 0.325 % and 0.98915 (linearity bench and a copy with the
+   pixel moved), so the near-to-far gain difference is 0.012 %.
+
+Bus resistance shorted (review case R7)
+   At ss_cold the linearity bench gives 0.094 % and a gain of 0.98537; with
+   the ROW and COL bus resistors shorted it gives 0.019 % and 0.99803, so the
+   bus resistance costs 0.075 % of residual and 1.3 % of gain.
+
+Loading of the shared VCX reference
+   With VCX through the bench's 1 kohm, row 0's 50 kohm input resistor carries
+   +6.5 / -2.9 uA while G slews and moves VCX by +5.9 / -2.7 mV. Row 1's XS
+   follows by +4.7 / -2.5 mV, and the disturbance dies out before any sample
+   window: at the sample instants VCX is 12 uV off, and row 0's gain reads
+   1.07953 against 1.07946 with VCX held stiff (gain deck at tt). Idle rows
+   draw under 0.06 uA from VCX. Row 1 is held in auto-zero in that deck, so
+   its own output was not sampled.
+
+5 Drawn conveyor and row mux
+============================
+
+One klayout.db script (layout/safrix_core.py, ``make layout``) draws both
+cells. The conveyor is 402.9 um by 36.7 um and the row mux 17.2 um by 8.7 um.
+The input pair and the mirror are common-centroid with end dummies, the
+mirror cascodes are interdigitated ABBAABBA, the standing-current sinks sit on
+either side of their reference with dummies, and every poly resistor is a
+res_high_po serpentine with a grounded dummy at each end of its bank. XS runs
+between ground tracks under a metal-3 ground cover. Both cells pass the kit's
+KLayout deck, Magic's full rules and LVS (signoff/conveyor.toml).
+
+The attempts below are on the extracted conveyor entered through its drawn
+row mux (bench conveyor_rin, X ripple in dB below the supply at 1 MHz and Z
+ripple in nA/mV, at 5 uA and at the dark current).
+
+1. First drawn cut, resistor segments up to 8.7 um, XCFF 1.58 um and XCAN
+   4 um: input resistance 1.19, 1.00 and 1.67 ohm at tt, ss_cold and ff_hot,
+   X ripple 50.5 dB and Z ripple 0.30 nA/mV at tt. The conveyor loop kept 73.0,
+   80.4 and 65.2 degrees.
+2. XCFF swept on the extracted netlist at tt: X ripple 2.70, 2.99, 3.75 and
+   5.53 mV/V for 1.0, 1.58, 2.2 and 3.0 um plates and 2.65 mV/V without it,
+   because the drawing already couples about 4.5 fF from VDD and 7 fF from
+   bias nodes that follow VDD into o1. XCFF is removed. Resistor segments were
+   lengthened to at most 16.5 um, because each segment adds a contact head of
+   about 0.69 kohm, and XCAN was retuned to 7 um.
+3. Ground shield tracks in the routing channel (o1, cz and gate apart from X,
+   m2d apart from the VDD group, PMOS bias apart from IBIAS and the NMOS bias),
+   and the gates of XMP3C, XMC and the mirror cascodes joined on local
+   interconnect with one riser: X ripple from 50.9 / 50.8, 51.6 / 48.0 and
+   49.4 / 49.5 dB to 54.2 / 53.9, 53.4 / 48.5 and 52.8 / 53.1 dB at tt, ss_cold
+   and ff_hot. XCAN retuned to 6.2 um gives a Z ripple of 0.076 / 0.056,
+   0.091 / 0.077 and 0.084 / 0.123 nA/mV, and the loop keeps 70.6, 78.8 and
+   62.8 degrees (stability bench). No single XCAN serves 5 uA and the dark
+   current at once.
+
+4. The PMOS bias reference (XMNT with XRNT and XRPA) moved between the
+   input-pair well and the PMOS well, and the PMOS row reordered (XMP3C, XMP3,
+   XMPB, XMPT, XMPC), so pcas runs 27 um instead of 295 and pb 35 um instead
+   of 322, with the pb gates joined on local interconnect: X ripple 57.5 /
+   56.6, 54.5 / 48.7 and 56.6 / 56.9 dB. XCAN swept from 6.2 to 6.6 um and
+   kept at 6.5 um, which gives the lowest worst case: Z ripple 0.084 / 0.050,
+   0.116 / 0.058 and 0.075 / 0.117 nA/mV. Input resistance 1.20, 1.01 and
+   1.68 ohm, loop margin 70.1, 78.3 and 62.3 degrees.
+5. XCC's plates swapped (o1 on top): X ripple 52.2 / 51.2 dB at tt, about
+   5 dB worse, because o1 as the bottom plate picked up a useful coupling from
+   the tracks below it. Not kept.
+
+The schematic without XCFF gives 54.1 / 53.0 dB at tt (63.5 / 61.0 dB with
+it), so the drawing is now better than the schematic at tt. At ss_cold and
+the dark current the X ripple is limited by the circuit: with every extracted
+coupling removed it is 46.2 dB there. The largest coupling left is pb to
+ground (7.9 fF). Couplings were found by removing one extracted capacitor at
+a time in a copy of the extracted deck. Extracted poly resistors read 2 to
+5 % above their schematic values (one contact head a segment), which LVS
+accepts because it compares the merged lengths.
+
+6 Range crossings
+=================
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, by ``make crossings`` (scripts/crossings.sh),
+with the conveyor and row mux extracted. The crossings are ss at 1.62 V and
+-40 C (ss_cold), ff at 1.62 V and 85 C with VDDH at 2.97 V (ff_lowv), ss_cold
+with R and C low (ss_rclow), and ff_hot with R and C high (ff_rchigh). The
+results are given in the next table.
+
+=========================  ==========  ==========  ==========  ==========
+Figure                     ss_cold     ff_lowv     ss_rclow    ff_rchigh
+=========================  ==========  ==========  ==========  ==========
+Conveyor input (ohm)       1.01        1.86        0.85        1.89
+Conveyor Z ripple (nA/mV)  0.116       0.089       0.071       0.158
+CONV switch (ohm)          374         365         374         245
+FD reset level (V)         1.646       1.643       1.645       1.641
+RST high (V)               4.16        3.90        4.17        4.62
+M5 margin at the bottom    0.026       0.187       0.026       0.186
+OTA gain, dark (dB)        64.6        60.1        64.6        62.3
+Replica offset (mV)        0.55        1.42        0.55        1.47
+Conveyor loop (deg)        78.3        70.3        63.8        77.0
+Replica loop (deg)         65.3        70.4        61.7        72.8
+DDS loop (deg)             89.5        89.4        89.4        89.4
+CMFB loop (deg)            87.0        87.0        86.9        87.1
+DDS residual (%)           0.005       0.015       0.018       0.016
+DDS plate settling (ns)    317         396         237         423
+=========================  ==========  ==========  ==========  ==========
+
+Every block works at every crossing, and every loop keeps its margin. The
+DDS block bench settles its plate in 396 and 423 ns at the two ff crossings,
+so the slice's settle bench was run there too: 418 ns at ff_lowv and 449 ns
+at ff_rchigh, against 400 ns (353 ns at ff_hot). The replica loop is slower
+with high capacitance and with low supply. This case is listed in
+signoff/pending (crossing_settling). The block bench's plate settling is
+timed from the start of its access, not from PRE opening.
+
+7 Device stress
+===============
+
+The stress bench runs the slice from power-up through the initial reset and
+the first column read of both rows, in which every control switches, and
+prints the largest voltage across any terminal pair of every 1.8 V and 5 V
+device (scripts/stress.py reads ngspice's expanded listing and the run). At
+ff_hot the 5 V devices see at most 4.71 V (a TX driver's pull-down) and the
+1.8 V devices 2.09 V, against 1.98 V: the DDS clock inverters and the row
+mux's changeover inverter swing about 0.1 V past a rail on the Miller kick of
+their input edges, while VDD itself is 1.98 V there (sim stress, ff_hot).
+
+With the readout's truncation tolerance (7), the same check read 3.6 V on
+the inner node of the DDS sample gate's series PMOS, which floats while PR
+rises. A bench of that gate alone at ff_hot shows the node at 0.38 V at its
+lowest with a 50 ps step, at 0.40 V with the tolerance at 1 and the usual
+step, and at -1.7 V with the tolerance at 7, so the jump is numerical. The
+stress bench therefore runs with the tolerance at 1.

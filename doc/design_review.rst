@@ -46,7 +46,11 @@ that made each figure.
      - Column feet hold unselected source buses at VCX. M5 is W/L 0.2
        (gm 6.2 uA/V at ff_hot).
      - noise bench prints the row load's share.
-     - Row load share of the read noise 0 % at every corner (noise bench). The run with all feet at ground has not been made.
+     - Row load share of the read noise 0.05 % at ff_hot (noise bench). A
+       side run of the same bench at ff_hot with every foot at ground (the
+       row load's sources on ground instead of VCS) gives a row load share of
+       4.9 % and 1.395 mV against 1.359 mV, both on the noise bench of the
+       first slice with the replica referenced to XS (schematic).
    * - R4
      - A 1 MHz tone appears in the DDS difference scaled by 2 sin(pi f dt),
        up to 2 at the worst phase.
@@ -73,7 +77,10 @@ that made each figure.
      - moderate
      - The conveyor senses XS on the bus side of the CONV switch.
      - linearity at ss_cold.
-     - Met: linearity 0.44 % at ss_cold with XS sensing. The run with the bus resistances shorted has not been made.
+     - Met: linearity 0.44 % at ss_cold with XS sensing (first slice). On
+       the changed design the linearity bench at ss_cold gives 0.094 %, and
+       0.019 % with the ROW and COL bus resistors shorted, so the bus
+       resistance left unsensed costs 0.075 % (sim linearity and a copy).
    * - R8
      - Gain is proportional to the VDS of M5, so the X offset is a gain
        error, 1 % for a 4 um2 input pair.
@@ -95,7 +102,8 @@ that made each figure.
      - One access is 700 ns serial (400 ns settling, 250 ns sampling, one
        tick of hold).
      - Datasheet arithmetic, no bench.
-     - Met on the schematic (bench reset): FD resets to 1.642, 1.646 and 1.638 V at tt, ss_cold and ff_hot; a second pulse moves it by under 0.13 mV; M5's margin at the bottom of the swing, from the measured reset level, is 109, 26 and 183 mV. Readout at ss_cold 0.18 %.0
+     - Met by arithmetic: 14 ticks of 50 ns an access, so 512 column reads
+       of 100 accesses take 36 ms, which is 28 frames per second.
 
 2 Second review
 ===============
@@ -146,4 +154,83 @@ shortest bench that shows it, and each that held is kept in the table below.
 
 The fixes of S1 and S3 are the ones the second reading proposed, and they
 change blocks (the row mux's sense changeover, the size of M5) rather than
-the plan's signal path. No further review of the changed plan was run.
+the plan's signal path. No further review of those block changes was run.
+
+3 Review of the changes after the first slice
+=============================================
+
+The changes to the plan after the first slice (sense-node reference for the
+replica, sampled path with one dominant pole, filtered gate level, replica
+cascodes on a bias, metal-3 row bus, drawn core) were reviewed by reading,
+with two small DC runs, against the specification and the plan. Each finding
+changed the plan, and no limit was eased. The table gives each failing case,
+the fix, the test or run that covers it and the result, with the run that made
+each figure. Runs named "sim" are ``signoff sim signoff/safrix.toml BENCH``
+with the conveyor and row mux extracted and the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - V1
+     - While a row waits, G collapses to about 0.1 V. A plate connected from
+       CONV closing loses the reset sample in auto-zero, and with PAZ moved
+       ahead the 1.65 V step drives OUTP past VDD.
+     - serious
+     - The replica loop's closed-loop bandwidth is the one slow pole, the
+       plate sees G through a few-ns RC (RG 2 kohm) and is connected only in
+       the window, which opens 100 ns after PRE opens and after PAZ falls.
+     - settle bench at the plate at every corner; readout at every corner;
+       noise bench at every corner.
+     - Met on the settle bench: 335, 348 and 353 ns at tt, ss_cold and
+       ff_hot, output peak 1.10, 1.06 and 1.15 V (sim settle). The readout's
+       figures are in the README, from the CI run.
+   * - V2
+     - A 53 ns plate pole behind a 60 ns G pole settles the plate about
+       480 ns after PRE opens, and a bench probing G would not show it.
+     - serious
+     - One dominant pole; the settle row is judged at the plate against its
+       value when the window closes, from PRE opening.
+     - settle bench at the plate at every corner.
+     - Met, as V1 (sim settle). The DDS block bench settles the plate in 313
+       to 339 ns at the reset level (bench dds).
+   * - V3
+     - The selected foot's gate on VDD adds 0.0014 V/V at G at ss_cold, and
+       the entries then sum past the 0.0079 V/V that 36 dB allows.
+     - moderate
+     - The CONV gate and the selected foot's gate come from a filtered level
+       (safrix_gatesupply).
+     - psrr bench at every corner; the ac breakdown by entry (bench supply)
+       in the design notes.
+     - The foot entry falls from 0.00041 to 0.00076 V/V to under 2e-5 and the
+       CONV gate entry from about 0.009 to under 0.0005 (sim supply). The
+       psrr row is still open: the drawn conveyor's own entry (0.020, 0.011
+       and 0.044 V/V at G) dominates. Listed in signoff/pending.
+   * - V4
+     - The noise arithmetic stops at G and leaves out the auto-zero kT/C on
+       XP and XN and the CS_N side's kT/C.
+     - moderate
+     - The noise bench takes .noise across CS with the plate connected, and
+       scripts/noise.py adds the plate, CS_N and auto-zero kT/C terms.
+     - noise bench and its script at every corner, with the script's tests of
+       each term (unequal capacitors, so a factor of 2 or a swapped term
+       fails).
+     - Counted: 147, 147 and 208 uV at ff_hot. Read noise 0.998, 0.675 and
+       1.271 mV at tt, ss_cold and ff_hot (sim noise), so the row is still
+       open at ff_hot and listed in signoff/pending.
+   * - V5
+     - A 0.55 kohm unsensed row bus gives a far-end pixel about 2.3 % less
+       gain at the top of the swing than a near-end one.
+     - moderate
+     - The row bus is metal 3, 2 um wide, about 60 ohm end to end.
+     - One linearity run at ff_hot with the pixel at the near and at the far
+       end of the bus, in the design notes.
+     - Met: 54.5 to 59.6 ohm over the corners. At ff_hot the gains are
+       0.98915 (near) and 0.98903 (far), 0.012 % apart, with residuals of
+       0.325 and 0.217 % (linearity bench and a copy with the pixel moved).

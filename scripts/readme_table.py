@@ -1,5 +1,5 @@
 # =============================================================================
-# readme_table.py      Copies the sign-off results table into README.md
+# readme_table.py      Copies the sign-off results tables into README.md
 # =============================================================================
 
 import os
@@ -8,17 +8,30 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN = "<!-- results table: written by scripts/readme_table.py -->"
 END = "<!-- end of results table -->"
+CONFIGS = [
+    ("safrix", "Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their "
+               "extracted layout (capacitance only) in every slice bench, the rest from the schematic."),
+    ("conveyor", "Drawn conveyor and row mux (signoff/conveyor.toml), extracted."),
+]
+
+
+def read_table(name):
+    path = os.path.join(ROOT, "build", "signoff", name, "spec", "table.md")
+    if not os.path.isfile(path):
+        sys.exit(f"error: {path} is missing; run the sign-off of signoff/{name}.toml first")
+    with open(path, encoding="utf-8") as handle:
+        table = handle.read().strip()
+    if "|" not in table:
+        sys.exit(f"error: {path} holds no table")
+    return table
 
 
 def main(argv):
-    table_path = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "safrix", "spec", "table.md")
-    run_name = argv[2] if len(argv) > 2 else "signoff run signoff/safrix.toml"
-    if not os.path.isfile(table_path):
-        sys.exit(f"error: {table_path} is missing; run the sign-off first")
-    with open(table_path, encoding="utf-8") as handle:
-        table = handle.read().strip()
-    if "|" not in table:
-        sys.exit(f"error: {table_path} holds no table")
+    run_name = argv[1] if len(argv) > 1 else "signoff run on each configuration in signoff/"
+    parts = [f"{BEGIN}\nFrom `{run_name}`.\n"]
+    for name, words in CONFIGS:
+        parts.append(f"{words}\n\n{read_table(name)}\n")
+    body = "\n".join(parts) + END
 
     readme_path = os.path.join(ROOT, "README.md")
     with open(readme_path, encoding="utf-8") as handle:
@@ -27,7 +40,6 @@ def main(argv):
         sys.exit("error: README.md has no results-table markers")
     head, rest = readme.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = f"{BEGIN}\nFrom `{run_name}`; every figure is from the schematic (nothing is drawn yet).\n\n{table}\n{END}"
     with open(readme_path, "w", encoding="utf-8") as handle:
         handle.write(head + body + tail)
 

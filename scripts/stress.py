@@ -21,31 +21,34 @@ LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(\S+)\s+(.*)$")
 KIT_DEVICE = re.compile(r"\.[md]sky130_fd_pr__(\w+)$")
 
 
+def numbered_lines(path, what):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            return list(enumerate(handle, 1))
+    except OSError:
+        raise runlog.RecordError(f"{what} {path} is missing")
+
+
 def read_devices(path):
     """Rated devices of an expanded ngspice listing: (name, class, nodes)."""
-    try:
-        handle = open(path, encoding="utf-8", errors="replace")
-    except OSError:
-        raise runlog.RecordError(f"listing {path} is missing")
     devices = []
-    with handle:
-        for number, line in enumerate(handle, 1):
-            match = LISTING_LINE.match(line)
-            if not match:
-                continue
-            name, rest = match[1].lower(), match[2].split()
-            count = TERMINALS.get(name[0])
-            if count is None:
-                continue
-            if len(rest) <= count:
-                raise runlog.RecordError(f"{path}:{number}: device {name} has too few nodes")
-            device = KIT_DEVICE.search(name)
-            if not device:
-                raise runlog.RecordError(f"{path}:{number}: {name} is not a kit device")
-            kind = CLASSES.get(device[1])
-            if kind is None:
-                raise runlog.RecordError(f"{path}:{number}: {device[1]} has no voltage class")
-            devices.append((name, kind, [node.lower() for node in rest[:count]]))
+    for number, line in numbered_lines(path, "listing"):
+        match = LISTING_LINE.match(line)
+        if not match:
+            continue
+        name, rest = match[1].lower(), match[2].split()
+        count = TERMINALS.get(name[0])
+        if count is None:
+            continue
+        if len(rest) <= count:
+            raise runlog.RecordError(f"{path}:{number}: device {name} has too few nodes")
+        device = KIT_DEVICE.search(name)
+        if not device:
+            raise runlog.RecordError(f"{path}:{number}: {name} is not a kit device")
+        kind = CLASSES.get(device[1])
+        if kind is None:
+            raise runlog.RecordError(f"{path}:{number}: {device[1]} has no voltage class")
+        devices.append((name, kind, [node.lower() for node in rest[:count]]))
     if not devices:
         raise runlog.RecordError(f"listing {path} holds no rated device")
     return devices
@@ -74,23 +77,18 @@ def control(devices):
 
 def read_pairs(path):
     """Records 'stress: CLASS DEVICE NODE NODE VOLTS' of a run log."""
-    try:
-        handle = open(path, encoding="utf-8", errors="replace")
-    except OSError:
-        raise runlog.RecordError(f"run log {path} is missing")
     pairs = []
-    with handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0] != "stress:":
-                continue
-            if len(words) != 6 or words[1] not in ("1v8", "5v"):
-                raise runlog.RecordError(f"{path}:{number}: a 'stress' record needs a class, a device, two nodes and a value")
-            try:
-                volts = float(words[5])
-            except ValueError:
-                raise runlog.RecordError(f"{path}:{number}: the stress value is not a number")
-            pairs.append((words[1], words[2], words[3], words[4], volts))
+    for number, line in numbered_lines(path, "run log"):
+        words = line.split()
+        if not words or words[0] != "stress:":
+            continue
+        if len(words) != 6 or words[1] not in ("1v8", "5v"):
+            raise runlog.RecordError(f"{path}:{number}: a 'stress' record needs a class, a device, two nodes and a value")
+        try:
+            volts = float(words[5])
+        except ValueError:
+            raise runlog.RecordError(f"{path}:{number}: the stress value is not a number")
+        pairs.append((words[1], words[2], words[3], words[4], volts))
     return pairs
 
 

@@ -1,0 +1,37 @@
+* stress.sp      Largest voltage across every rated device
+
+* ==============================================================================
+* stress.sp      Largest voltage across every rated device
+* ==============================================================================
+
+.include $ROOT/cells/safrix_dds.spice
+.include $ROOT/cells/safrix_slice.spice
+
+* Power-up, the initial reset and the first column read of both rows, in
+* which every control of the slice switches at least once: RST, TX, the row
+* mux, the feet, the column mux and the DDS phases.
+.param trelease=1u
+.param tone=0 precharge=0.4
+Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
+.include $ROOT/benches/slice.inc
+.include $ROOT/benches/sequencer.inc
+.include $ROOT/benches/pattern.inc
+
+* The readout runs with the truncation tolerance at 7, which lets a floating
+* node such as the inner node of a series stack jump by volts in one step.
+* Those jumps are not in the circuit, so this bench takes the tolerance back
+* to 1.
+.option xtrtol=1 trtol=1
+
+.control
+* every node is kept, because the check reads them all
+listing expand > stress_listing.txt
+tran 2n 11.5u uic
+
+* ngspice takes a '>' on any command line as its own redirection, so the
+* script writes its file itself
+shell python3 $ROOT/scripts/stress.py pairs stress_listing.txt stress_pairs.cir
+source stress_pairs.cir
+.endc
+
+.end

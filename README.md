@@ -8,7 +8,9 @@ conveyor holds each row bus at 0.4 V and copies the current to a fully
 differential switched-capacitor DDS stage, which converts it back to a voltage
 with a replica of the readout transistor and takes the difference of a reset
 sample and a signal sample. The slice is two by two super pixels with a
-SystemVerilog readout sequencer. The datasheet is doc/datasheet.rst.
+SystemVerilog readout sequencer. The conveyor and its row mux are drawn by a
+klayout.db script, and every slice bench simulates them from their extracted
+layout. The datasheet is doc/datasheet.rst.
 
 ```
  PD1..4 -TX- FD -- M5 (native, triode) -- ROW ---- row mux ---- conveyor X        Z
@@ -60,7 +62,9 @@ The rows still open are listed, with their reasons, in signoff/pending.
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE, d_cosim and its Icarus bridge (ivlng) | every bench |
 | Icarus Verilog 13 (`iverilog`, with libvvp) | the sequencer inside ngspice |
-| SKY130 (sky130A) under `$PDK_ROOT` | device models |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models, DRC and LVS rules |
+| Python 3 with the klayout module (`$PYTHON_EXE`) | draws the conveyor and row mux |
+| Magic, Netgen and KLayout | DRC, LVS and extraction, run by `signoff` |
 | Python 3 with pytest | measurement scripts and their tests |
 
 ngspice and Icarus must be the builds whose libvvp matches, as installed on
@@ -71,10 +75,12 @@ the project's machines; Debian's packages do not carry the d_cosim bridge.
 | Command | What it does |
 |---|---|
 | `make readout` | the whole slice reading its photocurrent pattern at typical, with its figures |
-| `make test` | what CI runs: the script tests, then `signoff run signoff/safrix.toml` whole |
+| `make test` | what CI runs: the script tests, then `signoff run` whole on each configuration in signoff/ |
 | `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner |
 | `make bench-tt BENCH=psrr` (also `bench-ss_cold`, `bench-ff_hot`) | one bench, a target a corner |
 | `make rtl` | builds the sequencer for d_cosim from source |
+| `make layout` | draws the conveyor and row mux into build/gds |
+| `make crossings` | the block benches at the range crossings, results in build/crossings |
 | `make cases` | rewrites the script test cases in tests/cases |
 
 ## Layout
@@ -82,9 +88,10 @@ the project's machines; Debian's packages do not carry the d_cosim bridge.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, sizes with their reasons |
+| layout | the klayout.db script of the drawn conveyor and row mux |
 | benches | plain ngspice decks and the includes they share |
 | rtl | the readout sequencer and its d_cosim wrapper |
 | scripts | measurement scripts run after the decks, and generators |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations, the locked limits and the pending list |
 | tests | script tests, their cases and planted faults |
 | doc | datasheet, design notes and design review |
