@@ -171,11 +171,11 @@ much from VDD by itself.
 7 Performance
 =============
 
-The figures below come from the CI run of the whole sign-off
-(``signoff run signoff/safrix.toml`` in ``.ci/run`` on a clean clone of commit
-86f0ad8), on the transistor-level schematic at
-the three corners of the next table. None is from an extracted layout or from
-the model. Rows marked open are listed with their reasons in signoff/pending.
+The figures below come from the CI run of the whole sign-off (``signoff run``
+on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
+d70f86b). The conveyor and row mux are simulated from their extracted layout
+(capacitance only) and every other block from its schematic. No figure comes
+from the model. The corners are given in the next table.
 
 =========  ======  =======  =====  ==================
 Corner     VDD     VDDH     Temp   Process, R and C
@@ -186,32 +186,36 @@ ff_hot     1.98 V  3.63 V   85 C   fast, low
 =========  ======  =======  =====  ==================
 
 The results against the specification's limits are given in the next table.
+Rows marked open are listed with their reasons in signoff/pending.
 
 ==========================  ============  ========  =========  ========  ========
 Row                         Limit         tt        ss_cold    ff_hot    Status
 ==========================  ============  ========  =========  ========  ========
-Readout pattern error       <= 2 %FS      0.15      0.18       no value  open
-Linearity residual          <= 1 %FS      0.28      0.44       0.87      met
-Conveyor input resistance   <= 500 ohm    0.99      0.83       1.29      met
-Row read settling           <= 400 ns     431       369        430       open
-Supply rejection, 1 MHz     >= 36 dB      29.3      31.2       23.1      open
-Gain spread (30 samples)    <= 0.7 %      0.87                           open
-Read noise (estimate)       <= 1.0 mV     1.44      1.72       1.45      open
-Power                       <= 1.1 mW     0.73                           met
-Conveyor loop margin        >= 60 deg     78.1      88.9       68.7      met
+Readout pattern error       <= 2 %FS      0.125     0.146      0.132     met
+Linearity residual          <= 1 %FS      0.023     0.094      0.104     met
+Conveyor input resistance   <= 500 ohm    1.20      1.01       1.68      met
+Row read settling           <= 400 ns     332       346        351       met
+Supply rejection, 1 MHz     >= 36 dB      28.5      39.6       22.5      open
+Gain spread (30 samples)    <= 0.7 %      0.61                           met
+Read noise (estimate)       <= 1.0 mV     1.001     0.676      1.277     open
+Power                       <= 1.1 mW     0.731                          met
+Conveyor loop margin        >= 60 deg     70.1      78.3       62.3      met
 DDS loop margin             >= 60 deg     89.4      89.5       89.4      met
 CMFB loop margin            >= 45 deg     86.9      87.0       86.9      met
-Replica loop margin         >= 60 deg     68.2      66.6       69.1      met
-Start-up                    <= 20 us      1.90      1.91       1.91      met
+Replica loop margin         >= 60 deg     67.5      65.3       68.5      met
+Start-up                    <= 20 us      1.91      2.28       2.00      met
+1.8 V device stress         <= 1.98 V                          2.09      open
+5 V device stress           <= 5.5 V                           4.71      met
 ==========================  ============  ========  =========  ========  ========
 
-The readout at ff_hot does not finish inside its 20-minute limit, so it has
-no value there. The linearity stretch target of 0.7 % is missed at ff_hot and
-the supply-rejection stretch target of 46 dB at every corner. The model, the
-sequencer bench and the sequencer's flow are not built yet.
+The linearity stretch target of 0.7 % is met at every corner, and the
+supply-rejection stretch target of 46 dB is missed at every corner. The two
+device stress rows are the project's own and are judged at ff_hot. The
+model, the sequencer bench and the sequencer's flow are not built yet.
 
-At typical the slice draws 0.73 mW over the read sequence, and the two row
-gains fitted in the readout are 0.964 and 0.968 (0.949 and 0.953 at ss_cold).
+At typical the slice draws 0.731 mW over the read sequence. Supply rejection
+is limited by the drawn conveyor's own supply entry, and read noise at ff_hot
+by the conveyor's mirror, loads and standing-current sinks (design notes).
 
 8 Verification
 ==============

@@ -203,11 +203,15 @@ Supply rejection (psrr, at least 36 dB)
       metal 3, schematic conveyor: 28.2 to 34.8 dB at tt (sim psrr).
    2. Replica cascode gates on its PMOS bias instead of VDD: the replica's
       entry at G falls from 0.0026 to 0.0032 V/V to nothing measurable.
-   3. Drawn conveyor in the slice (extracted): 26.0 dB at tt, 37.7 dB at
-      ss_cold and 19.3 dB at ff_hot (sim psrr), because the extracted
-      conveyor's entry (0.020, 0.011 and 0.044 V/V at G) is three to four times
-      the schematic's. Its drawing and cancellation were then reworked
-      (section 5).
+   3. The conveyor's drawing reworked for its supply coupling (ground
+      shields, short PMOS bias nets, XCAN retuned, section 5): 28.5, 39.6 and
+      22.5 dB at tt, ss_cold and ff_hot (CI run of d70f86b), against 26.0,
+      37.7 and 19.3 dB with the first drawing (sim psrr). The extracted
+      conveyor's entry (0.020, 0.011 and 0.044 V/V at G with the first
+      drawing) is three to four times the schematic's, and the Z ripple at
+      the dark current at ff_hot (0.117 nA/mV) is what a retuned XCAN cannot
+      take out together with the 5 uA case. The row stays open after its
+      three attempts.
 
 Settling (settle, at most 400 ns)
    The row is judged at the CS plate (node CPL of the DDS core) against its
@@ -227,7 +231,8 @@ Settling (settle, at most 400 ns)
       1.13 V.
    3. The whole slice (sim settle): 335, 348 and 353 ns at tt, ss_cold and
       ff_hot, with the row bus dipping 64 to 69 mV at the handover and the
-      output peaking at 1.10, 1.06 and 1.15 V. The row is met.
+      output peaking at 1.10, 1.06 and 1.15 V. The row is met, and the CI run
+      of d70f86b gives 332, 346 and 351 ns.
 
 Read noise (noise, at most 1.0 mV)
    The noise bench now holds the DDS leaves in the reset sample with the
@@ -246,8 +251,9 @@ Read noise (noise, at most 1.0 mV)
       1.275 mV against 1.280 mV at ff_hot on a development copy of the deck,
       because the loop bandwidth rises with it. Not kept.
 
-   The figures with the final design are 0.998, 0.675 and 1.271 mV at tt,
-   ss_cold and ff_hot (sim noise). At ff_hot the conveyor is 59 % of the
+   The figures with the final design are 1.001, 0.676 and 1.277 mV at tt,
+   ss_cold and ff_hot (CI run of d70f86b), so the row is missed at tt by
+   1 uV as well. At ff_hot the conveyor is 59 % of the
    power (mirror XMP1/XMP2 about 28 %, amplifier loads about 14 %, sinks and
    their degeneration about 12 %), the replica 23 %, the SC stage 12 % and
    the pixel 5 %. The spectrum is flat near 490 nV/rtHz up to about 1 MHz and
@@ -259,7 +265,8 @@ Read noise (noise, at most 1.0 mV)
 
 Gain spread (gain, at most 0.7 %)
    With the replica referenced to the row's sense node XS, 30 mismatch
-   samples at tt give 0.558 % (sim gain, 30 samples). The conveyor's X offset
+   samples at tt give 0.558 % (sim gain, 30 samples), and 0.607 % in the CI
+   run of d70f86b, whose slice benches start from power-up. The conveyor's X offset
    is 2.39 mV sigma and the replica amplifier's 1.26 mV. A fit of the gain
    against both offsets gives -0.016 %/mV for the X offset, which the XS
    reference cancels, and -0.22 %/mV for the replica's, which accounts for

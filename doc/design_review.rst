@@ -188,9 +188,11 @@ with the conveyor and row mux extracted and the rest schematic.
        the window, which opens 100 ns after PRE opens and after PAZ falls.
      - settle bench at the plate at every corner; readout at every corner;
        noise bench at every corner.
-     - Met on the settle bench: 335, 348 and 353 ns at tt, ss_cold and
-       ff_hot, output peak 1.10, 1.06 and 1.15 V (sim settle). The readout's
-       figures are in the README, from the CI run.
+     - Met: settling 332, 346 and 351 ns and readout pattern error 0.125,
+       0.146 and 0.132 % at tt, ss_cold and ff_hot (CI run of d70f86b); output
+       peak 1.10, 1.06 and 1.15 V on the settle bench (sim settle). At the
+       two ff range crossings the row settles in 418 and 449 ns, which is
+       listed in signoff/pending.
    * - V2
      - A 53 ns plate pole behind a 60 ns G pole settles the plate about
        480 ns after PRE opens, and a bench probing G would not show it.
@@ -210,8 +212,8 @@ with the conveyor and row mux extracted and the rest schematic.
        in the design notes.
      - The foot entry falls from 0.00041 to 0.00076 V/V to under 2e-5 and the
        CONV gate entry from about 0.009 to under 0.0005 (sim supply). The
-       psrr row is still open: the drawn conveyor's own entry (0.020, 0.011
-       and 0.044 V/V at G) dominates. Listed in signoff/pending.
+       psrr row is still open at 28.5, 39.6 and 22.5 dB (CI run of d70f86b):
+       the drawn conveyor's own entry dominates. Listed in signoff/pending.
    * - V4
      - The noise arithmetic stops at G and leaves out the auto-zero kT/C on
        XP and XN and the CS_N side's kT/C.
@@ -221,9 +223,9 @@ with the conveyor and row mux extracted and the rest schematic.
      - noise bench and its script at every corner, with the script's tests of
        each term (unequal capacitors, so a factor of 2 or a swapped term
        fails).
-     - Counted: 147, 147 and 208 uV at ff_hot. Read noise 0.998, 0.675 and
-       1.271 mV at tt, ss_cold and ff_hot (sim noise), so the row is still
-       open at ff_hot and listed in signoff/pending.
+     - Counted: 147, 147 and 208 uV at ff_hot. Read noise 1.001, 0.676 and
+       1.277 mV at tt, ss_cold and ff_hot (CI run of d70f86b), so the row is
+       still open at tt and ff_hot and listed in signoff/pending.
    * - V5
      - A 0.55 kohm unsensed row bus gives a far-end pixel about 2.3 % less
        gain at the top of the swing than a near-end one.

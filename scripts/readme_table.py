@@ -10,7 +10,9 @@ BEGIN = "<!-- results table: written by scripts/readme_table.py -->"
 END = "<!-- end of results table -->"
 CONFIGS = [
     ("safrix", "Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their "
-               "extracted layout (capacitance only) in every slice bench, the rest from the schematic."),
+               "extracted layout (capacitance only) in every slice bench, the rest from the schematic. "
+               "signoff's status reads \"on the schematic\" because these rows are not bound to one "
+               "drawn cell."),
     ("conveyor", "Drawn conveyor and row mux (signoff/conveyor.toml), extracted."),
 ]
 

@@ -25,32 +25,42 @@ layout. The datasheet is doc/datasheet.rst.
 ## Results
 
 <!-- results table: written by scripts/readme_table.py -->
-From `signoff run signoff/safrix.toml, in .ci/run on a clean clone of commit 86f0ad8`; every figure is from the schematic (nothing is drawn yet).
+From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit d70f86b`.
+
+Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their extracted layout (capacitance only) in every slice bench, the rest from the schematic. signoff's status reads "on the schematic" because these rows are not bound to one drawn cell.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole slice at typical: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1496 | %FS | tt | 0.1496 | 0.1496 | met on the schematic |
-| Whole slice at every corner: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 |  | %FS |  |  |  | not measured |
-| Linearity residual of the DDS output over a 1.0 V FD swing below reset: largest deviation from the least-squares line, in % of the output span over that swing | at most 1 | 0.8701 | %FS | ff_hot | 0.2842 | 0.8701 | met on the schematic |
-| Conveyor input resistance at 5 uA input current | at most 500 | 1.2905 | ohm | ff_hot | 0.82641 | 1.2905 | met on the schematic |
-| Row read settled to 0.5 % of its final value, from the row bus switching from precharge to the conveyor | at most 400 | 430.75 | ns | tt | 368.59 | 430.75 | missed on the schematic |
-| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 23.08 | dB | ff_hot | 23.08 | 31.187 | missed on the schematic |
-| Row-to-row gain spread from conveyor and DDS, before calibration (sigma over mean, 0.007 is 0.7 %), mismatch at typical | at most 0.007 | 0.008695 | 1 | tt, sigma/mean of 30 samples | 0.008695 | 0.008695 | missed on the schematic |
-| Read noise referred to FD, excluding FD reset noise; an estimate from .noise | at most 1 | 1.7243 | mV | ss_cold | 1.4391 | 1.7243 | missed on the schematic |
-| Power of the slice from both supplies and all references, averaged over the read sequence | at most 1.1 | 0.73014 | mW | tt | 0.73014 | 0.73014 | met on the schematic |
-| Phase margin of the conveyor's regulation loop with the loaded row bus, over its input current range | at least 60 | 68.732 | deg | ff_hot | 68.732 | 88.871 | met on the schematic |
+| Whole slice at typical: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1254 | %FS | tt | 0.1254 | 0.1254 | met on the schematic |
+| Whole slice at every corner: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1458 | %FS | ss_cold | 0.1254 | 0.1458 | met on the schematic |
+| Linearity residual of the DDS output over a 1.0 V FD swing below reset: largest deviation from the least-squares line, in % of the output span over that swing | at most 1 | 0.104 | %FS | ff_hot | 0.0231 | 0.104 | met on the schematic |
+| Conveyor input resistance at 5 uA input current | at most 500 | 1.6781 | ohm | ff_hot | 1.0098 | 1.6781 | met on the schematic |
+| Row read settled to 0.5 % of its final value, from the row bus switching from precharge to the conveyor | at most 400 | 351.16 | ns | ff_hot | 332 | 351.16 | met on the schematic |
+| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 22.462 | dB | ff_hot | 22.462 | 39.604 | missed on the schematic |
+| Row-to-row gain spread from conveyor and DDS, before calibration (sigma over mean, 0.007 is 0.7 %), mismatch at typical | at most 0.007 | 0.0060662 | 1 | tt, sigma/mean of 30 samples | 0.0060662 | 0.0060662 | met on the schematic |
+| Read noise referred to FD, excluding FD reset noise; an estimate from .noise | at most 1 | 1.277 | mV | ff_hot | 0.6756 | 1.277 | missed on the schematic |
+| Power of the slice from both supplies and all references, averaged over the read sequence | at most 1.1 | 0.731 | mW | tt | 0.731 | 0.731 | met on the schematic |
+| Phase margin of the conveyor's regulation loop with the loaded row bus, over its input current range | at least 60 | 62.34 | deg | ff_hot | 62.34 | 78.269 | met on the schematic |
 | Phase margin of the DDS amplifier's differential loop in its transfer phase | at least 60 | 89.363 | deg | ff_hot | 89.363 | 89.463 | met on the schematic |
 | Phase margin of the DDS amplifier's common-mode loop | at least 45 | 86.918 | deg | ff_hot | 86.918 | 87.004 | met on the schematic |
-| Phase margin of the DDS replica loop that holds the replica's drain at VCX, over its current range | at least 60 | 66.594 | deg | ss_cold | 66.594 | 69.053 | met on the schematic |
-| Time from both supplies ramping up until the conveyor input and the DDS output common mode hold their operating points | at most 20 | 1.9058 | us | ff_hot | 1.9045 | 1.9058 | met on the schematic |
+| Phase margin of the DDS replica loop that holds the replica's drain at VCX, over its current range | at least 60 | 65.258 | deg | ss_cold | 65.258 | 68.512 | met on the schematic |
+| Time from both supplies ramping up until the conveyor input and the DDS output common mode hold their operating points | at most 20 | 2.279 | us | ss_cold | 1.9064 | 2.279 | met on the schematic |
 | Real-number model against the transistors on the DDS output across the FD sweep | at most 1 |  | %FS |  |  |  | not measured |
 | Failures of the self-checking sequencer bench | at most 0 |  | count |  |  |  | not measured |
 | Sequencer outputs still unknown after reset | at most 0 |  | count |  |  |  | not measured |
 | Routing violations of the sequencer after the OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Linearity residual, stretch | at most 0.7 | 0.8701 | %FS | ff_hot | 0.2842 | 0.8701 | missed on the schematic (stretch) |
-| Supply rejection at 1 MHz, stretch | at least 46 | 23.08 | dB | ff_hot | 23.08 | 31.187 | missed on the schematic (stretch) |
+| Linearity residual, stretch | at most 0.7 | 0.104 | %FS | ff_hot | 0.0231 | 0.104 | met on the schematic (stretch) |
+| Supply rejection at 1 MHz, stretch | at least 46 | 22.462 | dB | ff_hot | 22.462 | 39.604 | missed on the schematic (stretch) |
+| Largest voltage across any terminal pair of a 1.8 V device, from power-up through the first column read | at most 1.98 | 2.0877 | V | ff_hot | 2.0877 | 2.0877 | missed on the schematic |
+| Largest voltage across any terminal pair of a 5 V device, from power-up through the first column read | at most 5.5 | 4.714 | V | ff_hot | 4.714 | 4.714 | met on the schematic |
+
+Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input resistance at 5 uA of the drawn conveyor, entered through its drawn row mux on the conveyor switch, extracted | at most 500 | 1.6781 | ohm | ff_hot | 1.0098 | 1.6781 | met |
 <!-- end of results table -->
 
 The rows still open are listed, with their reasons, in signoff/pending.
