@@ -25,7 +25,7 @@ layout. The datasheet is doc/datasheet.rst.
 ## Results
 
 <!-- results table: written by scripts/readme_table.py -->
-From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit d70f86b`.
+From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit 908bc67, whose figures equal those of d70f86b that the datasheet names`.
 
 Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their extracted layout (capacitance only) in every slice bench, the rest from the schematic. signoff's status reads "on the schematic" because these rows are not bound to one drawn cell.
 
