@@ -14,7 +14,7 @@ COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all rtl layout readout bench corners crossings m5 signoff unit test cases clean \
-        $(addprefix bench-,$(CORNERS))
+        sequencer flow model $(addprefix bench-,$(CORNERS))
 
 all: rtl
 
@@ -59,6 +59,22 @@ m5:
 	@mkdir -p build
 	@printf 'include = "signoff/safrix.limits.toml"\n[library]\ncells = []\n[[bench]]\nname = "m5"\ndeck = "benches/m5_sweep.sp"\n' > build/m5.toml
 	for corner in $(CORNERS); do signoff sim build/m5.toml m5 --corner $$corner || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Sequencer and model
+# ------------------------------------------------------------------------------
+
+# self-checking bench and reset test in Icarus, figures in build/sequencer
+sequencer:
+	bash scripts/sequencer.sh
+
+# stock OpenROAD flow on sky130_fd_sc_hd, run in build/flow
+flow:
+	bash scripts/flow.sh
+
+# model fitted at each corner against the transistor slice
+model: rtl layout
+	for corner in $(CORNERS); do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -99,6 +99,19 @@ Redirection inside an ngspice control block
    including a ``shell`` line, so the stress check's generator writes its
    file itself instead of to its standard output.
 
+Read foot switched to VCX without a break
+   At the end of a frame the sequencer went idle one tick after done rose,
+   and its idle word set every FOOTB high at once, so the read column's foot
+   went from ground to VCS in one tick. The self-checking sequencer bench
+   found it (one failure, at tick 841). The idle word now raises FOOTB only
+   where FOOT was already off, which gives the one-tick break.
+
+Model parameters all landing on one name
+   Icarus compares strings in a ``case`` statement as empty values, so every
+   line of the model's parameter file set the first name, VRH, and unknown
+   names were never refused. The model matches the names with an ``if``
+   chain, and an unknown name stops the run.
+
 3 Rows not met on the first slice
 =================================
 

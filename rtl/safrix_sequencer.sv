@@ -118,9 +118,10 @@ module safrix_sequencer #(
         int start;
         next_ctrl = ctrl;
         case (phase)
+            // the read foot opens a tick before its column goes to VCX
             IDLE: begin
                 next_ctrl = '0;
-                for (int c = 0; c < COLS; c++) next_ctrl[FOOTB + c] = 1'b1;
+                for (int c = 0; c < COLS; c++) next_ctrl[FOOTB + c] = !ctrl[FOOT + c];
                 for (int r = 0; r < ROWS; r++) begin
                     next_ctrl[SG + r]  = 1'b1;
                     next_ctrl[PAZ + r] = 1'b1;
