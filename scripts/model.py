@@ -24,6 +24,7 @@ STAIR_START, STAIR_STEP = 2.0e-6, 0.6e-6
 LEAD, PERIOD, HALF = 10.5e-6, 2.5e-6, 1.25e-6
 IDLE_CURRENT = 0.02e-6
 EDGE = 2e-9
+POWER_CURRENT = 5e-6
 SWEEP_FIELDS = ["fd_reset", "fd_signal", "out"]
 
 
@@ -150,10 +151,11 @@ def fit_m5(folder):
 
 def fit_conveyor(folder):
     ngspice(folder, "conveyor", block("conveyor"))
-    data = columns(os.path.join(folder, "conveyor.txt"), 6)
-    row, z, xs = data[:, 0], data[:, 1], data[:, 3]
+    data = columns(os.path.join(folder, "conveyor.txt"), 8)
+    row, z, xs, supply = data[:, 0], data[:, 1], data[:, 3], data[:, 7]
     gain, offset = line(row, z)
-    return {"conv_gain": gain, "conv_iz0": offset, "vxs": float(numpy.mean(xs))}
+    power = -supply_volts("SIGNOFF_VDD") * float(numpy.interp(POWER_CURRENT, row, supply))
+    return {"conv_gain": gain, "conv_iz0": offset, "vxs": float(numpy.mean(xs))}, power
 
 
 def fit_buses(folder):
@@ -189,7 +191,21 @@ def dds_stimulus(folder, m5, vxs, stop):
     pwl = " ".join(f"{t * 1e9:.3f}n {v * 1e6:.6f}u" for t, v in zip(times, values))
     with open(os.path.join(folder, "current.inc"), "w", encoding="utf-8") as handle:
         handle.write(f".param vxs={vxs:.6f} lead={LEAD} P={PERIOD} H={HALF} stop={stop}\n")
-        handle.write(f"Iin vdd in pwl({pwl})\n")
+        handle.write(f"Iin zsup in pwl({pwl})\n")
+
+
+def supply_volts(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise FitError(f"{name} is not set to a voltage")
+
+
+def mean_over(time, wave):
+    """Time average of a waveform on unequal steps."""
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise FitError("no time span to average over")
+    return float(numpy.sum((wave[1:] + wave[:-1]) / 2 * numpy.diff(time)) / (time[-1] - time[0]))
 
 
 def at(time, wave, when):
@@ -200,7 +216,7 @@ def fit_dds(folder, m5, vxs):
     stop = LEAD + len(READ_FD) * PERIOD
     dds_stimulus(folder, m5, vxs, stop)
     ngspice(folder, "dds", block("dds"))
-    data = columns(os.path.join(folder, "dds.txt"), 4)
+    data = columns(os.path.join(folder, "dds.txt"), 6)
     time, gate, out, drain = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     if time[-1] < stop * 0.999:
         raise FitError(f"the DDS run stopped at {time[-1]:.3g} s")
@@ -234,10 +250,15 @@ def fit_dds(folder, m5, vxs):
         outs.append(at(time, out, base + HALF + 1200e-9))
     differences = [r - s for r, s in zip(held_r, held_s)]
     gain, offset = line(differences, outs)
+
+    # supply power over the read pairs after the first
+    reads = time >= LEAD + PERIOD
+    power = {"vdd": -supply_volts("SIGNOFF_VDD") * mean_over(time[reads], data[reads, 4]),
+             "vddh": -supply_volts("SIGNOFF_VDDH") * mean_over(time[reads], data[reads, 5])}
     return {"betar": params[0], "vtr": params[1], "thetar": params[2],
             "vos_rep": float(numpy.mean(stair_drain)) - vxs,
             "g_idle": at(time, gate, LEAD + 350e-9),
-            "tau_g": tau_g, "dds_gain": gain, "dds_offset": offset}, worst
+            "tau_g": tau_g, "dds_gain": gain, "dds_offset": offset}, worst, power
 
 
 def transistor_sweep(folder):
@@ -283,14 +304,16 @@ def fit_all(folder):
     params = {}
     m5, m5_worst = fit_m5(folder)
     params.update(m5)
-    params.update(fit_conveyor(folder))
+    conveyor, conveyor_power = fit_conveyor(folder)
+    params.update(conveyor)
     params.update(fit_buses(folder))
-    dds, replica_worst = fit_dds(folder, m5, params["vxs"])
+    dds, replica_worst, dds_power = fit_dds(folder, m5, params["vxs"])
     params.update(dds)
-    return params, m5_worst, replica_worst
+    power = {"conveyor": conveyor_power, "dds_vdd": dds_power["vdd"], "dds_vddh": dds_power["vddh"]}
+    return params, m5_worst, replica_worst, power
 
 
-def print_card(params, m5_worst, replica_worst):
+def print_card(params, m5_worst, replica_worst, power):
     print(f"m5_beta_ua_per_v2 = {params['beta5'] * 1e6:.4f}")
     print(f"m5_vt_v = {params['vt5']:.4f}")
     print(f"m5_theta_per_v = {params['theta5']:.4f}")
@@ -308,6 +331,9 @@ def print_card(params, m5_worst, replica_worst):
     print(f"dds_gain = {params['dds_gain']:.5f}")
     print(f"dds_offset_v = {params['dds_offset']:.5f}")
     print(f"tau_g_ns = {params['tau_g']:.2f}")
+    print(f"conveyor_power_uw = {power['conveyor'] * 1e6:.2f}")
+    print(f"dds_power_vdd_uw = {power['dds_vdd'] * 1e6:.2f}")
+    print(f"dds_power_vddh_uw = {power['dds_vddh'] * 1e6:.2f}")
 
 
 def main(argv):
@@ -322,7 +348,7 @@ def main(argv):
             return 1
     folder = os.environ["SIGNOFF_DIR"]
     try:
-        params, m5_worst, replica_worst = fit_all(folder)
+        params, m5_worst, replica_worst, power = fit_all(folder)
         if card:
             points = card_points()
             model = model_sweep(folder, params, points)
@@ -337,7 +363,7 @@ def main(argv):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print_card(params, m5_worst, replica_worst)
+    print_card(params, m5_worst, replica_worst, power)
     print(f"full_scale_v = {span:.5f}")
     if not card:
         print(f"agreement_pct = {pct:.4f}")

@@ -121,3 +121,16 @@ def test_command_needs_signoff_environment():
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert "agreement_pct" not in result.stdout
+
+
+# time average
+
+def test_mean_over_unequal_steps():
+    time = numpy.array([0.0, 1.0, 1.5, 4.0])
+    wave = 2.0 * time
+    assert model.mean_over(time, wave) == pytest.approx(4.0, abs=1e-12)
+
+
+def test_mean_over_needs_a_span():
+    with pytest.raises(model.FitError):
+        model.mean_over(numpy.array([1.0]), numpy.array([2.0]))

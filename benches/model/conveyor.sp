@@ -21,7 +21,7 @@ Ix row 0 dc 1u
 .control
 set num_threads=1
 dc Ix 0.2u 9.2u 0.25u
-wrdata conveyor.txt i(Vz) v(xs) v(x)
+wrdata conveyor.txt i(Vz) v(xs) v(x) i(Vdd)
 .endc
 
 .end

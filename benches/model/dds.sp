@@ -11,8 +11,9 @@
 Xdds in xs outp outn vcm vcx vref ibias paz pr ps vdd vddh 0 safrix_dds
 .include current.inc
 
-* supplies and references, ramped
+* supplies and references, ramped; the Z current has its own supply
 Vdd   vdd   0 dc {vdd} pwl(0 0 0.5u {vdd})
+Vzs   zsup  0 dc {vdd}
 Vddh  vddh  0 dc {vddh} pwl(0 0 0.5u {vddh})
 Vxs   xs_src   0 dc {vxs} pwl(0 0 0.5u {vxs})
 Rxs   xs_src   xs 100
@@ -42,7 +43,7 @@ Con outn 0 0.5p
 set num_threads=1
 set wr_singlescale
 run
-wrdata dds.txt v(xdds.g) v(outp)-v(outn) v(in)
+wrdata dds.txt v(xdds.g) v(outp)-v(outn) v(in) i(Vdd) i(Vddh)
 .endc
 
 .end
