@@ -14,7 +14,7 @@ COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all rtl layout readout bench corners crossings m5 signoff unit test cases clean \
-        sequencer flow model $(addprefix bench-,$(CORNERS))
+        sequencer flow model crosstalk plots $(addprefix bench-,$(CORNERS))
 
 all: rtl
 
@@ -75,6 +75,22 @@ flow:
 # model fitted at each corner against the transistor slice
 model: rtl layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Datasheet records
+# ------------------------------------------------------------------------------
+
+# column-bus crosstalk at every corner, in build/crosstalk_CORNER
+crosstalk: rtl layout
+	@mkdir -p build
+	@printf 'include = "signoff/safrix.toml"\n[[bench]]\nname = "crosstalk"\ndeck = "benches/crosstalk.sp"\npost = "python3 scripts/crosstalk.py"\nminutes = 25\n' > build/crosstalk.toml
+	for corner in $(CORNERS); do signoff sim build/crosstalk.toml crosstalk --corner $$corner --out build/crosstalk_$$corner || exit 1; done
+
+# datasheet plots from sign-off run folders, named in each caption
+PLOT_RUNS ?= build/signoff/safrix
+RUN_NAME  ?= working tree
+plots: layout
+	$(PYTHON) scripts/plots.py --run "$(RUN_NAME)" --klayout-python $(KLAYOUT_PYTHON) $(PLOT_RUNS)
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -105,6 +105,7 @@ ac dec 10 10k 1g
 noise v(xcore.cpl, xp) Vfd dec 20 10k 1g 1
 * the integrated plot is the current one after the analysis
 print all > noise_parts.txt
+wrdata noise_spectrum.txt noise4.onoise_spectrum
 .endc
 
 .end

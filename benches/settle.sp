@@ -76,6 +76,7 @@ let settle_ns = worst
 let row_dip_mv = dip
 let output_peak_v = top
 print settle_ns row_dip_mv output_peak_v
+wrdata settle_row0.txt v(sp0) v(sc0) v(pr0) v(ps0) v(xslice.xdds0.xcore.cpl) v(xslice.xdds0.g)
 .endc
 
 .end
