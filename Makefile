@@ -14,7 +14,7 @@ COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all rtl layout readout bench corners crossings m5 signoff unit test cases clean \
-        sequencer flow model crosstalk plots $(addprefix bench-,$(CORNERS))
+        sequencer flow model crosstalk plots records transfer frame $(addprefix bench-,$(CORNERS))
 
 all: rtl
 
@@ -92,12 +92,29 @@ RUN_NAME  ?= working tree
 plots: layout
 	$(PYTHON) scripts/plots.py --run "$(RUN_NAME)" --klayout-python $(KLAYOUT_PYTHON) $(PLOT_RUNS)
 
+# model records, too long for CI, in build/records
+RECORDS := build/records
+
+records: transfer frame
+
+transfer: layout
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) model_card --corner $$corner --out $(RECORDS)/card_$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/records.py transfer --cards $(RECORDS)/card --out $(RECORDS)
+
+frame: layout
+	signoff sim $(CONFIG) model_card --corner tt --out $(RECORDS)/card_tt
+	signoff sim $(CONFIG) gain --corner tt --samples 30 --out $(RECORDS)/gain
+	$(PYTHON) scripts/records.py frame --cards $(RECORDS)/card --gain $(RECORDS)/gain --out $(RECORDS)
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/records_cases.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

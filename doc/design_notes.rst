@@ -422,3 +422,76 @@ rises. A bench of that gate alone at ff_hot shows the node at 0.38 V at its
 lowest with a 50 ps step, at 0.40 V with the tolerance at 1 and the usual
 step, and at -1.7 V with the tolerance at 7, so the jump is numerical. The
 stress bench therefore runs with the tolerance at 1.
+
+8 Model, sequencer and flow
+===========================
+
+The real-number model (rtl/safrix_slice_model.sv) is driven by the
+sequencer's own control word. Pixels change state only at control edges: a
+photodiode integrates its photocurrent on 15 fF while its transfer gate is
+off, RST writes the column's VRST level into FD and into any photodiode whose
+gate is open, and a transfer shares the charge of the photodiode and FD. The
+buses, conveyors and DDS stages move in 2 ns steps. M5 follows the triode law
+with a mobility term, beta (VGS - VT - VDS/2) VDS / (1 + theta (VGS - VT)),
+with its source on the column bus (the foot and wire resistance times the
+currents of the read row and the row on PRE) and its drain at XS less the
+unsensed row-bus drop. The conveyor gives Z = gain X + a standing error, the
+replica inverts the same law with its own fit and its drain at XS plus the
+amplifier's offset, G settles with one time constant, and the DDS output is
+gain (G at PR - G at PS) + offset.
+
+Every parameter comes from block runs that the command bench makes at its
+corner through the netlist signoff gives it, so the conveyor and row mux are
+extracted there too: M5 alone swept in FD at two drain levels, the row mux and
+conveyor swept in row current, the two buses at 5 uA, and the DDS stage fed a
+staircase of Z currents (replica law and time constant) and then read pairs
+(DDS gain and offset). The bench ``model`` then runs the transistor slice over
+the linearity bench's FD sweep and the model over the same FD pairs in Icarus,
+and prints the largest output difference in % of the output span.
+``model_card`` makes the fits and the model alone, for the card and the
+project's full-scale row. The agreement from the runs made while building
+(``signoff sim``, commit b75f0e8) is given in the next table.
+
+=========  ==========  ==========================================================
+Corner     Agreement   Largest difference
+=========  ==========  ==========================================================
+tt         0.140 %FS   1.44 mV at mid swing
+ss_cold    0.135 %FS
+ff_hot     0.401 %FS   4.0 mV at mid swing, the model low by a bow over the sweep
+=========  ==========  ==========================================================
+
+At ff_hot the difference is a bow, largest at mid swing. The model is most
+sensitive there to the conveyor's gain (1.004 at ff_hot; the agreement becomes
+0.70 % with the gain set to 1) and to the column resistance (0.73 % with it
+at zero), and a fit of M5 at the lower drain level alone gives 0.34 %. The
+bow was not traced further, and it leaves 0.6 % of the limit.
+
+While building the model, the FD probe read 1.807 V at the reset sample at
+tt, against the 1.7 V of VRH that the read sequence writes. A run of the
+linearity deck's first 7 us shows why: FD falls to 1.642 V as RST releases
+(58 mV of charge injection from M0), then rises 0.165 V as its row bus goes
+from ground to 0.4 V, through the gate capacitance of M5 (0.42 of the bus
+step). The reads see FD at that raised level, and the linearity and model
+benches take FD as probed, so neither figure is affected. The same run traced
+the output peaks that the linearity bench shows in its second settling pair
+at ss_cold: those pairs start at 1 us, before the conveyor has started and
+while the filtered CONV gate level is still rising, so the row bus falls to
+ground with CONV on (0.03 V at 1.5 us at tt) and recovers by 3.4 us. The
+measured pairs start at 6 us.
+
+The self-checking sequencer bench (benches/safrix_sequencer_tb.sv) runs the
+sequencer with the model through one frame. It checks every rule of the read
+sequence (one-hot row mux apart from the one-tick PRE/CONV overlap, one-tick
+breaks into and out of GND and between the feet, TX only on the selected
+column, the sample windows after settling and PAZ low through each signal
+sample, the read order and done) and reads a pattern of 16 photocurrents
+through the model, each read against a straight line through its row within
+2 % of full scale. It found the idle word's foot fault of section 2. The
+reset test (benches/safrix_sequencer_reset_tb.sv) checks every output bit
+for x or z after reset, with the clock running and with it stopped.
+
+The flow script (scripts/flow.sh, flow/) takes the sequencer through the
+stock OpenROAD flow on sky130_fd_sc_hd with CORNERS = slow fast, the 5 %
+derate in the SDC and a 0.1 ns hold margin, because the SDC that the flow
+writes between steps drops the derates. It then times the routed design at
+each corner alone, with only that corner's Liberty loaded.

@@ -157,7 +157,7 @@ module frame_tb #(
         // must be taken before PAZ starts the next auto-zero.
         always @(negedge ctrl[PS + r]) begin
             int column, diode;
-            real swing, seconds, aimed;
+            real swing, seconds, share, aimed;
             column = selected_column();
             if (rst_n && column >= 0) begin
                 if (transfer_gate / PDS != column)
@@ -166,7 +166,8 @@ module frame_tb #(
                 diode = transfer_gate % PDS;
                 swing = fd_reset[r] - model.fd_of(r, column);
                 seconds = integration * 1e-9;
-                aimed = light[r][column][diode] * seconds / (model.c_fd + model.c_pd);
+                share = model.c_pd / (model.c_fd + model.c_pd);
+                aimed = light[r][column][diode] * seconds * share / model.c_pd;
                 #(CAPTURE_NS);
                 if (ctrl[PAZ + r]) $fatal(1, "row %0d auto-zero began before the output was taken", r);
                 if (!calibrating) begin
