@@ -9,7 +9,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 IVERILOG ?= iverilog
 
-RTL     := rtl/safrix_sequencer.sv rtl/safrix_sequencer_cosim.sv
+RTL     := rtl/safrix_sequencer.sv rtl/safrix_sequencer_cosim.sv rtl/safrix_ctrl.svh
 COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
@@ -26,7 +26,7 @@ rtl: $(COSIM)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $(RTL)
+	$(IVERILOG) -g2012 -I rtl -o $@ $(filter %.sv,$(RTL))
 
 # ------------------------------------------------------------------------------
 # Drawn conveyor and row mux

@@ -10,19 +10,8 @@ module safrix_sequencer_tb;
     localparam int ROWS   = 2;
     localparam int COLS   = 2;
     localparam int PDS    = 4;
-    localparam int WIDTH  = 30;
-    localparam int COLSEL = 0;
-    localparam int FOOT   = COLSEL + COLS;
-    localparam int FOOTB  = FOOT + COLS;
-    localparam int RST    = FOOTB + COLS;
-    localparam int TX     = RST + ROWS;
-    localparam int SG     = TX + COLS * PDS;
-    localparam int SP     = SG + ROWS;
-    localparam int SC     = SP + ROWS;
-    localparam int SK     = SC + ROWS;
-    localparam int PAZ    = SK + ROWS;
-    localparam int PR     = PAZ + ROWS;
-    localparam int PS     = PR + ROWS;
+    `include "safrix_ctrl.svh"
+    localparam int WIDTH  = CTRL_WIDTH;
     localparam int PIXELS = ROWS * COLS * PDS;
 
     // run, in 50 ns ticks

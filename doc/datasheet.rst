@@ -17,8 +17,10 @@ sample and a signal sample.
 
 The slice is two by two super pixels with two conveyors and two DDS stages.
 The other 126 super pixels of each row and 48 rows of each column are lumped
-bus loads with real native devices. The readout sequencer is synthesisable
-SystemVerilog on a 20 MHz clock.
+bus loads with real native devices. A synthesisable SystemVerilog sequencer
+on a 20 MHz clock drives every control, and a real-number SystemVerilog model
+of the slice, fitted from block runs at each corner, carries the records that
+are too long for transistor runs.
 
 .. code-block:: text
 
@@ -26,12 +28,35 @@ SystemVerilog on a 20 MHz clock.
                 |          |                 |      GND PRE CONV    (XS senses      |
               M0 reset    COL              row load                 the bus side)   |
                 |          |             (126 SP)                                   v
-   VRST -- column mux    foot: GND or VCX                 replica M5R (triode, drain at VCX)
+   VRST -- column mux    foot: GND or VCX                 replica M5R (triode, drain at XS)
           (VRH | GND)    col load (48 rows)                 gate G ~ FD --> SC DDS --> OUTP/OUTN
    RST, TX from bootstrapped drivers (about 1.35 x VDDH)
 
-2 Supplies, references and device split
-=======================================
+2 Pins
+======
+
+The slice (cells/safrix_slice.spice) has the pins in the next table. Controls
+are 1.8 V logic levels from the sequencer; the slice buffers, level-shifts or
+bootstraps each of them.
+
+=====================================  =========  ==========================================
+Pin                                    Kind       Function
+=====================================  =========  ==========================================
+VDD, VDDH, VSS                         supply     1.8 V, 3.3 V and ground
+VRH, VCX, VCS, PRE, CAL, VCM, VREF     reference  see section 3
+IBC0, IBC1, IBD0, IBD1                 bias       conveyor and DDS bias currents, one a row
+COLSEL0, COLSEL1                       control    column c's reset-drain bus to VRH, else ground
+FOOT0, FOOT1, FOOTB0, FOOTB1           control    column source bus to ground or to VCS
+RST0, RST1                             control    reset of every FD on a row (bootstrapped)
+TX01 .. TX04, TX11 .. TX14             control    transfer gate k of column c (bootstrapped)
+SG, SP, SC, SK (0 and 1)               control    row bus to ground, precharge, conveyor or CAL
+PAZ, PR, PS (0 and 1)                  control    DDS auto-zero, reset sample, signal sample
+PD001 .. PD114                         analog     photodiode nodes (bench photocurrents)
+OUTP0, OUTN0, OUTP1, OUTN1             output     DDS outputs of rows 0 and 1, 0.5 pF next stage
+=====================================  =========  ==========================================
+
+3 Supplies, references and power
+================================
 
 The slice runs from two supplies, and every reference and bias comes from
 outside. They are listed in the next table.
@@ -43,21 +68,49 @@ VDD        1.8 V +-10 %    conveyors, OTAs, switches, buffers and logic
 VDDH       3.3 V +-10 %    replica amplifiers, 5 V DDS input switches, level shifters,
                            bootstrapped RST and TX drivers
 VRH        1.7 V           FD reset level on the column reset-drain bus
-VCX        0.4 V           conveyor reference and replica drain level
+VCX        0.4 V           conveyor reference
 VCS, PRE   0.4 V           unselected column sources, row precharge
+CAL        0.4 V           calibration input, off in normal reads
 VCM        0.9 V           DDS output common mode
 VREF       0.5 V           DDS charge step that centres the output
 IBC        3 uA            conveyor bias, one a row
 IBD        10 uA           DDS bias, one a row
 =========  ==============  ===========================================================
 
+At typical the slice draws 0.731 mW averaged over its read sequence, of which
+0.729 mW comes from the two supplies and 2.1 uW from the references (bench
+readout, CI run of CIRUN, schematic with the conveyor and row mux
+extracted). The split by block in the next table comes from the model card's
+block runs at each corner (bench model_card, same CI run): the conveyor with
+5 uA of row current, and the DDS stage averaged over its read pairs. The
+remainder of the slice total at tt, about 7 uW, is the bootstrapped drivers,
+level shifters, buffers and the filtered gate level. The block runs hold each
+block in one state, so the split is an estimate.
+
+================================  ========  =========  ========
+Block, one a row                  tt        ss_cold    ff_hot
+================================  ========  =========  ========
+Conveyor and row mux, VDD (uW)    59.1      52.5       65.7
+DDS stage, VDD (uW)               95.3      79.0       109.7
+DDS stage, VDDH (uW)              206.3     163.3      246.7
+================================  ========  =========  ========
+
+In the full array at ff_hot, VCS also supplies the leakage of the grounded
+rows into the unselected column buses, estimated by hand at about 0.14 mA
+(6,200 devices at about 22 nA).
+
+4 Device split
+==============
+
 The devices are split by the voltage they see. M5 and the replica are the
 kit's native 5 V NMOS (nfet_05v0_nvt), so M5 conducts across the whole FD
 swing. M0 and the transfer gates are 5 V NMOS with gates driven to about
 1.35 x VDDH, because M0 passes 1.7 V hard only with its gate above 3.3 V at
 ss_cold. The replica's gate reaches VRH, above VDD at ss_cold, so the replica
-amplifier and the CS_P sampling switch are 5 V devices on VDDH. The conveyors,
-row muxes, feet and the OTA behind the sampling capacitors are 1.8 V devices.
+amplifier's tail, cascodes and output stage and the CS_P sampling switch are
+5 V devices on VDDH, while its input pair and loads stay below 1.7 V and are
+1.8 V devices. The conveyors, row muxes, feet and the OTA behind the sampling
+capacitors are 1.8 V devices.
 
 The CONV switch gates and the column foot gates are static through a read,
 so their buffers run from a filtered copy of VDD (safrix_gatesupply, 80 kohm
@@ -65,7 +118,7 @@ and 10 pF, then 400 kohm and 2 pF), which keeps supply ripple off the row bus
 and the column source. The filtered level reaches 1.78 V about 10 us after
 power-up at tt, and the first access starts after 6.9 us.
 
-3 Why the DDS is differential
+5 Why the DDS is differential
 =============================
 
 The DDS subtracts two samples taken up to 32.5 us apart in the full array, on
@@ -76,8 +129,15 @@ swing that fits in VDD at ss_cold. The CS_N side samples VREF at the reset
 sample and ground at the signal sample, which puts the dark output near
 -0.5 V and a 1.0 V FD swing near +0.5 V.
 
-4 Read sequence
-===============
+The runs show it in two figures. Over the linearity bench at tt, OUTP spans
+0.551 to 1.145 V and OUTN 0.617 to 1.079 V, unequal ranges whose common part
+the difference rejects, while the difference stays within 0.023 % of a
+straight line (bench linearity). The DDS stage alone gives a differential offset of
+-0.5004 V against the designed -0.5 V charge step and a gain of 1.0006 from G
+(bench model_card).
+
+6 Read sequence and frame rate
+==============================
 
 A read of column c and photodiode k runs as follows, with one 50 ns tick as
 the unit.
@@ -104,7 +164,40 @@ slice reads its 16 photodiodes in 37 us after a 5.2 us initial reset, in
 which the DDS auto-zero toggles 50 times so its common-mode feedback settles
 before the first read.
 
-5 Bus loading and column-bus crosstalk
+Note that FD does not sit at VRH during a read. It falls 58 mV as RST
+releases, from M0's charge injection, and rises 0.165 V as its row bus goes
+from ground to 0.4 V, through the gate capacitance of M5, so the reset sample
+sees about 1.807 V at tt (linearity deck, first 7 us). The linearity and
+model benches take FD as probed.
+
+The sequencer (rtl/safrix_sequencer.sv) drives a 30-bit control word,
+registered on the clock, in the order of the next table.
+
+==========  =======  ====================================================
+Bits        Field    Meaning
+==========  =======  ====================================================
+0 to 1      COLSEL   column reset-drain bus to VRH
+2 to 3      FOOT     column source bus to ground
+4 to 5      FOOTB    column source bus to VCS
+6 to 7      RST      row reset
+8 to 15     TX       transfer gate, column times 4 plus photodiode
+16 to 17    SG       row bus to ground
+18 to 19    SP       row bus to precharge
+20 to 21    SC       row bus to the conveyor
+22 to 23    SK       row bus to CAL
+24 to 25    PAZ      DDS auto-zero
+26 to 27    PR       reset sample window
+28 to 29    PS       signal sample window
+==========  =======  ====================================================
+
+Through the stock OpenROAD flow on sky130_fd_sc_hd (scripts/flow.sh), the
+sequencer synthesises to 382 cells and routes with no violation, with
+3,577 um2 of cells at 49 % utilisation. Its
+worst setup or hold slack with a 5 % derate is 0.705 ns at the slow corner
+(ss, 100 C, 1.60 V) and 0.235 ns at the fast corner (ff, -40 C, 1.95 V), both
+hold checks, against a 50 ns clock.
+
+7 Bus loading and column-bus crosstalk
 ======================================
 
 The bus loads are wire estimates with the kit's resistor models and MIM
@@ -124,20 +217,36 @@ TX       1.0 mm    0.4 kOhm   0.2 pF    two super pixels
 RST      2.56 mm   0.55 kOhm  0.4 pF    two super pixels
 =======  ========  =========  ========  ================================================
 
-While a row is read, the next row waits on PRE, so the selected column carries
-two pixel currents through its source bus and foot. The drop that the second
-current makes across the shared 0.2 kOhm wire and the foot appears at the read
-pixel's source, which is column-bus crosstalk. By hand it is about 3 mV at the
-top of the swing (12 uA through about 0.24 kOhm); it is part of every
-transistor run of the slice but has not been measured on its own. The feet of unselected
-columns hold their source buses at VCS, so unselected M5 on the read row have
-no drain-source voltage and add neither current nor shot noise to the
-conveyor. In the full array at ff_hot the leakage of the GND rows into those
-buses is estimated by hand at about 0.14 mA (6,200 devices at about 22 nA),
-which VCS must supply; the slice's own VCS current is part of its power
-figure.
+The source bus, its foot and the other readout devices on the read column
+give about 0.2 kohm from the read pixel's source to ground (model card: 198,
+203 and 191 ohm at tt, ss_cold and ff_hot). While a row is read, the next row
+waits on PRE, so the selected column carries both pixel currents, and the
+drop of the second raises the read pixel's source. The crosstalk bench
+(benches/crosstalk.sp, ``make crosstalk``) reads pixel (0, 0) at mid swing
+while the pixel of row 1 on the same column goes from dark to a 1.0 V swing
+between the reset and signal reads, as it does in a real frame. Its results
+are given in the next table (runs build/crosstalk_CORNER at commit 7340243,
+schematic with the conveyor and row mux extracted).
 
-6 Drawn conveyor and row mux
+==============================================  ========  =========  ========
+Figure                                          tt        ss_cold    ff_hot
+==============================================  ========  =========  ========
+Read output change, %FS per 1.0 V of row 1      -0.465    -0.581     -0.394
+Column source change (mV)                       -1.57     -2.30      -1.21
+FD of the read pixel, following its source (mV) 0.90      1.31       0.67
+==============================================  ========  =========  ========
+
+FD follows the column through M5's gate capacitance, which takes back a part
+of the drop. A neighbour that stays bright through both reads also lowers the
+read row's gain, by 0.68 % at tt in the model (FD of row 1 at the reset level
+against ground), because the static drop shortens the read pixel's
+drain-source voltage. The model gives -0.50 %FS per volt for the case of the
+table at tt, against -0.465 % on transistors. Per-row gain calibration cannot
+remove either part, because both follow the neighbour's signal. The feet of
+unselected columns hold their source buses at VCS, so unselected M5 on the
+read row have no drain-source voltage and add neither current nor noise.
+
+8 Drawn conveyor and row mux
 ============================
 
 The row conveyor and its row mux are drawn by one klayout.db script
@@ -146,20 +255,24 @@ extracted layout (capacitance only). Conveyors alternate on the two sides of
 the array, so the cell fits within two super-pixel rows. The drawn cells are
 given in the next table.
 
-===============  =================  ==================================================
-Cell             Size               Matching
-===============  =================  ==================================================
-safrix_conveyor  402.9 x 36.7 um    input pair and mirror common-centroid with
-                                    dummies, cascodes interdigitated, sinks beside
-                                    their reference, serpentine res_high_po with
-                                    dummies, XS between ground tracks under a
-                                    metal-3 cover, PMOS bias beside its mirror
-safrix_rowmux    17.2 x 8.7 um      six nfet switches in one row, the changeover
-                                    inverter's pfet in its own well
-===============  =================  ==================================================
+===============  ====================  =============================================
+Cell             Size and area         Matching
+===============  ====================  =============================================
+safrix_conveyor  402.9 x 36.7 um,      input pair and mirror common-centroid with
+                 14,786 um2            dummies, cascodes interdigitated, sinks
+                                       beside their reference, serpentine
+                                       res_high_po with dummies, XS between ground
+                                       tracks under a metal-3 cover, PMOS bias
+                                       beside its mirror
+safrix_rowmux    17.2 x 8.7 um,        six nfet switches in one row, the
+                 150 um2               changeover inverter's pfet in its own well
+===============  ====================  =============================================
 
-.. image:: safrix_core.png
+.. image:: plots/cell_conveyor.png
    :width: 100%
+
+.. image:: plots/cell_rowmux.png
+   :width: 50%
 
 Both cells pass the kit's KLayout rules, Magic's full rules and LVS. The
 extracted poly resistors read 2 to 5 % above their drawn values, one contact
@@ -168,14 +281,87 @@ head for each serpentine segment. The cancellation capacitor at the mirror
 the first stage of the schematic was removed, because the drawing couples as
 much from VDD by itself.
 
-7 Performance
-=============
+9 Model
+=======
+
+The real-number model (rtl/safrix_slice_model.sv) is driven by the
+sequencer's control word and reads like its equations. A photodiode
+integrates on c_pd while its gate is off, RST writes the column's VRST level,
+and a transfer shares the photodiode's and FD's charge. M5 follows
+beta (VGS - VT - VDS/2) VDS / (1 + theta (VGS - VT)) with its source on the
+column bus (column resistance times the currents of the read row and the row
+on PRE) and its drain at XS less the row bus drop. The conveyor gives
+Z = gain X + standing error, the replica inverts the same law with its own
+fit and its drain at XS plus its amplifier's offset, G settles with one time
+constant, and the DDS output is gain (G at PR - G at PS) + offset. Each
+corner's card is fitted from block runs through the corner's netlist (bench
+model_card; conveyor and row mux extracted) and given in the next table.
+
+===============================  ========  =========  ========
+Parameter                        tt        ss_cold    ff_hot
+===============================  ========  =========  ========
+M5 beta (uA/V2)                  22.30     29.62      18.69
+M5 VT (V)                        0.041     0.147      -0.053
+M5 theta (1/V)                   0.070     0.059      0.083
+Replica beta (uA/V2)             22.22     29.40      18.66
+Replica VT (V)                   0.038     0.143      -0.057
+Replica amplifier offset (mV)    0.92      0.49       1.52
+Conveyor gain                    1.0009    1.0002     1.0040
+Conveyor standing error (nA)     -0.56     0.21       -2.55
+XS (V)                           0.3998    0.3999     0.3996
+Column resistance (ohm)          198.0     203.2      190.9
+Row bus resistance (ohm)         59.6      54.5       58.5
+DDS gain                         1.0006    1.0005     1.0011
+DDS offset (V)                   -0.5004   -0.5009    -0.5000
+G time constant (ns)             39.5      27.5       48.5
+Full scale, model (V)            0.988     0.987      0.991
+Agreement with transistors       0.140     0.135      0.401
+(%FS, bench model)
+===============================  ========  =========  ========
+
+The agreement is the largest difference of the DDS output between the model
+and the transistor slice over the linearity bench's FD sweep, at the FD
+levels the transistors show (CI run of CIRUN). At ff_hot it is a bow over
+the sweep, 4 mV at mid swing.
+
+Records too long for transistor runs use the model with the card of their
+corner, at a 10 ns step (``make transfer``, ``make frame``; results in
+build/records, from the model at commit 6bce2ea). The transfer curve at
+0.5 mV steps over the 1.0 V swing (2001 points) gives the next table. Its
+differential non-linearity follows the slope of the residual, not single
+steps.
+
+=========  ==========  ===================  =========
+Corner     Full scale  Residual from line   DNL
+=========  ==========  ===================  =========
+tt         0.9878 V    0.112 %FS            0.69 %
+ss_cold    0.9863 V    0.168 %FS            1.02 %
+ff_hot     0.9910 V    0.081 %FS            0.49 %
+=========  ==========  ===================  =========
+
+A whole 100 by 256 frame is read at tt as 25 strips of two super-pixel rows,
+each strip by the sequencer at 128 columns. Each row has a gain factor and an
+offset drawn with a fixed seed from the 30-sample mismatch run at tt (0.61 %
+and 6.45 mV sigma). The scene is a horizontal gradient with three bright
+squares and one dark square, and each photodiode integrates from the initial
+reset to its own transfer, so the read order also shows as a ramp and a 2 by
+2 texture. The raw frame has a row offset sigma of 0.68 %FS and a row gain
+sigma of 0.84 %FS. After a two-point calibration of each row (dark and
+0.8 V) the worst error is 0.45 %FS, set by the column-bus crosstalk of the
+row waiting on PRE; rows read without a row on PRE reach 0.11 %FS.
+
+.. image:: plots/frame.png
+   :width: 100%
+
+10 Performance
+==============
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-d70f86b). The conveyor and row mux are simulated from their extracted layout
-(capacitance only) and every other block from its schematic. No figure comes
-from the model. The corners are given in the next table.
+CIRUN). The conveyor and row mux are simulated from their extracted layout
+(capacitance only) and every other block from its schematic. The model row
+compares the model with that transistor slice, and the full-scale row is the
+model's own. The corners are given in the next table.
 
 =========  ======  =======  =====  ==================
 Corner     VDD     VDDH     Temp   Process, R and C
@@ -204,39 +390,61 @@ DDS loop margin             >= 60 deg     89.4      89.5       89.4      met
 CMFB loop margin            >= 45 deg     86.9      87.0       86.9      met
 Replica loop margin         >= 60 deg     67.5      65.3       68.5      met
 Start-up                    <= 20 us      1.91      2.28       2.00      met
+Model agreement             <= 1 %FS      0.140     0.135      0.401     met
+Sequencer bench failures    0             0                              met
+Unknown outputs at reset    0             0                              met
+Flow routing violations     0             0                              met
+Slack, slow corner          >= 0 ns       0.705                          met
+Slack, fast corner          >= 0 ns       0.235                          met
+Full scale (model)          0.9 to 1.1 V  0.988     0.987      0.991     met
 1.8 V device stress         <= 1.98 V                          2.09      open
 5 V device stress           <= 5.5 V                           4.71      met
 ==========================  ============  ========  =========  ========  ========
 
 The linearity stretch target of 0.7 % is met at every corner, and the
-supply-rejection stretch target of 46 dB is missed at every corner. The two
-device stress rows are the project's own and are judged at ff_hot. The
-model, the sequencer bench and the sequencer's flow are not built yet.
+supply-rejection stretch target of 46 dB is missed at every corner. The
+full-scale and device-stress rows are the project's own. The sequencer rows
+are judged once, because no analog corner bears on them.
 
-At typical the slice draws 0.731 mW over the read sequence. Supply rejection
-is limited by the drawn conveyor's own supply entry, and read noise at ff_hot
-by the conveyor's mirror, loads and standing-current sinks (design notes).
+Supply rejection is limited by the drawn conveyor's own supply entry, and
+read noise at ff_hot by the conveyor's mirror, loads and standing-current
+sinks (design notes).
 
-8 Verification
-==============
+The DDS output and its residual over the linearity bench's sweep are plotted
+below, with the noise density at the sampled plate and a row settling (CI
+run of CIRUN, schematic with the conveyor and row mux extracted).
 
-Every figure comes from ngspice with the kit's models, run by signoff. The
-conveyor and row mux are simulated from their extracted layout (capacitance
-only) in every slice bench, and the other blocks from their schematics, with
-junction areas on every device and estimated wire loads. No figure comes from
-the model, which is not built yet. The slice benches start from power-up with
-every node at zero, and the photocurrents start after the initial reset. The
-read noise is an estimate from .noise across the sampling capacitor, with the
-SC stage's kT/C terms added, because ngspice has no periodic noise analysis.
-The noise, stability and supply benches hold the SC common-mode node at its
-operating point with a 1 Gohm servo, because the SC common-mode feedback
-holds it only by charge. The benches are listed in the next table.
+.. image:: plots/linearity_output.png
+   :width: 70%
+
+.. image:: plots/linearity_residual.png
+   :width: 70%
+
+.. image:: plots/noise_plate.png
+   :width: 70%
+
+.. image:: plots/settle_row.png
+   :width: 70%
+
+11 Verification
+===============
+
+Every transistor figure comes from ngspice with the kit's models, run by
+signoff. The conveyor and row mux are simulated from their extracted layout
+(capacitance only) in every slice bench, and the other blocks from their
+schematics, with junction areas on every device and estimated wire loads.
+The slice benches start from power-up with every node at zero, and the
+photocurrents start after the initial reset. The read noise is an estimate
+from .noise across the sampling capacitor, with the SC stage's kT/C terms
+added, because ngspice has no periodic noise analysis. The noise, stability
+and supply benches hold the SC common-mode node at its operating point with a
+1 Gohm servo, because the SC common-mode feedback holds it only by charge.
+The benches are listed in the next table.
 
 =============  ===========================================================================
 Bench          What it runs
 =============  ===========================================================================
-readout        the whole slice with the sequencer in Icarus through d_cosim, 16 reads,
-               and the largest voltage across every 1.8 V and 5 V device from power-up
+readout        the whole slice with the sequencer in Icarus through d_cosim, 16 reads
 linearity      21 FD levels written through M0 from the VRST bus, FD probed directly
 settle         sequencer timing, eight accesses at the top and bottom of the swing,
                precharge 5 mV above and below VCX, judged at the CS plate
@@ -246,11 +454,33 @@ noise          .noise of one row across CS in the reset sample, two samples plus
 stability      conveyor loop with the row mux and bus, replica, DDS and CMFB loops
 startup        supplies ramped from zero, conveyor input and output common mode
 conveyor_rin   conveyor input resistance at 5 uA through the row mux, X and Z ripple
+stress         largest voltage across every 1.8 V and 5 V device from power-up
+model          block fits, then the transistor slice and the model over the linearity
+               sweep, largest difference
+model_card     block fits and the model alone, card and full scale
+sequencer      self-checking sequencer bench with the model, and the reset test
+flow           stock OpenROAD flow, then each corner timed alone
 supply         ripple at G per volt of VDD at 1 MHz, one supply entry at a time
 m5, reset,     M5 alone, FD reset through the bootstrapped drivers, row mux sense
 rowmux         changeover and foot resistance
+crosstalk      read pixel at mid swing while row 1 on the same column swings
 =============  ===========================================================================
 
 Settling is timed from PRE opening, the edge at which the row bus switches
 from precharge to the conveyor, to the last time the CS plate leaves 0.5 % of
 the value it holds when the sample window closes.
+
+Four planted faults, each a patch applied to a copy, must turn a met row into
+a missed one in every CI run. They are given in the next table with the
+figure that caught each in the CI run of CIRUN.
+
+====================  ==============================================  =====================================
+Fault                 Slip                                            Caught by
+====================  ==============================================  =====================================
+conveyor_miller_cap   conveyor Miller capacitor 1.7 um square         conveyor_stability, -91.4 deg
+                      instead of 17 um, in netlist and drawing
+layout_cap_via        via2 under each capacitor's bottom-plate tab    LVS of the drawn conveyor
+                      left out of the drawing
+replica_length        replica of M5 drawn 5 um long instead of 4 um   full_scale, 1.295 V at ff_hot
+sequencer_overlap     PRE released as CONV closes, no overlap tick    sequencer_bench, 32 failures
+====================  ==============================================  =====================================

@@ -13,6 +13,7 @@ LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME            = safrix_sequencer
 export PLATFORM               = sky130hd
 export VERILOG_FILES          = $(FLOW_DIR)/../rtl/safrix_sequencer.sv
+export VERILOG_INCLUDE_DIRS   = $(FLOW_DIR)/../rtl
 export SDC_FILE               = $(FLOW_DIR)/constraint.sdc
 export SEQUENCER_SDC          = $(SDC_FILE)
 

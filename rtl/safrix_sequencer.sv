@@ -16,19 +16,7 @@ module safrix_sequencer #(
     output logic             done
 );
 
-    // control word layout
-    localparam int COLSEL   = 0;
-    localparam int FOOT     = COLSEL + COLS;
-    localparam int FOOTB    = FOOT + COLS;
-    localparam int RST      = FOOTB + COLS;
-    localparam int TX       = RST + ROWS;
-    localparam int SG       = TX + COLS * PDS;
-    localparam int SP       = SG + ROWS;
-    localparam int SC       = SP + ROWS;
-    localparam int SK       = SC + ROWS;
-    localparam int PAZ      = SK + ROWS;
-    localparam int PR       = PAZ + ROWS;
-    localparam int PS       = PR + ROWS;
+    `include "safrix_ctrl.svh"
 
     // timing in 50 ns ticks
     localparam int INIT_LEN   = 104;

@@ -16,19 +16,7 @@ module safrix_slice_model #(
     output real              out1
 );
 
-    // control word layout, as the sequencer's
-    localparam int COLSEL = 0;
-    localparam int FOOT   = COLSEL + COLS;
-    localparam int FOOTB  = FOOT + COLS;
-    localparam int RST    = FOOTB + COLS;
-    localparam int TX     = RST + ROWS;
-    localparam int SG     = TX + COLS * PDS;
-    localparam int SP     = SG + ROWS;
-    localparam int SC     = SP + ROWS;
-    localparam int SK     = SC + ROWS;
-    localparam int PAZ    = SK + ROWS;
-    localparam int PR     = PAZ + ROWS;
-    localparam int PS     = PR + ROWS;
+    `include "safrix_ctrl.svh"
 
     localparam int MAX_GROUNDED = 4;
 

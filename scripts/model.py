@@ -277,7 +277,7 @@ def model_sweep(folder, params, points):
         for point in points:
             handle.write(f"{point['fd_reset']:.6f} {point['fd_signal']:.6f}\n")
     binary = os.path.join(folder, "sweep.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary] + RTL, check=True, cwd=folder)
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-o", binary] + RTL, check=True, cwd=folder)
     log = os.path.join(folder, "model.log")
     with open(log, "w", encoding="utf-8") as handle:
         subprocess.run(["vvp", "-n", binary, "+points=points.txt", "+model_params=params.txt"],

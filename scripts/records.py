@@ -18,6 +18,7 @@ import numpy
 import runlog
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL_DIR   = os.path.join(ROOT, "rtl")
 RTL       = [os.path.join(ROOT, "rtl", "safrix_sequencer.sv"),
              os.path.join(ROOT, "rtl", "safrix_slice_model.sv")]
 BENCHES   = os.path.join(ROOT, "benches", "model")
@@ -288,7 +289,7 @@ def card_path(prefix, corner):
 def compile_bench(folder, top, step):
     binary = os.path.abspath(os.path.join(folder, f"{top}_{step:g}.vvp"))
     bench = os.path.join(BENCHES, top + ".sv")
-    result = subprocess.run(["iverilog", "-g2012", f"-P{top}.STEP={step}", "-o", binary] + RTL + [bench],
+    result = subprocess.run(["iverilog", "-g2012", "-I", RTL_DIR, f"-P{top}.STEP={step}", "-o", binary] + RTL + [bench],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise RunError(f"iverilog failed on {bench}:\n{result.stderr}")
@@ -361,7 +362,7 @@ def transfer(arguments):
     os.makedirs(work, exist_ok=True)
     cards = {corner: card_path(arguments.cards, corner) for corner in CORNERS}
     start = cpu_seconds()
-    binaries = {step: compile_bench(work, "transfer_tb", step) for step in (RECORD_STEP, REFERENCE_STEP)}
+    binaries = {step: compile_bench(work, "sweep_tb", step) for step in (RECORD_STEP, REFERENCE_STEP)}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {corner: pool.submit(transfer_run, work, corner, cards[corner], binaries)

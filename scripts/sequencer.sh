@@ -22,7 +22,7 @@ bench() {
     local name=$1 figure=$2
     shift 2
     local line
-    if ! "$iverilog" -g2012 -o "$out/$name.vvp" "$@" > "$out/$name.compile.log" 2>&1; then
+    if ! "$iverilog" -g2012 -I rtl -o "$out/$name.vvp" "$@" > "$out/$name.compile.log" 2>&1; then
         echo "$name: compile failed (see $out/$name.compile.log)"
         status=1
         return

@@ -11,16 +11,10 @@ module frame_tb #(
     localparam int ROWS   = 2;
     localparam int COLS   = 128;
     localparam int PDS    = 4;
-    localparam int WIDTH  = 7 * COLS + 8 * ROWS;
     localparam int GATES  = COLS * PDS;
 
-    // control word layout
-    localparam int COLSEL = 0;
-    localparam int RST    = 3 * COLS;
-    localparam int TX     = RST + ROWS;
-    localparam int PAZ    = 7 * COLS + 5 * ROWS;
-    localparam int PR     = PAZ + ROWS;
-    localparam int PS     = PR + ROWS;
+    `include "safrix_ctrl.svh"
+    localparam int WIDTH  = CTRL_WIDTH;
 
     // run
     localparam real RELEASE_NS  = 1000.0;

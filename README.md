@@ -75,7 +75,9 @@ The rows still open are listed, with their reasons, in signoff/pending.
 | SKY130 (sky130A) under `$PDK_ROOT` | device models, DRC and LVS rules |
 | Python 3 with the klayout module (`$PYTHON_EXE`) | draws the conveyor and row mux |
 | Magic, Netgen and KLayout | DRC, LVS and extraction, run by `signoff` |
-| Python 3 with pytest | measurement scripts and their tests |
+| Python 3 with pytest and NumPy | measurement scripts, the model's fits, records and their tests |
+| OpenROAD, Yosys (with read_slang) and OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow) | the sequencer through the stock flow on sky130_fd_sc_hd |
+| matplotlib (for `make plots` only) | the datasheet's plots |
 
 ngspice and Icarus must be the builds whose libvvp matches, as installed on
 the project's machines; Debian's packages do not carry the d_cosim bridge.
@@ -91,6 +93,12 @@ the project's machines; Debian's packages do not carry the d_cosim bridge.
 | `make rtl` | builds the sequencer for d_cosim from source |
 | `make layout` | draws the conveyor and row mux into build/gds |
 | `make crossings` | the block benches at the range crossings, results in build/crossings |
+| `make sequencer` | the self-checking sequencer bench and the reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make model` | the model fitted at each corner against the transistor slice |
+| `make transfer`, `make frame` (`make records`) | model records: the transfer curve at 0.5 mV steps and a 100 by 256 frame, in build/records |
+| `make crosstalk` | the column-bus crosstalk bench at every corner |
+| `make plots PLOT_RUNS=... RUN_NAME=...` | the datasheet's plots from sign-off run folders, into doc/plots |
 | `make cases` | rewrites the script test cases in tests/cases |
 
 ## Layout
@@ -99,9 +107,10 @@ the project's machines; Debian's packages do not carry the d_cosim bridge.
 |---|---|
 | cells | one SPICE subcircuit a block, sizes with their reasons |
 | layout | the klayout.db script of the drawn conveyor and row mux |
-| benches | plain ngspice decks and the includes they share |
-| rtl | the readout sequencer and its d_cosim wrapper |
+| benches | plain ngspice decks and the includes they share, the sequencer's Icarus benches, and the model's block decks and benches (benches/model) |
+| rtl | the readout sequencer, its d_cosim wrapper and the real-number model of the slice |
+| flow | the OpenROAD flow settings, constraints and timing script of the sequencer |
 | scripts | measurement scripts run after the decks, and generators |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | script tests, their cases and planted faults |
-| doc | datasheet, design notes and design review |
+| doc | datasheet, design notes and design review; doc/plots holds the datasheet's plots, made by scripts/plots.py and scripts/records.py |
