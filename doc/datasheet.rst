@@ -79,7 +79,7 @@ IBD        10 uA           DDS bias, one a row
 
 At typical the slice draws 0.731 mW averaged over its read sequence, of which
 0.729 mW comes from the two supplies and 2.1 uW from the references (bench
-readout, CI run of CIRUN, schematic with the conveyor and row mux
+readout, CI run of a3c3d41, schematic with the conveyor and row mux
 extracted). The split by block in the next table comes from the model card's
 block runs at each corner (bench model_card, same CI run): the conveyor with
 5 uA of row current, and the DDS stage averaged over its read pairs. The
@@ -228,13 +228,13 @@ between the reset and signal reads, as it does in a real frame. Its results
 are given in the next table (runs build/crosstalk_CORNER at commit 7340243,
 schematic with the conveyor and row mux extracted).
 
-==============================================  ========  =========  ========
-Figure                                          tt        ss_cold    ff_hot
-==============================================  ========  =========  ========
-Read output change, %FS per 1.0 V of row 1      -0.465    -0.581     -0.394
-Column source change (mV)                       -1.57     -2.30      -1.21
-FD of the read pixel, following its source (mV) 0.90      1.31       0.67
-==============================================  ========  =========  ========
+================================================  ========  =========  ========
+Figure                                            tt        ss_cold    ff_hot
+================================================  ========  =========  ========
+Read output change, %FS per 1.0 V of row 1        -0.465    -0.581     -0.394
+Column source change (mV)                         -1.57     -2.30      -1.21
+FD of the read pixel, following its source (mV)   0.90      1.31       0.67
+================================================  ========  =========  ========
 
 FD follows the column through M5's gate capacitance, which takes back a part
 of the drop. A neighbour that stays bright through both reads also lowers the
@@ -253,7 +253,8 @@ The row conveyor and its row mux are drawn by one klayout.db script
 (layout/safrix_core.py), and every slice bench simulates them from their
 extracted layout (capacitance only). Conveyors alternate on the two sides of
 the array, so the cell fits within two super-pixel rows. The drawn cells are
-given in the next table.
+given in the next table, and pictured below as drawn by that script (the
+conveyor cut in two strips; scripts/plots.py).
 
 ===============  ====================  =============================================
 Cell             Size and area         Matching
@@ -321,12 +322,12 @@ Agreement with transistors       0.140     0.135      0.401
 
 The agreement is the largest difference of the DDS output between the model
 and the transistor slice over the linearity bench's FD sweep, at the FD
-levels the transistors show (CI run of CIRUN). At ff_hot it is a bow over
+levels the transistors show (CI run of a3c3d41). At ff_hot it is a bow over
 the sweep, 4 mV at mid swing.
 
 Records too long for transistor runs use the model with the card of their
 corner, at a 10 ns step (``make transfer``, ``make frame``; results in
-build/records, from the model at commit 6bce2ea). The transfer curve at
+build/records, from the model at commit a3c3d41). The transfer curve at
 0.5 mV steps over the 1.0 V swing (2001 points) gives the next table. Its
 differential non-linearity follows the slope of the residual, not single
 steps.
@@ -348,7 +349,9 @@ reset to its own transfer, so the read order also shows as a ramp and a 2 by
 2 texture. The raw frame has a row offset sigma of 0.68 %FS and a row gain
 sigma of 0.84 %FS. After a two-point calibration of each row (dark and
 0.8 V) the worst error is 0.45 %FS, set by the column-bus crosstalk of the
-row waiting on PRE; rows read without a row on PRE reach 0.11 %FS.
+row waiting on PRE; rows read without a row on PRE reach 0.11 %FS. The
+picture below is the raw frame from the model, written by scripts/records.py,
+black at the mean dark read and white one full scale above it.
 
 .. image:: plots/frame.png
    :width: 100%
@@ -358,7 +361,7 @@ row waiting on PRE; rows read without a row on PRE reach 0.11 %FS.
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-CIRUN). The conveyor and row mux are simulated from their extracted layout
+a3c3d41). The conveyor and row mux are simulated from their extracted layout
 (capacitance only) and every other block from its schematic. The model row
 compares the model with that transistor slice, and the full-scale row is the
 model's own. The corners are given in the next table.
@@ -412,7 +415,8 @@ sinks (design notes).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI
-run of CIRUN, schematic with the conveyor and row mux extracted).
+run of a3c3d41, schematic with the conveyor and row mux extracted; drawn by
+scripts/plots.py, which names the run in each caption).
 
 .. image:: plots/linearity_output.png
    :width: 70%
@@ -472,7 +476,7 @@ the value it holds when the sample window closes.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the
-figure that caught each in the CI run of CIRUN.
+figure that caught each in the CI run of a3c3d41.
 
 ====================  ==============================================  =====================================
 Fault                 Slip                                            Caught by

@@ -449,8 +449,8 @@ staircase of Z currents (replica law and time constant) and then read pairs
 the linearity bench's FD sweep and the model over the same FD pairs in Icarus,
 and prints the largest output difference in % of the output span.
 ``model_card`` makes the fits and the model alone, for the card and the
-project's full-scale row. The agreement from the runs made while building
-(``signoff sim``, commit b75f0e8) is given in the next table.
+project's full-scale row. The agreement from the CI run of a3c3d41 is given in
+the next table.
 
 =========  ==========  ==========================================================
 Corner     Agreement   Largest difference

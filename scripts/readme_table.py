@@ -12,7 +12,9 @@ CONFIGS = [
     ("safrix", "Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their "
                "extracted layout (capacitance only) in every slice bench, the rest from the schematic. "
                "signoff's status reads \"on the schematic\" because these rows are not bound to one "
-               "drawn cell."),
+               "drawn cell. The model row compares the real-number model, fitted at each corner, "
+               "with that transistor slice, and the full-scale row is the model's own; the sequencer "
+               "and flow rows come from the logic benches and the OpenROAD flow."),
     ("conveyor", "Drawn conveyor and row mux (signoff/conveyor.toml), extracted."),
 ]
 
