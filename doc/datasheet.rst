@@ -195,7 +195,7 @@ sequencer synthesises to 382 cells and routes with no violation, with
 3,577 um2 of cells at 49 % utilisation. Its
 worst setup or hold slack with a 5 % derate is 0.705 ns at the slow corner
 (ss, 100 C, 1.60 V) and 0.235 ns at the fast corner (ff, -40 C, 1.95 V), both
-hold checks, against a 50 ns clock.
+hold checks, against a 50 ns clock (bench flow, CI run of a3c3d41).
 
 7 Bus loading and column-bus crosstalk
 ======================================
@@ -238,11 +238,11 @@ FD of the read pixel, following its source (mV)   0.90      1.31       0.67
 
 FD follows the column through M5's gate capacitance, which takes back a part
 of the drop. A neighbour that stays bright through both reads also lowers the
-read row's gain, by 0.68 % at tt in the model (FD of row 1 at the reset level
-against ground), because the static drop shortens the read pixel's
-drain-source voltage. The model gives -0.50 %FS per volt for the case of the
-table at tt, against -0.465 % on transistors. Per-row gain calibration cannot
-remove either part, because both follow the neighbour's signal. The feet of
+read row's gain, because its static drop shortens the read pixel's
+drain-source voltage. In the model's frame record (section 9) the rows read
+with a neighbour on PRE come out 1.06 % lower in gain than the rows read
+without one, with both parts acting. Per-row gain calibration cannot remove
+either part, because both follow the neighbour's signal. The feet of
 unselected columns hold their source buses at VCS, so unselected M5 on the
 read row have no drain-source voltage and add neither current nor noise.
 
@@ -295,8 +295,9 @@ on PRE) and its drain at XS less the row bus drop. The conveyor gives
 Z = gain X + standing error, the replica inverts the same law with its own
 fit and its drain at XS plus its amplifier's offset, G settles with one time
 constant, and the DDS output is gain (G at PR - G at PS) + offset. Each
-corner's card is fitted from block runs through the corner's netlist (bench
-model_card; conveyor and row mux extracted) and given in the next table.
+corner's card is fitted from block runs through the corner's netlist
+(conveyor and row mux extracted) and given in the next table (bench model,
+CI run of a3c3d41).
 
 ===============================  ========  =========  ========
 Parameter                        tt        ss_cold    ff_hot
