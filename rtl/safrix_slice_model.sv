@@ -49,9 +49,10 @@ module safrix_slice_model #(
     real r_row    = 60.0;               // ohm
     real r_col    = 240.0;              // ohm
 
-    // conveyor: Z = gain X + standing error, X held at XS
-    real conv_gain = 1.0;
-    real conv_iz0  = 0.0;               // A
+    // conveyor: Z = standing error + gain X + curve X^2, X held at XS
+    real conv_gain  = 1.0;
+    real conv_iz0   = 0.0;              // A
+    real conv_curve = 0.0;              // 1/A
     real vxs       = 0.4;               // V
 
     // replica conversion: same law as M5, drain at XS plus the amplifier offset
@@ -119,6 +120,7 @@ module safrix_slice_model #(
         else if (name == "r_col")      r_col      = value;
         else if (name == "conv_gain")  conv_gain  = value;
         else if (name == "conv_iz0")   conv_iz0   = value;
+        else if (name == "conv_curve") conv_curve = value;
         else if (name == "vxs")        vxs        = value;
         else if (name == "betar")      betar      = value;
         else if (name == "vtr")        vtr        = value;
@@ -328,7 +330,7 @@ module safrix_slice_model #(
         end
 
         for (int r = 0; r < ROWS; r++) begin
-            iz = conv_iz0 + conv_gain * iconv[r];
+            iz = conv_iz0 + (conv_gain + conv_curve * iconv[r]) * iconv[r];
             target = ctrl[SC + r] ? replica_gate(iz, vxs + vos_rep) : g_idle;
             g[r] = approach(g[r], target, tau_g);
 

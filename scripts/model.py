@@ -25,6 +25,7 @@ LEAD, PERIOD, HALF = 10.5e-6, 2.5e-6, 1.25e-6
 IDLE_CURRENT = 0.02e-6
 EDGE = 2e-9
 POWER_CURRENT = 5e-6
+GAIN_RISE_CURRENT = 10e-6
 SWEEP_FIELDS = ["fd_reset", "fd_signal", "out"]
 
 
@@ -153,9 +154,10 @@ def fit_conveyor(folder):
     ngspice(folder, "conveyor", block("conveyor"))
     data = columns(os.path.join(folder, "conveyor.txt"), 8)
     row, z, xs, supply = data[:, 0], data[:, 1], data[:, 3], data[:, 7]
-    gain, offset = line(row, z)
+    curve, gain, offset = numpy.polyfit(row, z, 2)
     power = -supply_volts("SIGNOFF_VDD") * float(numpy.interp(POWER_CURRENT, row, supply))
-    return {"conv_gain": gain, "conv_iz0": offset, "vxs": float(numpy.mean(xs))}, power
+    return {"conv_gain": float(gain), "conv_iz0": float(offset), "conv_curve": float(curve),
+            "vxs": float(numpy.mean(xs))}, power
 
 
 def fit_buses(folder):
@@ -325,6 +327,7 @@ def print_card(params, m5_worst, replica_worst, power):
     print(f"replica_offset_mv = {params['vos_rep'] * 1e3:.3f}")
     print(f"conveyor_gain = {params['conv_gain']:.5f}")
     print(f"conveyor_standing_na = {params['conv_iz0'] * 1e9:.3f}")
+    print(f"conveyor_gain_rise_pct = {2 * params['conv_curve'] * GAIN_RISE_CURRENT / params['conv_gain'] * 100:.3f}")
     print(f"xs_v = {params['vxs']:.5f}")
     print(f"column_ohm = {params['r_col']:.2f}")
     print(f"row_ohm = {params['r_row']:.2f}")
