@@ -79,7 +79,7 @@ IBD        10 uA           DDS bias, one a row
 
 At typical the slice draws 0.731 mW averaged over its read sequence, of which
 0.729 mW comes from the two supplies and 2.1 uW from the references (bench
-readout, CI run of a3c3d41, schematic with the conveyor and row mux
+readout, CI run of f8d1eaf, schematic with the conveyor and row mux
 extracted). The split by block in the next table comes from the model card's
 block runs at each corner (bench model_card, same CI run): the conveyor with
 5 uA of row current, and the DDS stage averaged over its read pairs. The
@@ -195,7 +195,7 @@ sequencer synthesises to 382 cells and routes with no violation, with
 3,577 um2 of cells at 49 % utilisation. Its
 worst setup or hold slack with a 5 % derate is 0.705 ns at the slow corner
 (ss, 100 C, 1.60 V) and 0.235 ns at the fast corner (ff, -40 C, 1.95 V), both
-hold checks, against a 50 ns clock (bench flow, CI run of a3c3d41).
+hold checks, against a 50 ns clock (bench flow, CI run of f8d1eaf).
 
 7 Bus loading and column-bus crosstalk
 ======================================
@@ -240,7 +240,7 @@ FD follows the column through M5's gate capacitance, which takes back a part
 of the drop. A neighbour that stays bright through both reads also lowers the
 read row's gain, because its static drop shortens the read pixel's
 drain-source voltage. In the model's frame record (section 9) the rows read
-with a neighbour on PRE come out 1.06 % lower in gain than the rows read
+with a neighbour on PRE come out 1.07 % lower in gain than the rows read
 without one, with both parts acting. Per-row gain calibration cannot remove
 either part, because both follow the neighbour's signal. The feet of
 unselected columns hold their source buses at VCS, so unselected M5 on the
@@ -292,12 +292,13 @@ and a transfer shares the photodiode's and FD's charge. M5 follows
 beta (VGS - VT - VDS/2) VDS / (1 + theta (VGS - VT)) with its source on the
 column bus (column resistance times the currents of the read row and the row
 on PRE) and its drain at XS less the row bus drop. The conveyor gives
-Z = gain X + standing error, the replica inverts the same law with its own
-fit and its drain at XS plus its amplifier's offset, G settles with one time
-constant, and the DDS output is gain (G at PR - G at PS) + offset. Each
+Z = standing error + gain X + curve X^2, because its copy gain rises with
+current. The replica inverts the same law with its own fit and its drain at
+XS plus its amplifier's offset, G settles with one time constant, and the
+DDS output is gain (G at PR - G at PS) + offset. Each
 corner's card is fitted from block runs through the corner's netlist
 (conveyor and row mux extracted) and given in the next table (bench model,
-CI run of a3c3d41).
+CI run of f8d1eaf).
 
 ===============================  ========  =========  ========
 Parameter                        tt        ss_cold    ff_hot
@@ -308,37 +309,42 @@ M5 theta (1/V)                   0.070     0.059      0.083
 Replica beta (uA/V2)             22.22     29.40      18.66
 Replica VT (V)                   0.038     0.143      -0.057
 Replica amplifier offset (mV)    0.92      0.49       1.52
-Conveyor gain                    1.0009    1.0002     1.0040
-Conveyor standing error (nA)     -0.56     0.21       -2.55
+Conveyor gain at zero current    0.9993    1.0001     0.9979
+Conveyor gain rise to 10 uA (%)  0.34      0.03       1.31
+Conveyor standing error (nA)     1.90      0.42       7.03
 XS (V)                           0.3998    0.3999     0.3996
 Column resistance (ohm)          198.0     203.2      190.9
 Row bus resistance (ohm)         59.6      54.5       58.5
 DDS gain                         1.0006    1.0005     1.0011
 DDS offset (V)                   -0.5004   -0.5009    -0.5000
 G time constant (ns)             39.5      27.5       48.5
-Full scale, model (V)            0.988     0.987      0.991
-Agreement with transistors       0.140     0.135      0.401
+Full scale, model (V)            0.989     0.987      0.995
+Agreement with transistors       0.082     0.151      0.270
 (%FS, bench model)
 ===============================  ========  =========  ========
 
 The agreement is the largest difference of the DDS output between the model
 and the transistor slice over the linearity bench's FD sweep, at the FD
-levels the transistors show (CI run of a3c3d41). At ff_hot it is a bow over
-the sweep, 4 mV at mid swing.
+levels the transistors show. With the conveyor taken as a straight line it
+was 0.140, 0.135 and 0.401 %FS (CI run of a3c3d41), with a bow over the
+sweep at ff_hot; the conveyor's rising copy gain explains part of that bow.
 
 Records too long for transistor runs use the model with the card of their
 corner, at a 10 ns step (``make transfer``, ``make frame``; results in
-build/records, from the model at commit a3c3d41). The transfer curve at
+build/records, from the model at commit f8d1eaf). The transfer curve at
 0.5 mV steps over the 1.0 V swing (2001 points) gives the next table. Its
 differential non-linearity follows the slope of the residual, not single
-steps.
+steps. Note that at ff_hot the model's residual is a tenth of the
+transistors' (0.104 %, bench linearity), because the conveyor's rising copy
+gain cancels the curvature that remains in the model, so the model's shape
+at that corner is good only to its agreement figure.
 
 =========  ==========  ===================  =========
 Corner     Full scale  Residual from line   DNL
 =========  ==========  ===================  =========
-tt         0.9878 V    0.112 %FS            0.69 %
-ss_cold    0.9863 V    0.168 %FS            1.02 %
-ff_hot     0.9910 V    0.081 %FS            0.49 %
+tt         0.9892 V    0.089 %FS            0.55 %
+ss_cold    0.9865 V    0.165 %FS            1.00 %
+ff_hot     0.9950 V    0.010 %FS            0.08 %
 =========  ==========  ===================  =========
 
 A whole 100 by 256 frame is read at tt as 25 strips of two super-pixel rows,
@@ -349,10 +355,12 @@ squares and one dark square, and each photodiode integrates from the initial
 reset to its own transfer, so the read order also shows as a ramp and a 2 by
 2 texture. The raw frame has a row offset sigma of 0.68 %FS and a row gain
 sigma of 0.84 %FS. After a two-point calibration of each row (dark and
-0.8 V) the worst error is 0.45 %FS, set by the column-bus crosstalk of the
-row waiting on PRE; rows read without a row on PRE reach 0.11 %FS. The
-picture below is the raw frame from the model, written by scripts/records.py,
-black at the mean dark read and white one full scale above it.
+0.8 V) the worst error is 0.45 %FS. The rows read with a neighbour on PRE
+come out 1.07 % lower in gain than the others, and that column-bus
+crosstalk follows the neighbour's signal, so the calibration does not
+remove it. The picture below is the raw frame from the model, written by
+scripts/records.py, black at the mean dark read and white one full scale
+above it.
 
 .. image:: plots/frame.png
    :width: 100%
@@ -362,7 +370,7 @@ black at the mean dark read and white one full scale above it.
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-a3c3d41). The conveyor and row mux are simulated from their extracted layout
+f8d1eaf). The conveyor and row mux are simulated from their extracted layout
 (capacitance only) and every other block from its schematic. The model row
 compares the model with that transistor slice, and the full-scale row is the
 model's own. The corners are given in the next table.
@@ -394,13 +402,13 @@ DDS loop margin             >= 60 deg     89.4      89.5       89.4      met
 CMFB loop margin            >= 45 deg     86.9      87.0       86.9      met
 Replica loop margin         >= 60 deg     67.5      65.3       68.5      met
 Start-up                    <= 20 us      1.91      2.28       2.00      met
-Model agreement             <= 1 %FS      0.140     0.135      0.401     met
+Model agreement             <= 1 %FS      0.082     0.151      0.270     met
 Sequencer bench failures    0             0                              met
 Unknown outputs at reset    0             0                              met
 Flow routing violations     0             0                              met
 Slack, slow corner          >= 0 ns       0.705                          met
 Slack, fast corner          >= 0 ns       0.235                          met
-Full scale (model)          0.9 to 1.1 V  0.988     0.987      0.991     met
+Full scale (model)          0.9 to 1.1 V  0.9892    0.9865     0.9950    met
 1.8 V device stress         <= 1.98 V                          2.09      open
 5 V device stress           <= 5.5 V                           4.71      met
 ==========================  ============  ========  =========  ========  ========
@@ -416,7 +424,7 @@ sinks (design notes).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI
-run of a3c3d41, schematic with the conveyor and row mux extracted; drawn by
+run of f8d1eaf, schematic with the conveyor and row mux extracted; drawn by
 scripts/plots.py, which names the run in each caption).
 
 .. image:: plots/linearity_output.png
@@ -477,7 +485,7 @@ the value it holds when the sample window closes.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the
-figure that caught each in the CI run of a3c3d41.
+figure that caught each in the CI run of f8d1eaf.
 
 ====================  ==============================================  =====================================
 Fault                 Slip                                            Caught by
@@ -486,6 +494,6 @@ conveyor_miller_cap   conveyor Miller capacitor 1.7 um square         conveyor_s
                       instead of 17 um, in netlist and drawing
 layout_cap_via        via2 under each capacitor's bottom-plate tab    LVS of the drawn conveyor
                       left out of the drawing
-replica_length        replica of M5 drawn 5 um long instead of 4 um   full_scale, 1.295 V at ff_hot
+replica_length        replica of M5 drawn 5 um long instead of 4 um   full_scale, 1.301 V at ff_hot
 sequencer_overlap     PRE released as CONV closes, no overlap tick    sequencer_bench, 32 failures
 ====================  ==============================================  =====================================

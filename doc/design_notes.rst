@@ -435,8 +435,8 @@ buses, conveyors and DDS stages move in 2 ns steps. M5 follows the triode law
 with a mobility term, beta (VGS - VT - VDS/2) VDS / (1 + theta (VGS - VT)),
 with its source on the column bus (the foot and wire resistance times the
 currents of the read row and the row on PRE) and its drain at XS less the
-unsensed row-bus drop. The conveyor gives Z = gain X + a standing error, the
-replica inverts the same law with its own fit and its drain at XS plus the
+unsensed row-bus drop. The conveyor gives Z = standing error + gain X +
+curve X^2, the replica inverts the same law with its own fit and its drain at XS plus the
 amplifier's offset, G settles with one time constant, and the DDS output is
 gain (G at PR - G at PS) + offset.
 
@@ -449,22 +449,31 @@ staircase of Z currents (replica law and time constant) and then read pairs
 the linearity bench's FD sweep and the model over the same FD pairs in Icarus,
 and prints the largest output difference in % of the output span.
 ``model_card`` makes the fits and the model alone, for the card and the
-project's full-scale row. The agreement from the CI run of a3c3d41 is given in
-the next table.
+project's full-scale row.
 
-=========  ==========  ==========================================================
-Corner     Agreement   Largest difference
-=========  ==========  ==========================================================
-tt         0.140 %FS   1.44 mV at mid swing
-ss_cold    0.135 %FS
-ff_hot     0.401 %FS   4.0 mV at mid swing, the model low by a bow over the sweep
-=========  ==========  ==========================================================
+The first model took the conveyor as a straight line, Z = gain X + standing
+error, fitted up to 9.2 uA. It agreed within 0.140, 0.135 and 0.401 %FS at
+tt, ss_cold and ff_hot (CI run of a3c3d41), and at ff_hot the difference was
+a bow over the sweep, the model 4.0 mV low at mid swing. The model was most
+sensitive there to the conveyor's gain (0.70 % with the gain set to 1). The
+conveyor's fit residual showed why: its copy gain is not constant but rises
+with current, by 1.31 % from zero to 10 uA at ff_hot, 0.34 % at tt and
+0.03 % at ss_cold, and the slice reaches 10.7 uA at the top of the swing at
+ff_hot, beyond the fitted range. The conveyor's notes give Z equal to X. The
+card now takes a quadratic term over a sweep to 13.2 uA, and the agreement is
+given in the next table (CI run of f8d1eaf).
 
-At ff_hot the difference is a bow, largest at mid swing. The model is most
-sensitive there to the conveyor's gain (1.004 at ff_hot; the agreement becomes
-0.70 % with the gain set to 1) and to the column resistance (0.73 % with it
-at zero), and a fit of M5 at the lower drain level alone gives 0.34 %. The
-bow was not traced further, and it leaves 0.6 % of the limit.
+=========  ==========  ===========
+Corner     Line        Quadratic
+=========  ==========  ===========
+tt         0.140 %FS   0.082 %FS
+ss_cold    0.135 %FS   0.151 %FS
+ff_hot     0.401 %FS   0.270 %FS
+=========  ==========  ===========
+
+What remains at ff_hot was not traced further. A fit of M5 at the lower
+drain level alone moved the first model's figure by 0.06 %, and the column
+resistance is the next largest sensitivity.
 
 While building the model, the FD probe read 1.807 V at the reset sample at
 tt, against the 1.7 V of VRH that the read sequence writes. A run of the

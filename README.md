@@ -25,7 +25,7 @@ layout. The datasheet is doc/datasheet.rst.
 ## Results
 
 <!-- results table: written by scripts/readme_table.py -->
-From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit a3c3d41`.
+From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit f8d1eaf`.
 
 Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their extracted layout (capacitance only) in every slice bench, the rest from the schematic. signoff's status reads "on the schematic" because these rows are not bound to one drawn cell. The model row compares the real-number model, fitted at each corner, with that transistor slice, and the full-scale row is the model's own; the sequencer and flow rows come from the logic benches and the OpenROAD flow.
 
@@ -45,7 +45,7 @@ Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their e
 | Phase margin of the DDS amplifier's common-mode loop | at least 45 | 86.918 | deg | ff_hot | 86.918 | 87.004 | met on the schematic |
 | Phase margin of the DDS replica loop that holds the replica's drain at VCX, over its current range | at least 60 | 65.258 | deg | ss_cold | 65.258 | 68.512 | met on the schematic |
 | Time from both supplies ramping up until the conveyor input and the DDS output common mode hold their operating points | at most 20 | 2.279 | us | ss_cold | 1.9064 | 2.279 | met on the schematic |
-| Real-number model against the transistors on the DDS output across the FD sweep | at most 1 | 0.4006 | %FS | ff_hot | 0.1345 | 0.4006 | met on the schematic |
+| Real-number model against the transistors on the DDS output across the FD sweep | at most 1 | 0.2703 | %FS | ff_hot | 0.0821 | 0.2703 | met on the schematic |
 | Failures of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer outputs still unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing violations of the sequencer after the OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
@@ -55,7 +55,7 @@ Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their e
 | Supply rejection at 1 MHz, stretch | at least 46 | 22.462 | dB | ff_hot | 22.462 | 39.604 | missed on the schematic (stretch) |
 | Largest voltage across any terminal pair of a 1.8 V device, from power-up through the first column read | at most 1.98 | 2.0877 | V | ff_hot | 2.0877 | 2.0877 | missed on the schematic |
 | Largest voltage across any terminal pair of a 5 V device, from power-up through the first column read | at most 5.5 | 4.714 | V | ff_hot | 4.714 | 4.714 | met on the schematic |
-| DDS differential output for a 1.0 V FD swing, from the model fitted at the corner; the next stage takes 1.0 V | at least 0.9, at most 1.1 | 0.98633 | V | ss_cold | 0.98633 | 0.99096 | met on the schematic |
+| DDS differential output for a 1.0 V FD swing, from the model fitted at the corner; the next stage takes 1.0 V | at least 0.9, at most 1.1 | 0.9865 | V | ss_cold | 0.9865 | 0.99496 | met on the schematic |
 
 Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
 
