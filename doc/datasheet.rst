@@ -79,7 +79,7 @@ IBD        10 uA           DDS bias, one a row
 
 At typical the slice draws 0.731 mW averaged over its read sequence, of which
 0.729 mW comes from the two supplies and 2.1 uW from the references (bench
-readout, CI run of f8d1eaf, schematic with the conveyor and row mux
+readout, CI run of CIRUN, schematic with the conveyor and row mux
 extracted). The split by block in the next table comes from the model card's
 block runs at each corner (bench model_card, same CI run): the conveyor with
 5 uA of row current, and the DDS stage averaged over its read pairs. The
@@ -191,11 +191,13 @@ Bits        Field    Meaning
 ==========  =======  ====================================================
 
 Through the stock OpenROAD flow on sky130_fd_sc_hd (scripts/flow.sh), the
-sequencer synthesises to 382 cells and routes with no violation, with
-3,577 um2 of cells at 49 % utilisation. Its
-worst setup or hold slack with a 5 % derate is 0.705 ns at the slow corner
-(ss, 100 C, 1.60 V) and 0.235 ns at the fast corner (ff, -40 C, 1.95 V), both
-hold checks, against a 50 ns clock (bench flow, CI run of f8d1eaf).
+sequencer synthesises to 350 cells and routes with no violation, with
+3,406 um2 of cells at 50 % utilisation. Its
+worst setup or hold slack with a 5 % derate is 0.750 ns at the slow corner
+(ss, 100 C, 1.60 V) and 0.237 ns at the fast corner (ff, -40 C, 1.95 V),
+against a 50 ns clock (bench flow, CI run of CIRUN). The sequencer is
+parameterised in rows, columns and photodiodes, and its tick counter spans
+the longest phase, so it also sequences a full column of 50 super-pixel rows.
 
 7 Bus loading and column-bus crosstalk
 ======================================
@@ -298,7 +300,7 @@ XS plus its amplifier's offset, G settles with one time constant, and the
 DDS output is gain (G at PR - G at PS) + offset. Each
 corner's card is fitted from block runs through the corner's netlist
 (conveyor and row mux extracted) and given in the next table (bench model,
-CI run of f8d1eaf).
+CI run of CIRUN).
 
 ===============================  ========  =========  ========
 Parameter                        tt        ss_cold    ff_hot
@@ -370,7 +372,7 @@ above it.
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-f8d1eaf). The conveyor and row mux are simulated from their extracted layout
+CIRUN). The conveyor and row mux are simulated from their extracted layout
 (capacitance only) and every other block from its schematic. The model row
 compares the model with that transistor slice, and the full-scale row is the
 model's own. The corners are given in the next table.
@@ -406,8 +408,8 @@ Model agreement             <= 1 %FS      0.082     0.151      0.270     met
 Sequencer bench failures    0             0                              met
 Unknown outputs at reset    0             0                              met
 Flow routing violations     0             0                              met
-Slack, slow corner          >= 0 ns       0.705                          met
-Slack, fast corner          >= 0 ns       0.235                          met
+Slack, slow corner          >= 0 ns       0.750                          met
+Slack, fast corner          >= 0 ns       0.237                          met
 Full scale (model)          0.9 to 1.1 V  0.9892    0.9865     0.9950    met
 1.8 V device stress         <= 1.98 V                          2.09      open
 5 V device stress           <= 5.5 V                           4.71      met
@@ -424,7 +426,7 @@ sinks (design notes).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI
-run of f8d1eaf, schematic with the conveyor and row mux extracted; drawn by
+run of CIRUN, schematic with the conveyor and row mux extracted; drawn by
 scripts/plots.py, which names the run in each caption).
 
 .. image:: plots/linearity_output.png
@@ -485,7 +487,7 @@ the value it holds when the sample window closes.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the
-figure that caught each in the CI run of f8d1eaf.
+figure that caught each in the CI run of CIRUN.
 
 ====================  ==============================================  =====================================
 Fault                 Slip                                            Caught by

@@ -106,6 +106,14 @@ Read foot switched to VCX without a break
    found it (one failure, at tick 841). The idle word now raises FOOTB only
    where FOOT was already off, which gives the one-tick break.
 
+Sequencer tick counter too narrow for a full column
+   The tick counter was 8 bits wide, while a read lasts 6 + 14 ticks a row,
+   so a sequencer built for 18 or more rows would have cut its read phases
+   short without any error. The frame record, which runs the sequencer at
+   128 columns, brought it to light. The counter now spans the longest
+   phase; built for 50 rows, the sequencer accesses each row 16 times in a
+   two-column frame.
+
 Model parameters all landing on one name
    Icarus compares strings in a ``case`` statement as empty values, so every
    line of the model's parameter file set the first name, VRH, and unknown

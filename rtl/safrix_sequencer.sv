@@ -33,18 +33,22 @@ module safrix_sequencer #(
     localparam int PLATE      = 2;
     localparam int READ_LEN   = FIRST + ACCESS * ROWS + 3;
 
+    // the tick counter spans the longest phase, which is a read past 7 rows
+    localparam int LONGEST    = (READ_LEN > INIT_LEN) ? READ_LEN : INIT_LEN;
+    localparam int TICK_BITS  = $clog2(LONGEST);
+
     typedef enum logic [2:0] {
         IDLE, INIT, COLUMN, RESET, READ_RESET, TRANSFER, READ_SIGNAL, PD_RESET
     } phase_t;
 
     phase_t phase;
-    logic [7:0] tick;
+    logic [TICK_BITS-1:0] tick;
     logic [$clog2(COLS)-1:0] column;
     logic [$clog2(PDS)-1:0]  diode;
     logic [WIDTH-1:0] next_ctrl;
 
     // phase length
-    function automatic logic [7:0] length(input phase_t p);
+    function automatic logic [TICK_BITS-1:0] length(input phase_t p);
         case (p)
             INIT:        length = INIT_LEN;
             COLUMN:      length = COLSEL_LEN;
@@ -53,7 +57,7 @@ module safrix_sequencer #(
             TRANSFER:    length = TX_LEN;
             READ_SIGNAL: length = READ_LEN;
             PD_RESET:    length = PDRST_LEN;
-            default:     length = 8'd1;
+            default:     length = 1;
         endcase
     endfunction
 
