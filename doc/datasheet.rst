@@ -79,7 +79,7 @@ IBD        10 uA           DDS bias, one a row
 
 At typical the slice draws 0.731 mW averaged over its read sequence, of which
 0.729 mW comes from the two supplies and 2.1 uW from the references (bench
-readout, CI run of CIRUN, schematic with the conveyor and row mux
+readout, CI run of 8f9e2a3, schematic with the conveyor and row mux
 extracted). The split by block in the next table comes from the model card's
 block runs at each corner (bench model_card, same CI run): the conveyor with
 5 uA of row current, and the DDS stage averaged over its read pairs. The
@@ -195,7 +195,7 @@ sequencer synthesises to 350 cells and routes with no violation, with
 3,406 um2 of cells at 50 % utilisation. Its
 worst setup or hold slack with a 5 % derate is 0.750 ns at the slow corner
 (ss, 100 C, 1.60 V) and 0.237 ns at the fast corner (ff, -40 C, 1.95 V),
-against a 50 ns clock (bench flow, CI run of CIRUN). The sequencer is
+against a 50 ns clock (bench flow, CI run of 8f9e2a3). The sequencer is
 parameterised in rows, columns and photodiodes, and its tick counter spans
 the longest phase, so it also sequences a full column of 50 super-pixel rows.
 
@@ -300,7 +300,7 @@ XS plus its amplifier's offset, G settles with one time constant, and the
 DDS output is gain (G at PR - G at PS) + offset. Each
 corner's card is fitted from block runs through the corner's netlist
 (conveyor and row mux extracted) and given in the next table (bench model,
-CI run of CIRUN).
+CI run of 8f9e2a3).
 
 ===============================  ========  =========  ========
 Parameter                        tt        ss_cold    ff_hot
@@ -372,7 +372,7 @@ above it.
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-CIRUN). The conveyor and row mux are simulated from their extracted layout
+8f9e2a3). The conveyor and row mux are simulated from their extracted layout
 (capacitance only) and every other block from its schematic. The model row
 compares the model with that transistor slice, and the full-scale row is the
 model's own. The corners are given in the next table.
@@ -426,7 +426,7 @@ sinks (design notes).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI
-run of CIRUN, schematic with the conveyor and row mux extracted; drawn by
+run of 8f9e2a3, schematic with the conveyor and row mux extracted; drawn by
 scripts/plots.py, which names the run in each caption).
 
 .. image:: plots/linearity_output.png
@@ -487,7 +487,7 @@ the value it holds when the sample window closes.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the
-figure that caught each in the CI run of CIRUN.
+figure that caught each in the CI run of 8f9e2a3.
 
 ====================  ==============================================  =====================================
 Fault                 Slip                                            Caught by

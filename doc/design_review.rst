@@ -71,7 +71,7 @@ that made each figure.
      - PRE and CONV overlap by one tick; only GND transitions break first.
      - settle bench, sequencer timing, row bus minimum through the overlap;
        sequencer bench, one overlap tick at every PRE-to-CONV change.
-     - Met: settling 332, 346 and 351 ns at tt, ss_cold and ff_hot, with a 67 mV bus dip at tt (CI run of CIRUN). The sequencer bench checks the overlap tick in every access, and the planted fault that drops it (sequencer_overlap) gives 32 failures.
+     - Met: settling 332, 346 and 351 ns at tt, ss_cold and ff_hot, with a 67 mV bus dip at tt (CI run of 8f9e2a3). The sequencer bench checks the overlap tick in every access, and the planted fault that drops it (sequencer_overlap) gives 32 failures.
    * - R7
      - ss_cold: 1.35 kohm of drain-side resistance adds 0.36 to 0.39 % of
        residual.

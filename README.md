@@ -25,7 +25,7 @@ layout. The datasheet is doc/datasheet.rst.
 ## Results
 
 <!-- results table: written by scripts/readme_table.py -->
-From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit f8d1eaf`.
+From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit 8f9e2a3`.
 
 Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their extracted layout (capacitance only) in every slice bench, the rest from the schematic. signoff's status reads "on the schematic" because these rows are not bound to one drawn cell. The model row compares the real-number model, fitted at each corner, with that transistor slice, and the full-scale row is the model's own; the sequencer and flow rows come from the logic benches and the OpenROAD flow.
 
@@ -49,8 +49,8 @@ Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their e
 | Failures of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer outputs still unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing violations of the sequencer after the OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.705 | ns | tt | 0.705 | 0.705 | met |
-| Worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.235 | ns | tt | 0.235 | 0.235 | met |
+| Worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.75 | ns | tt | 0.75 | 0.75 | met |
+| Worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
 | Linearity residual, stretch | at most 0.7 | 0.104 | %FS | ff_hot | 0.0231 | 0.104 | met on the schematic (stretch) |
 | Supply rejection at 1 MHz, stretch | at least 46 | 22.462 | dB | ff_hot | 22.462 | 39.604 | missed on the schematic (stretch) |
 | Largest voltage across any terminal pair of a 1.8 V device, from power-up through the first column read | at most 1.98 | 2.0877 | V | ff_hot | 2.0877 | 2.0877 | missed on the schematic |
