@@ -33,9 +33,10 @@ module safrix_sequencer #(
     localparam int PLATE      = 2;
     localparam int READ_LEN   = FIRST + ACCESS * ROWS + 3;
 
-    // the tick counter spans the longest phase, which is a read past 7 rows
+    // the tick counter holds the longest phase's length, which is a read past
+    // 7 rows, because length() returns it in the same width
     localparam int LONGEST    = (READ_LEN > INIT_LEN) ? READ_LEN : INIT_LEN;
-    localparam int TICK_BITS  = $clog2(LONGEST);
+    localparam int TICK_BITS  = $clog2(LONGEST + 1);
 
     typedef enum logic [2:0] {
         IDLE, INIT, COLUMN, RESET, READ_RESET, TRANSFER, READ_SIGNAL, PD_RESET
