@@ -14,7 +14,7 @@ COSIM   := build/rtl/safrix_sequencer_cosim.vvp
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all rtl layout readout bench corners crossings m5 signoff unit test cases clean \
-        sequencer flow model crosstalk plots records transfer frame $(addprefix bench-,$(CORNERS))
+        sequencer flow model crosstalk psrr-split plots records transfer frame $(addprefix bench-,$(CORNERS))
 
 all: rtl
 
@@ -85,6 +85,10 @@ crosstalk: rtl layout
 	@mkdir -p build
 	@printf 'include = "signoff/safrix.toml"\n[[bench]]\nname = "crosstalk"\ndeck = "benches/crosstalk.sp"\npost = "python3 scripts/crosstalk.py"\nminutes = 25\n' > build/crosstalk.toml
 	for corner in $(CORNERS); do signoff sim build/crosstalk.toml crosstalk --corner $$corner --out build/crosstalk_$$corner || exit 1; done
+
+# supply tone split by 1.8 V pin group, in build/psrr_split/CORNER
+psrr-split: rtl layout
+	$(PYTHON) scripts/psrr_split.py --corner $(CORNER)
 
 # datasheet plots from sign-off run folders, named in each caption
 PLOT_RUNS ?= build/signoff/safrix

@@ -20,6 +20,8 @@ Vddh vddh 0 {vddh}
 * references through their source impedances
 Vvrh  vrh_src  0 1.7
 Rvrh  vrh_src  vrh 200
+Vvreg vreg_src 0 1.2
+Rvreg vreg_src vreg 1k
 Vvcx  vcx_src  0 0.4
 Rvcx  vcx_src  vcx 1k
 Vvcs  vcs_src  0 0.4
@@ -47,12 +49,13 @@ Rpd3  pd_src pd3 100meg noisy=0
 Rpd4  pd_src pd4 100meg noisy=0
 Xpix  vrh off off off off off rowp colp pd1 pd2 pd3 pd4 0 safrix_superpixel
 
-* buses, foot, mux and conveyor
+* buses, foot, mux, conveyor and its rail
 Xrload rowp rowm vcs 0 safrix_rowload
 Xcload colp colf vrh 0 safrix_colload
 Xfoot  colf vcs on off vdd 0 safrix_colfoot
 Xrmux  rowm x xs vcs vcs off off on off vdd 0 safrix_rowmux
-Xconv  x xs vcx z ibc vdd 0 safrix_conveyor
+Xconv  x xs vcx z ibc vconv 0 safrix_conveyor
+Xrail  vconv vreg vddh 0 safrix_rail
 
 * DDS stage, its leaves as in safrix_dds
 * The SC CMFB node holds only charge, so a noiseless 1 Gohm servo gives the

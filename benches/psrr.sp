@@ -1,7 +1,7 @@
-* psrr.sp      1 MHz tone on the 1.8 V supply against the DDS output
+* psrr.sp      1 MHz tone on the supplies against the DDS output
 
 * ==============================================================================
-* psrr.sp      1 MHz tone on the 1.8 V supply against the DDS output
+* psrr.sp      1 MHz tone on the supplies against the DDS output
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
@@ -12,32 +12,61 @@
 .param H=1.5u P=3.125u lead=1u
 .param tone=10m precharge=0.4
 
+* The two runs take their own time steps, and at the default tolerance their
+* step-to-step error reads as a tone part many times the real one (at ff_hot
+* 237 uV for a 10 mV tone and 822 uV for 20 mV), so the relative tolerance is
+* a tenth of the default.
+.options reltol=1e-4
+
 Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 .include $ROOT/benches/slice.inc
 .include $ROOT/benches/rowdrive.inc
 
+* dark reads in the sequencer's order, after the includes so these values hold
+.param rereset=0 transfer=1
+
 .control
-save outp0 outn0 pr0 ps0 vdd
-tran 2n 33u uic
+save outp0 outn0 pr0 ps0 vddb vdds vddl vddm vddg vddh vdd vddh_src
 
-* tone amplitude as it reaches the slice
-meas tran vdd_top max v(vdd) from=5u to=33u
-meas tran vdd_bottom min v(vdd) from=5u to=33u
-let tone_v = (vdd_top - vdd_bottom)/2
-echo "tone: $&tone_v"
+* The run is made twice, with the tone's sign flipped. Half the pair-by-pair
+* difference of the two runs is the part of the output that follows the tone,
+* because the simulator repeats everything else. The on_vdd and on_vddh
+* parameters put the tone on the 1.8 V pins or on VDDH.
+foreach sign 1 -1
+  alterparam sign=$sign
+  reset
+  tran 2n 33u uic
 
-let out0 = v(outp0) - v(outn0)
+  * tone amplitude as it reaches the slice, on the largest 1.8 V pin and VDDH
+  let tone_vdd = 0
+  foreach pin vddb vdds vddl vddm vddg
+    let ripple = v($pin) - v(vdd)
+    meas tran pin_top max ripple from=5u to=33u
+    meas tran pin_bottom min ripple from=5u to=33u
+    let pin_v = (pin_top - pin_bottom)/2
+    if pin_v > tone_vdd
+      let tone_vdd = pin_v
+    end
+  end
+  let ripple = v(vddh) - v(vddh_src)
+  meas tran pin_top max ripple from=5u to=33u
+  meas tran pin_bottom min ripple from=5u to=33u
+  let tone_vddh = (pin_top - pin_bottom)/2
+  echo "tone: $sign $&tone_vdd $&tone_vddh"
 
-* eight dark pairs after two settling pairs
-let period = 3
-while period <= 10
-  meas tran t_reset when v(pr0)=0.9 fall=$&period
-  meas tran t_signal when v(ps0)=0.9 fall=$&period
-  let t_held = t_signal + 100n
-  meas tran out find out0 at=$&t_held
-  let phase = 360*(t_reset*1e6 - floor(t_reset*1e6))
-  echo "pair: $&phase $&out"
-  let period = period + 1
+  * eight dark pairs after two settling pairs, printed against the -0.5 V dark
+  * level, so that echo's six digits reach 0.1 uV
+  let out0 = v(outp0) - v(outn0) + 0.5
+  let period = 3
+  while period <= 10
+    meas tran t_reset when v(pr0)=0.9 fall=$&period
+    meas tran t_signal when v(ps0)=0.9 fall=$&period
+    let t_held = t_signal + 100n
+    meas tran out find out0 at=$&t_held
+    let phase = 360*(t_reset*1e6 - floor(t_reset*1e6))
+    echo "pair: $sign $&phase $&out"
+    let period = period + 1
+  end
 end
 .endc
 

@@ -31,7 +31,7 @@ save outp0 outn0 outp1 outn1 pr0 pr1 ps0 ps1 done
 + xslice.xpix00.fd xslice.xpix01.fd xslice.xpix10.fd xslice.xpix11.fd
 + xslice.z0 xslice.z1 xslice.xdds0.g xslice.xdds1.g
 + vdd vddh vdd#branch vddh#branch vvrh#branch vvcx#branch vvcs#branch vpre#branch vcal#branch
-+ vvcm#branch vvref#branch
++ vvcm#branch vvref#branch vvreg#branch
 tran 2n 45u uic
 
 * every read: FD at both samples and the held difference after the signal sample
@@ -66,7 +66,7 @@ meas tran g0_max max v(xslice.xdds0.g)
 * power from the reset release (1 us) to the end of the sequence
 meas tran t_done when v(done)=0.9 rise=1
 let supply = -v(vdd)*i(Vdd) - v(vddh)*i(Vddh)
-let reference = -1.7*i(Vvrh) - 0.4*(i(Vvcx) + i(Vvcs) + i(Vpre) + i(Vcal)) - 0.9*i(Vvcm) - 0.5*i(Vvref)
+let reference = -1.2*i(Vvreg) - 1.7*i(Vvrh) - 0.4*(i(Vvcx) + i(Vvcs) + i(Vpre) + i(Vcal)) - 0.9*i(Vvcm) - 0.5*i(Vvref)
 meas tran supply_w avg supply from=1u to=$&t_done
 meas tran reference_w avg reference from=1u to=$&t_done
 let supply_mw = 1e3*supply_w

@@ -8,16 +8,23 @@
 * The sample windows follow the sequencer: the plate is connected 100 ns after
 * the precharge release and the sample is taken 650 ns after it.
 
-* row 0: reset, ground, precharge, conveyor, samples
-Vrst0 rst0_src 0 pwl(0 0 {50n} 0 {50n+2n} {vdd} {250n} {vdd} {250n+2n} 0 {H+50n} 0 {H+50n+2n} {vdd} {H+250n} {vdd} {H+250n+2n} 0 {P} 0) td={lead} r=0
+* Benches that write FD through M0 reset it again before the signal read
+* (rereset). A dark read in the sequencer's order instead pulses TX1 between
+* the two reads and resets the photodiode with RST and TX1 after the signal
+* read (transfer). A deck sets these after including this file.
+.param rereset=1 transfer=0
+
+* row 0: reset, ground, precharge, conveyor, samples, transfer
+Vrst0 rst0_src 0 pwl(0 0 {50n} 0 {50n+2n} {vdd} {250n} {vdd} {250n+2n} 0 {H+50n} 0 {H+50n+2n} {rereset*vdd} {H+250n} {rereset*vdd} {H+250n+2n} 0 {P-300n} 0 {P-300n+2n} {transfer*vdd} {P-100n} {transfer*vdd} {P-100n+2n} 0 {P} 0) td={lead} r=0
 Vsg0  sg0_src  0 pwl(0 {vdd} {300n} {vdd} {300n+2n} 0 {1200n} 0 {1200n+2n} {vdd} {H+300n} {vdd} {H+300n+2n} 0 {H+1200n} 0 {H+1200n+2n} {vdd} {P} {vdd}) td={lead} r=0
 Vsp0  sp0_src  0 pwl(0 0 {350n} 0 {350n+2n} {vdd} {450n} {vdd} {450n+2n} 0 {H+350n} 0 {H+350n+2n} {vdd} {H+450n} {vdd} {H+450n+2n} 0 {P} 0) td={lead} r=0
 Vsc0  sc0_src  0 pwl(0 0 {400n} 0 {400n+2n} {vdd} {1150n} {vdd} {1150n+2n} 0 {H+400n} 0 {H+400n+2n} {vdd} {H+1150n} {vdd} {H+1150n+2n} 0 {P} 0) td={lead} r=0
 Vpr0  pr0_src  0 pwl(0 0 {550n} 0 {550n+2n} {vdd} {1100n} {vdd} {1100n+2n} 0 {P} 0) td={lead} r=0
 Vps0  ps0_src  0 pwl(0 0 {H+550n} 0 {H+550n+2n} {vdd} {H+1100n} {vdd} {H+1100n+2n} 0 {P} 0) td={lead} r=0
+Vtx01 tx01_src 0 pwl(0 0 {1250n} 0 {1250n+2n} {transfer*vdd} {1550n} {transfer*vdd} {1550n+2n} 0 {P-300n} 0 {P-300n+2n} {transfer*vdd} {P-100n} {transfer*vdd} {P-100n+2n} 0 {P} 0) td={lead} r=0
 Vpaz0 paz0_src 0 pwl(0 {vdd} {H+450n} {vdd} {H+450n+2n} 0 {P-50n} 0 {P-50n+2n} {vdd} {P} {vdd}) td={lead} r=0
 
-* held levels: column 0 selected, row 1 on ground, no transfer
+* held levels: column 0 selected, row 1 on ground
 Vhigh high_src 0 pwl(0 0 0.5u {vdd})
 Rd_rst0 rst0_src rst0 1k
 Rd_sg0 sg0_src sg0 1k
@@ -26,6 +33,7 @@ Rd_sc0 sc0_src sc0 1k
 Rd_pr0 pr0_src pr0 1k
 Rd_ps0 ps0_src ps0 1k
 Rd_paz0 paz0_src paz0 1k
+Rd_tx01 tx01_src tx01 1k
 Rd_colsel0 high_src colsel0 1k
 Rd_foot0 high_src foot0 1k
 Rd_footb1 high_src footb1 1k
@@ -41,7 +49,6 @@ Rd_sk0 0 sk0 1k
 Rd_sk1 0 sk1 1k
 Rd_pr1 0 pr1 1k
 Rd_ps1 0 ps1 1k
-Rd_tx01 0 tx01 1k
 Rd_tx02 0 tx02 1k
 Rd_tx03 0 tx03 1k
 Rd_tx04 0 tx04 1k

@@ -2,17 +2,34 @@
 * slice.inc      Slice with its supplies, references and output loads
 * ==============================================================================
 
-* The deck sets tone (volts of 1 MHz on the 1.8 V supply) and precharge (the
-* row precharge level, 0.4 V), and drives vrh_src. A deck may push a current
-* into pre_trim to move the precharge by 1 mV a mA.
+* The deck sets tone (volts of 1 MHz on the supplies) and precharge (the row
+* precharge level, 0.4 V), and drives vrh_src. A deck may push a current into
+* pre_trim to move the precharge by 1 mV a mA.
 
 * supplies, ramped
-Vdd   vdd_src 0 dc {vdd} pwl(0 0 0.5u {vdd})
-Vtone vdd vdd_src dc 0 sin(0 {tone} 1meg)
-Vddh  vddh 0 dc {vddh} pwl(0 0 0.5u {vddh})
+Vdd   vdd  0 dc {vdd}  pwl(0 0 0.5u {vdd})
+Vddh  vddh_src 0 dc {vddh} pwl(0 0 0.5u {vddh})
+
+* supply tone
+* The tone reaches each 1.8 V group pin and VDDH through its own series source.
+* A deck sets the weights after including this file (the last .param wins):
+* on_vdd and on_vddh pick the supply, the on_ group weights split the 1.8 V
+* pins, and sign flips the tone between two runs.
+.param sign=1 on_vdd=1 on_vddh=0
+.param on_drivers=1 on_dds=1 on_shifters=1 on_mux=1 on_gate=1
+Vsine sine 0 dc 0 sin(0 1 1meg)
+Rsine sine 0 1k
+Edrivers  vddb vdd  sine 0 {sign*tone*on_vdd*on_drivers}
+Edds      vdds vdd  sine 0 {sign*tone*on_vdd*on_dds}
+Eshifters vddl vdd  sine 0 {sign*tone*on_vdd*on_shifters}
+Emux      vddm vdd  sine 0 {sign*tone*on_vdd*on_mux}
+Egate     vddg vdd  sine 0 {sign*tone*on_vdd*on_gate}
+Etoneh    vddh vddh_src sine 0 {sign*tone*on_vddh}
 
 * references through their source impedances, ramped with the supplies
 Rvrh  vrh_src  vrh 200
+Vvreg vreg_src 0 dc 1.2 pwl(0 0 0.5u 1.2)
+Rvreg vreg_src vreg 1k
 Vvcx  vcx_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
 Rvcx  vcx_src  vcx 1k
 Vvcs  vcs_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
@@ -34,7 +51,7 @@ Ibd0 vdd ibd0 dc 10u pwl(0 0 0.5u 10u)
 Ibd1 vdd ibd1 dc 10u pwl(0 0 0.5u 10u)
 
 * slice
-Xslice vdd vddh 0 vrh vcx vcs pre cal vcm vref ibc0 ibc1 ibd0 ibd1
+Xslice vddb vdds vddl vddm vddg vddh 0 vreg vrh vcx vcs pre cal vcm vref ibc0 ibc1 ibd0 ibd1
 + colsel0 colsel1 foot0 foot1 footb0 footb1 rst0 rst1 tx01 tx02 tx03 tx04 tx11 tx12 tx13 tx14
 + sg0 sg1 sp0 sp1 sc0 sc1 sk0 sk1 paz0 paz1 pr0 pr1 ps0 ps1
 + pd001 pd002 pd003 pd004 pd011 pd012 pd013 pd014 pd101 pd102 pd103 pd104 pd111 pd112 pd113 pd114

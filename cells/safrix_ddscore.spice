@@ -3,27 +3,37 @@
 * ==============================================================================
 .subckt safrix_ddscore G VREF XP XN OUTP OUTN PAZ PR PS VDD VDDH VSS
 
+* quiet driver supply
+* The switches inject a charge set by their gate high level, so every 1.8 V
+* driver of the cell runs from VQ, VDD through one RC pole near 160 kHz. It
+* takes a 1 MHz supply tone down about 6 times and is within 50 mV of VDD 5 us
+* after the ramp. The first read after power-up therefore settles up to 60 ns
+* later. CQ keeps the edge droop of a read below 8 mV.
+XRQ   VDD   VQ    VSS   sky130_fd_pr__res_high_po      w=0.35 l=110
+XCQ1  VQ    VSS   sky130_fd_pr__cap_mim_m3_1   w=50  l=50
+XCQ2  VQ    VSS   sky130_fd_pr__cap_mim_m3_1   w=50  l=50
+
 * clock buffers
 XIA1  PAZB  PAZ   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XIA2  PAZB  PAZ   VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIA2  PAZB  PAZ   VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XIA3  PAZD  PAZB  VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XIA4  PAZD  PAZB  VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIA4  PAZD  PAZB  VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XIR1  PRB   PR    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XIR2  PRB   PR    VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIR2  PRB   PR    VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XIR3  PRD   PRB   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XIR4  PRD   PRB   VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIR4  PRD   PRB   VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XIS1  PSB   PS    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XIS2  PSB   PS    VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIS2  PSB   PS    VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XIS3  PSD   PSB   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XIS4  PSD   PSB   VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XIS4  PSD   PSB   VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * sample enable, PR or PS
 XNO1  SAMPB PR    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XNO2  SAMPB PS    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XNO3  NORM  PR    VDD   VDD   sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
-XNO4  SAMPB PS    NORM  VDD   sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
+XNO3  NORM  PR    VQ    VQ    sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
+XNO4  SAMPB PS    NORM  VQ    sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
 XNO5  SAMP  SAMPB VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XNO6  SAMP  SAMPB VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XNO6  SAMP  SAMPB VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * level shifter to VDDH
 * wide pull-downs overpower the 1 um PMOS latch at VDD 1.62 V
@@ -50,11 +60,13 @@ XNR   VREF  PRD   CNL   VSS   sky130_fd_pr__nfet_01v8   w=0.84 l=0.5  ad=0.24  a
 XNS   VSS   PSD   CNL   VSS   sky130_fd_pr__nfet_01v8   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * auto-zero switches
-* low-Vt, so the switch still conducts at 0.9 V with VDD at 1.62 V and -40 C
+* low-Vt, so the switch still conducts at 0.9 V with VDD at 1.62 V and -40 C.
+* The PMOS wells sit on VQ with their gates, so VDD does not reach XP and XN
+* through the well junctions.
 XAPN  OUTP  PAZD  XP    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XAPP  OUTP  PAZB  XP    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XAPP  OUTP  PAZB  XP    VQ    sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XANN  OUTN  PAZD  XN    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XANP  OUTN  PAZB  XN    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XANP  OUTN  PAZB  XN    VQ    sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * sampling capacitors
 * four separate 8 um units per capacitor, CS and CF alike, for ratio matching

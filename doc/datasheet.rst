@@ -42,8 +42,10 @@ bootstraps each of them.
 =====================================  =========  ==========================================
 Pin                                    Kind       Function
 =====================================  =========  ==========================================
-VDD, VDDH, VSS                         supply     1.8 V, 3.3 V and ground
-VRH, VCX, VCS, PRE, CAL, VCM, VREF     reference  see section 3
+VDDB, VDDS, VDDL, VDDM, VDDG           supply     1.8 V by block group, joined at the pad
+VDDH, VSS                              supply     3.3 V and ground
+VREG, VRH, VCX, VCS, PRE, CAL, VCM,    reference  see section 3
+VREF
 IBC0, IBC1, IBD0, IBD1                 bias       conveyor and DDS bias currents, one a row
 COLSEL0, COLSEL1                       control    column c's reset-drain bus to VRH, else ground
 FOOT0, FOOT1, FOOTB0, FOOTB1           control    column source bus to ground or to VCS
@@ -64,9 +66,10 @@ outside. They are listed in the next table.
 =========  ==============  ===========================================================
 Name       Value           Use
 =========  ==============  ===========================================================
-VDD        1.8 V +-10 %    conveyors, OTAs, switches, buffers and logic
-VDDH       3.3 V +-10 %    replica amplifiers, 5 V DDS input switches, level shifters,
-                           bootstrapped RST and TX drivers
+VDD        1.8 V +-10 %    OTAs, switches, buffers and logic, by group (next table)
+VDDH       3.3 V +-10 %    conveyor rail, replica amplifiers, 5 V DDS input switches,
+                           level shifters, bootstrapped RST and TX drivers
+VREG       1.2 V           conveyor rail reference, gates only (rail at 1.5 x VREG)
 VRH        1.7 V           FD reset level on the column reset-drain bus
 VCX        0.4 V           conveyor reference
 VCS, PRE   0.4 V           unselected column sources, row precharge
@@ -76,6 +79,26 @@ VREF       0.5 V           DDS charge step that centres the output
 IBC        3 uA            conveyor bias, one a row
 IBD        10 uA           DDS bias, one a row
 =========  ==============  ===========================================================
+
+The 1.8 V supply enters the slice by block group, so that a supply tone can
+be traced to the group it enters by. The pins are joined at the pad, and every
+bench ties them to one source. The groups are given in the next table.
+
+=====  ==================================================================
+Pin    Blocks
+=====  ==================================================================
+VDDB   input inverters of the bootstrapped RST and TX drivers
+VDDS   DDS stages (OTA, clock drivers through their own filter) and their
+       PAZ, PR and PS buffers
+VDDL   column level shifters
+VDDM   row muxes and their SG, SP and SK buffers
+VDDG   filtered gate level (CONV and foot buffers) and the column feet
+=====  ==================================================================
+
+The conveyors never see the 1.8 V supply. They run from safrix_rail, a
+regulator on VDDH whose native NMOS pass device holds the conveyors at
+1.5 x VREG (1.80 V at every corner, 1.798 to 1.800 V under load) with about
+45 dB of rejection from VDDH at 1 MHz and 10 uA of its own current.
 
 At typical the slice draws 0.731 mW averaged over its read sequence, of which
 0.729 mW comes from the two supplies and 2.1 uW from the references (bench
@@ -110,13 +133,18 @@ ss_cold. The replica's gate reaches VRH, above VDD at ss_cold, so the replica
 amplifier's tail, cascodes and output stage and the CS_P sampling switch are
 5 V devices on VDDH, while its input pair and loads stay below 1.7 V and are
 1.8 V devices. The conveyors, row muxes, feet and the OTA behind the sampling
-capacitors are 1.8 V devices.
+capacitors are 1.8 V devices. The conveyor rail sits across VDDH, so it is
+built of 5 V and native devices only, and its output at 1.80 V keeps the
+conveyors inside their rating at ff_hot and above 1.62 V at ss_cold.
 
 The CONV switch gates and the column foot gates are static through a read,
 so their buffers run from a filtered copy of VDD (safrix_gatesupply, 80 kohm
 and 10 pF, then 400 kohm and 2 pF), which keeps supply ripple off the row bus
 and the column source. The filtered level reaches 1.78 V about 10 us after
-power-up at tt, and the first access starts after 6.9 us.
+power-up at tt, and the first access starts after 6.9 us. The DDS core's
+clock drivers run from their own filtered copy of VDDS (110 kohm and 10 pF
+inside the cell), because their high level sets the charge that the sampling
+and auto-zero switches inject.
 
 5 Why the DDS is differential
 =============================
@@ -463,7 +491,11 @@ readout        the whole slice with the sequencer in Icarus through d_cosim, 16 
 linearity      21 FD levels written through M0 from the VRST bus, FD probed directly
 settle         sequencer timing, eight accesses at the top and bottom of the swing,
                precharge 5 mV above and below VCX, judged at the CS plate
-psrr           10 mV at 1 MHz on VDD, eight read pairs 1.5 us apart, fitted sine
+psrr           dark reads in the read order, 10 mV at 1 MHz on every 1.8 V pin (or on
+               VDDH), eight pairs 1.5 us apart, run twice with the tone's sign flipped,
+               half the difference fitted as a sine
+rail,          conveyor rail under two drawn conveyors: level, loop, rejection, read
+rail_startup   step; start-up with either supply first
 gain           30 mismatch samples, pixel beta divided out, X and replica offsets printed
 noise          .noise of one row across CS in the reset sample, two samples plus kT/C
 stability      conveyor loop with the row mux and bus, replica, DDS and CMFB loops

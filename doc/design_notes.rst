@@ -512,3 +512,139 @@ stock OpenROAD flow on sky130_fd_sc_hd with CORNERS = slow fast, the 5 %
 derate in the SDC and a 0.1 ns hold margin, because the SDC that the flow
 writes between steps drops the derates. It then times the routed design at
 each corner alone, with only that corner's Liberty loaded.
+
+9 Supply rejection in the read order
+====================================
+
+The psrr bench now reads its dark pairs in the sequencer's order: one RST
+before the reset read, the dark photodiode's TX pulse (300 ns) between the
+reset read and the signal read, and RST with TX for 200 ns after the signal
+read. The spacing, the 10 mV tone and the eight phases are as before. The
+transient runs twice in one deck with the tone's sign flipped, and
+scripts/psrr.py takes half the pair-by-pair difference of the two runs,
+fitted as a sine, as the tone part, and prints the fitted sine of the shared
+part beside it. The same deck with the tone on VDDH instead (the at-run of
+the row psrr_vddh) prints the rejection from VDDH. The 1.8 V pins of the
+slice enter by block group (section 2 of the datasheet), so ``make
+psrr-split CORNER=C`` (scripts/psrr_split.py) can put the tone on one group
+at a time, every other pin on a clean source at the same level.
+
+Bench floor
+   The two runs do not share time steps. At the default relative tolerance
+   (1e-3) their step-to-step error did not cancel: at ff_hot, with the
+   conveyors on the rail and the DDS core on its quiet level, the tone part
+   read 237 uV for a 10 mV tone and 822 uV for 20 mV (runs in build/floor,
+   development copies of the deck differing only in the tone), so it did not
+   scale with the tone. At a relative tolerance of 1e-4 the same 10 mV run
+   reads 2.2 uV, and the run time barely changes. The deck therefore runs at
+   1e-4 and prints the output against the -0.5 V dark level, which gives
+   echo's six digits 0.1 uV of resolution. With the tone doubled to 20 mV at
+   1e-4 the tone part reads 17.7 uV against 2.1 uV at 10 mV (ff_hot, same
+   copies), so it still does not scale: the bench's floor at 1e-4 is of the
+   order of 20 uV, well under the 158 uV that 36 dB allows and the 50 uV of
+   the stretch. A real entry does scale there: the VDDH tone part at ff_hot
+   reads VDDH20 uV for 20 mV against 522 uV for 10 mV.
+
+   Every transient split of this project before this bench, and the split
+   that set the plan's changes, was made at the default tolerance. The same
+   bench at the default tolerance and ff_hot, before any mend, gave the
+   following split (``make psrr-split``, a development run at commit
+   7c3e04e plus the new bench; the shifters, row mux and gate groups ran
+   after the conveyors had moved to the rail, which none of them touches).
+
+   ================================  ==============  ===========
+   Tone on                           Tone part (uV)  Shared (uV)
+   ================================  ==============  ===========
+   every 1.8 V pin                   983             52
+   conveyors                         747             26
+   RST and TX drivers                1442            52
+   DDS stages and their buffers      134             34
+   level shifters                    under 1         (none)
+   row muxes and their buffers       870             54
+   gate level and feet               110             152
+   ================================  ==============  ===========
+
+   None of these figures scaled as a tone part must, so they say more about
+   the tolerance than about the circuit. The driver entry of the plan
+   (1213 uV) belongs with them: on a trace bench of one pixel, its RST and
+   TX drivers and lines, stepped at 0.1 ns, the drivers' VDD entry is 16.8,
+   30.8 and 12.1 uV at tt, ss_cold and ff_hot.
+
+Conveyor rail
+   The conveyors take their supply from safrix_rail, a regulator on VDDH
+   referenced to VREG (1.2 V from the bench through 1 kohm): a native NMOS
+   follower (40/2 um) as the pass device with its drain on VDDH, a one-stage
+   error amplifier with a native input pair and PMOS loads on VDDH, 5 pF on
+   the pass gate for the dominant pole, a divider of six 100 kohm units for
+   1.5 x VREG, and 39 pF of MIM on the output. Its bias comes from VREG, so it
+   needs no start-up circuit, and it has no 1.8 V device. The figures below
+   are from benches rail and rail_startup, with both drawn conveyors and their
+   row muxes (extracted) as the load (sim rail, sim rail_startup).
+
+   ====================================  ========  =========  ========
+   Figure                                tt        ss_cold    ff_hot
+   ====================================  ========  =========  ========
+   Rail, conveyors idle (V)              1.7988    1.7979     1.7997
+   Quiescent current (uA)                10.4      9.5        11.6
+   Loop margin, worst of 3 loads (deg)   72.9      73.6       72.1
+   Crossover (MHz)                       0.76      0.81       0.78
+   Rejection from VDDH at 1 MHz (dB)     46.4      43.7       45.8
+   Step on a read of both rows (mV)      36.6      30.1       40.9
+   X moved by that step (mV)             0.57      0.47       0.66
+   Start-up, VDD first (us)              3.27      3.92       2.64
+   Start-up, VDDH first (us)             2.10      2.47       1.81
+   ====================================  ========  =========  ========
+
+   The X node settles in 168 ns after the read step against 192 ns with the
+   rows on a held supply (tt), so the rail does not slow the handover.
+   Tried before the kept sizes (tt): a 20 um pass device with 3.2 pF and a
+   2 uA tail gave a 65 mV read step; 1.6 pF on the gate with a 40 um pass
+   device gave 56 degrees. On the slice at ff_hot, with the tone on VDDH at
+   the default tolerance, the rail alone gave 3.8 uV at the output and every
+   other VDDH pin 1413 uV (development copies of the slice with the rail's
+   VDDH on its own pin).
+
+RST and TX drivers
+   The trace bench shows the path. A tone on the driver's VDD moves the
+   delay of every falling edge by 21.6 ps per 10 mV at tt (16.7 ps of it in
+   the input inverter, whose trip point and output rise follow VDD), while
+   the fall time moves by 1 ps or less and the boosted level by 0.6 uV. The
+   transfer is still running when TX falls, because the photodiode is left
+   near 1.54 V against 1.70 V on FD, so the charge moved follows the pulse
+   width: 7 uV at FD per mV.
+
+   1. The input inverter on a filtered copy of VDD inside the driver (two
+      sections of 400 kohm and 2 pF): the trace bench's VDD entry fell to
+      0.72, 0.49 and 0.52 uV at tt, ss_cold and ff_hot, with levels, timing
+      and start-up in either supply order unchanged on that bench. In the
+      whole slice at the tightened tolerance the transient stopped with
+      "timestep too small" at node pd111 about 1.3 to 2 us after power-up,
+      at tt and ff_hot. Not kept: the drivers' VDD entry is already inside
+      its 40 uV share on the slice (below).
+
+   The same trace bench gives the drivers' VDDH entry as 454, 385 and
+   443 uV at tt, ss_cold and ff_hot for a 10 mV tone: the boosted TX level
+   follows VDDH at 0.96 V/V, and with the transfer still running as TX falls
+   the moved charge follows that level. No mend of it was tried.
+
+DDS stage
+   A trace bench of the DDS stage alone, fed by a stand-in conveyor, put the
+   stage's VDD entry almost wholly in the core's clock drivers (66.9, 59.8
+   and 82.2 uV at tt, ss_cold and ff_hot), whose high level sets the charge
+   that the reference-side and auto-zero switches inject, with PR and PS half
+   a tone period apart. The OTA gave 2.5, 23.0 and 2.3 uV and the PAZ, PR and
+   PS buffers under 1.3 uV.
+
+   1. Every 1.8 V driver of safrix_ddscore, and the wells of the auto-zero
+      PMOS switches, on VQ, VDD through 110 kohm and 10 pF inside the cell:
+      the stage's entry fell to 10.2, 7.0 and 14.4 uV (core alone) at tt,
+      ss_cold and ff_hot. VQ droops 2.7, 1.9 and 7.6 mV over a read, and the
+      DDS block bench settles its first read after power-up in 226, 378 and
+      323 ns. Kept. The OTA's entry at ss_cold (21 uV) was not traced
+      further.
+
+Split after the mends
+   The split on the slice as it now stands, at the tightened tolerance, is
+   given below (``make psrr-split``, development runs of the committed deck).
+
+SPLITTABLE

@@ -237,3 +237,74 @@ with the conveyor and row mux extracted and the rest schematic.
      - Met: 54.5 to 59.6 ohm over the corners. At ff_hot the gains are
        0.98915 (near) and 0.98903 (far), 0.012 % apart, with residuals of
        0.325 and 0.217 % (linearity bench and a copy with the pixel moved).
+
+4 Review of the changes after the drawn core
+============================================
+
+The changes to the plan after the drawn core (the psrr bench in the read
+order with the tone's sign flipped, the split by supply group, the conveyor
+rail, the driver and DDS entries, the read-noise levers and per-row
+calibration) were reviewed by reading, against the specification and the
+plan, with no simulation. Each finding changed the plan, and no limit was
+eased. W1 and W3 belong to the read-noise work and W4 to the calibration,
+which follow, so their tests have not been run yet. Runs named "sim" are
+``signoff sim signoff/safrix.toml BENCH`` with the conveyor and row mux
+extracted and the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - W1
+     - Degenerating the Z mirror for noise multiplies its node's time
+       constant by 1 + gm R, so at gm R near 3 the row settles in 0.7 to
+       1.1 us, and the drop exceeds the rail's extra headroom at ss_cold.
+     - serious
+     - Degeneration near gm R = 1 with the mirror's gate area cut by the
+       same factor; drop checked at ss_cold, top of swing, resistors high.
+     - settle bench at every corner and at the ff crossing with R and C
+       high; gain bench (30 samples).
+     - Not run: belongs to the read-noise work.
+   * - W2
+     - The psrr bench reset FD before the signal read and never pulsed TX,
+       so the driver entry it showed was one RST edge doubled, and the TX
+       edge that reaches a real read was never exercised.
+     - serious
+     - The bench reads dark pairs in the read order with the tone's sign
+       flipped between two runs, and the split is redone on it.
+     - psrr bench at every corner; the 10 and 20 mV runs; the split by
+       supply group (design notes, section 9).
+     - Done. The 10 and 20 mV runs showed that the bench's figure at the
+       default tolerance was mostly step-to-step error (237 and 822 uV at
+       ff_hot), so the deck runs at a relative tolerance of 1e-4, where the
+       tone part reads 2.1 and 17.7 uV, a floor of about 20 uV. PSRRRESULT
+   * - W3
+     - The conveyor's sinks and loads sit under X at 0.4 V, which the rail
+       does not raise, and a lower standing current leaves a saturated
+       pixel's conveyor loop at 51 to 56 degrees.
+     - serious
+     - The 3 uA standing current stays; the noise budget combines the other
+       levers.
+     - noise bench at every corner; stability bench with a saturated pixel.
+     - Not run: belongs to the read-noise work.
+   * - W4
+     - A trim that equalises the CAL gain puts the conveyor's X offset back
+       into the read gain, so the rows leave calibration at 0.53 to 0.60 %.
+     - serious
+     - While CAL is read, the replica amplifier takes VCX as its reference.
+     - calibration bench over the mismatch samples.
+     - Not run: belongs to the calibration work.
+   * - W5
+     - The plan changed nothing in the DDS stage, whose 139 uV at ff_hot
+       with the other groups at 50 uV in phase gives 34.5 dB.
+     - serious
+     - The DDS core's switch drivers run from a filtered level, and the
+       OTA's entry is traced; each group is held to 40 uV.
+     - psrr bench at every corner and the split by supply group.
+     - DDSRESULT

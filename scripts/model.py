@@ -155,7 +155,7 @@ def fit_conveyor(folder):
     data = columns(os.path.join(folder, "conveyor.txt"), 8)
     row, z, xs, supply = data[:, 0], data[:, 1], data[:, 3], data[:, 7]
     curve, gain, offset = numpy.polyfit(row, z, 2)
-    power = -supply_volts("SIGNOFF_VDD") * float(numpy.interp(POWER_CURRENT, row, supply))
+    power = -supply_volts("SIGNOFF_VDDH") * float(numpy.interp(POWER_CURRENT, row, supply))
     return {"conv_gain": float(gain), "conv_iz0": float(offset), "conv_curve": float(curve),
             "vxs": float(numpy.mean(xs))}, power
 

@@ -8,7 +8,8 @@ import os
 import runlog
 
 BOLTZMANN = 1.380649e-23
-BLOCKS = {"row load": ".xrload.", "conveyor": ".xconv.", "replica": ".xrep.", "pixel": ".xpix."}
+BLOCKS = {"row load": ".xrload.", "conveyor": ".xconv.", "rail": ".xrail.", "replica": ".xrep.",
+          "pixel": ".xpix."}
 
 # The plate switches, RG and the auto-zero switches make the kT/C terms of the
 # SC stage, which sc_terms() adds; in .noise the fully-on 5 V switch gives

@@ -1,5 +1,5 @@
 # =============================================================================
-# psrr.py      Supply rejection from read pairs over tone phases
+# psrr.py      Supply rejection from sign-flipped pairs of runs
 # =============================================================================
 
 import math
@@ -7,6 +7,7 @@ import math
 import runlog
 
 LEAST_PHASES = 4
+PHASE_TOLERANCE_DEG = 0.5
 
 
 def fitted_amplitude(pairs):
@@ -41,6 +42,26 @@ def solve(matrix, vector):
     return [augmented[r][size] / augmented[r][r] for r in range(size)]
 
 
+def split_runs(plus, minus):
+    """Tone part and shared part of two runs whose tone signs are opposite.
+
+    Pair i of one run must sit at the phase of pair i of the other."""
+    if not plus or not minus:
+        raise runlog.RecordError("a run of the sign-flipped pair is missing")
+    if len(plus) != len(minus):
+        raise runlog.RecordError(f"the runs hold {len(plus)} and {len(minus)} pairs, which do not line up")
+    tone_part = []
+    shared = []
+    for first, second in zip(plus, minus):
+        offset = (first["phase_deg"] - second["phase_deg"] + 180.0) % 360.0 - 180.0
+        if abs(offset) > PHASE_TOLERANCE_DEG:
+            raise runlog.RecordError(f"pairs at {first['phase_deg']:.2f} and {second['phase_deg']:.2f} "
+                                     "degrees do not line up")
+        tone_part.append({"phase_deg": first["phase_deg"], "out": (first["out"] - second["out"]) / 2})
+        shared.append({"phase_deg": first["phase_deg"], "out": (first["out"] + second["out"]) / 2})
+    return tone_part, shared
+
+
 def rejection(pairs, tone):
     if tone <= 0:
         raise runlog.RecordError("the supply tone amplitude must be positive")
@@ -50,14 +71,53 @@ def rejection(pairs, tone):
     return 20 * math.log10(tone / amplitude), amplitude
 
 
+def toned_supply(tones):
+    """The supply that carried the tone in both runs, and its mean amplitude.
+
+    A run carries its tone on the 1.8 V pins or on VDDH, the other supply
+    holding under a hundredth of it."""
+    by_sign = {}
+    for record in tones:
+        sign = 1 if record["sign"] > 0 else -1
+        if sign in by_sign:
+            raise runlog.RecordError(f"two 'tone' records for sign {sign}")
+        by_sign[sign] = record
+    if set(by_sign) != {1, -1}:
+        raise runlog.RecordError("a 'tone' record is needed from each sign of the tone")
+    supplies = set()
+    for record in by_sign.values():
+        low, high = record["vdd_v"], record["vddh_v"]
+        if low > 100 * high:
+            supplies.add("vdd")
+        elif high > 100 * low:
+            supplies.add("vddh")
+        else:
+            raise runlog.RecordError(f"the tone sits on both supplies ({low:g} and {high:g} V)")
+    if len(supplies) != 1:
+        raise runlog.RecordError("the two runs put the tone on different supplies")
+    supply = supplies.pop()
+    key = "vdd_v" if supply == "vdd" else "vddh_v"
+    return supply, (by_sign[1][key] + by_sign[-1][key]) / 2
+
+
+def figures(tones, pairs):
+    """Supply, rejection, tone part and shared part of a sign-flipped pair of runs."""
+    supply, tone = toned_supply(tones)
+    plus = [p for p in pairs if p["sign"] > 0]
+    minus = [p for p in pairs if p["sign"] < 0]
+    tone_part, shared = split_runs(plus, minus)
+    db, amplitude = rejection(tone_part, tone)
+    return supply, db, amplitude, fitted_amplitude(shared)
+
+
 def report(path):
-    tones = runlog.read_records(path, "tone", ["amplitude_v"])
-    if len(tones) != 1:
-        raise runlog.RecordError(f"expected one 'tone' record, found {len(tones)}")
-    pairs = runlog.read_records(path, "pair", ["phase_deg", "out"])
-    db, amplitude = rejection(pairs, tones[0]["amplitude_v"])
-    print(f"out_tone_uv = {amplitude * 1e6:.3f}")
-    print(f"rejection_db = {db:.3f}")
+    tones = runlog.read_records(path, "tone", ["sign", "vdd_v", "vddh_v"])
+    pairs = runlog.read_records(path, "pair", ["sign", "phase_deg", "out"])
+    supply, db, amplitude, shared = figures(tones, pairs)
+    suffix = "" if supply == "vdd" else "_vddh"
+    print(f"out_tone{suffix}_uv = {amplitude * 1e6:.3f}")
+    print(f"out_shared{suffix}_uv = {shared * 1e6:.3f}")
+    print(f"rejection{suffix}_db = {db:.3f}")
 
 
 if __name__ == "__main__":

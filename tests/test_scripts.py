@@ -100,11 +100,39 @@ def test_residual_too_few_points_fails():
 
 # supply rejection
 
-def test_psrr_known_answer():
-    pairs = runlog.read_records(case("psrr_known.log"), "pair", ["phase_deg", "out"])
-    db, amplitude = psrr.rejection(pairs, 0.010)
-    assert amplitude == pytest.approx(100e-6, rel=1e-4)
-    assert db == pytest.approx(40.0, abs=0.01)
+def psrr_figures(name):
+    result = run("psrr.py", case(name))
+    assert result.returncode == 0, result.stderr
+    return {key: float(value) for key, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("name, suffix, tone_uv, shared_uv, db", [
+    ("psrr_known.log", "", 100.0, 300.0, 40.0),
+    ("psrr_vddh_known.log", "_vddh", 50.0, 200.0, 52.04),
+])
+def test_psrr_known_answer(name, suffix, tone_uv, shared_uv, db):
+    figures = psrr_figures(name)
+    assert set(figures) == {f"out_tone{suffix}_uv", f"out_shared{suffix}_uv", f"rejection{suffix}_db"}
+    assert figures[f"out_tone{suffix}_uv"] == pytest.approx(tone_uv, rel=1e-4)
+    assert figures[f"out_shared{suffix}_uv"] == pytest.approx(shared_uv, rel=1e-4)
+    assert figures[f"rejection{suffix}_db"] == pytest.approx(db, abs=0.01)
+
+
+def test_psrr_tone_part_is_half_the_difference():
+    # the shared sine is three times the tone part, so a sum taken for the
+    # difference, or a missing half, reads far off
+    phases = [22.5 * i for i in range(8)]
+    shared = [3e-4 * math.cos(math.radians(p) + 1.1) for p in phases]
+    tone = [1e-4 * math.cos(math.radians(p) - 0.7) for p in phases]
+    plus = [{"phase_deg": p, "out": s + t} for p, s, t in zip(phases, shared, tone)]
+    minus = [{"phase_deg": p, "out": s - t} for p, s, t in zip(phases, shared, tone)]
+    tone_part, shared_part = psrr.split_runs(plus, minus)
+    assert psrr.fitted_amplitude(tone_part) == pytest.approx(1e-4, rel=1e-6)
+    assert psrr.fitted_amplitude(shared_part) == pytest.approx(3e-4, rel=1e-6)
+    # the runs in the other order flip the tone part's sign, not its size
+    flipped, _ = psrr.split_runs(minus, plus)
+    assert [f["out"] for f in flipped] == pytest.approx([-t["out"] for t in tone_part])
+    assert psrr.fitted_amplitude(flipped) == pytest.approx(1e-4, rel=1e-6)
 
 
 def test_psrr_phase_off_peak_is_not_underestimated():
@@ -117,7 +145,11 @@ def test_psrr_phase_off_peak_is_not_underestimated():
 
 @pytest.mark.parametrize("name, words", [
     ("psrr_three_phases.log", "distinct tone phases"),
-    ("psrr_no_tone.log", "one 'tone' record"),
+    ("psrr_no_tone.log", "'tone' record"),
+    ("psrr_both_supplies.log", "both supplies"),
+    ("psrr_misaligned.log", "do not line up"),
+    ("psrr_short_run.log", "do not line up"),
+    ("psrr_missing_run.log", "each sign"),
 ])
 def test_psrr_bad_input_fails(name, words):
     result = run("psrr.py", case(name))

@@ -31,12 +31,25 @@ def sweep_points(error):
     return [f"point: 1.7000 {1.7 - s:.4f} {0.9 * s - 0.5 + bumps.get(s, 0.0):.6f}" for s in SWINGS]
 
 
-def pairs(amplitude, phase_count, offset_deg=0.0):
+def pairs(sign, tone_part, shared_part, phase_count, offset_deg=0.0):
+    """One run's dark pairs: a shared sine, plus the tone part times the sign."""
     lines = []
     for index in range(phase_count):
         phase = offset_deg + 360.0 * index / phase_count
-        out = -0.5 + amplitude * math.cos(math.radians(phase) - 0.7)
-        lines.append(f"pair: {phase:.3f} {out:.9f}")
+        out = (-0.5 + shared_part * math.cos(math.radians(phase) + 1.1)
+               + sign * tone_part * math.cos(math.radians(phase) - 0.7))
+        lines.append(f"pair: {sign} {phase:.3f} {out:.9f}")
+    return lines
+
+
+def psrr_runs(tone_part=100e-6, shared_part=300e-6, vdd=0.010, vddh=0.0, phase_count=8,
+              minus_offset_deg=0.0, minus_count=None, minus=True):
+    """A sign-flipped pair of runs with their tone records."""
+    minus_count = phase_count if minus_count is None else minus_count
+    lines = [f"tone: 1 {vdd} {vddh}"] + pairs(1, tone_part, shared_part, phase_count, 10.0)
+    if minus:
+        lines += [f"tone: -1 {vdd} {vddh}"]
+        lines += pairs(-1, tone_part, shared_part, phase_count, 10.0 + minus_offset_deg)[:minus_count]
     return lines
 
 
@@ -81,7 +94,14 @@ if __name__ == "__main__":
     garbled[5] = garbled[5].replace(" 1.7000 ", " 1.7000 x ")
     write("pattern_garbled.log", "pattern: a read with an extra word", garbled)
     write("residual_known.log", "residual: 9 mV bumps on a 0.63 V span", sweep_points(0.009))
-    write("psrr_known.log", "psrr: 10 mV tone, 100 uV at the output, eight phases",
-          ["tone: 0.010"] + pairs(100e-6, 8, 10.0))
-    write("psrr_three_phases.log", "psrr: only three phases", ["tone: 0.010"] + pairs(100e-6, 3))
-    write("psrr_no_tone.log", "psrr: tone record missing", pairs(100e-6, 8))
+    write("psrr_known.log", "psrr: 10 mV on VDD, 100 uV tone part under a 300 uV shared part",
+          psrr_runs())
+    write("psrr_vddh_known.log", "psrr: 20 mV on VDDH, 50 uV tone part under a 200 uV shared part",
+          psrr_runs(50e-6, 200e-6, vdd=0.0, vddh=0.020))
+    write("psrr_three_phases.log", "psrr: only three phases", psrr_runs(phase_count=3))
+    write("psrr_no_tone.log", "psrr: tone records missing",
+          [line for line in psrr_runs() if not line.startswith("tone:")])
+    write("psrr_both_supplies.log", "psrr: the tone on both supplies", psrr_runs(vddh=0.010))
+    write("psrr_misaligned.log", "psrr: the flipped run 45 degrees off", psrr_runs(minus_offset_deg=45.0))
+    write("psrr_short_run.log", "psrr: the flipped run one pair short", psrr_runs(minus_count=7))
+    write("psrr_missing_run.log", "psrr: the flipped run missing", psrr_runs(minus=False))

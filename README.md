@@ -99,6 +99,7 @@ the project's machines; Debian's packages do not carry the d_cosim bridge.
 | `make model` | the model fitted at each corner against the transistor slice |
 | `make transfer`, `make frame` (`make records`) | model records: the transfer curve at 0.5 mV steps and a 100 by 256 frame, in build/records |
 | `make crosstalk` | the column-bus crosstalk bench at every corner |
+| `make psrr-split CORNER=ff_hot` | the supply tone on one 1.8 V pin group at a time, in build/psrr_split |
 | `make plots PLOT_RUNS=... RUN_NAME=...` | the datasheet's plots from sign-off run folders, into doc/plots |
 | `make cases` | rewrites the script test cases in tests/cases |
 
