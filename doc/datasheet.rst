@@ -443,14 +443,17 @@ Full scale (model)          0.9 to 1.1 V  0.9892    0.9865     0.9950    met
 5 V device stress           <= 5.5 V                           4.71      met
 ==========================  ============  ========  =========  ========  ========
 
-The linearity stretch target of 0.7 % is met at every corner, and the
-supply-rejection stretch target of 46 dB is missed at every corner. The
-full-scale and device-stress rows are the project's own. The sequencer rows
+The linearity stretch target of 0.7 % and the supply-rejection stretch
+target of 46 dB are met at every corner. The full-scale, device-stress, VDDH
+rejection and rail rows are the project's own. The sequencer rows
 are judged once, because no analog corner bears on them.
 
-Supply rejection is limited by the drawn conveyor's own supply entry, and
-read noise at ff_hot by the conveyor's mirror, loads and standing-current
-sinks (design notes).
+The rejection from the 1.8 V supply is measured on dark reads in the read
+order, twice with the tone's sign flipped, and its figures lie near the
+bench's floor of about 20 uV. The rejection from VDDH is limited by the
+bootstrapped drivers, whose boosted TX level follows VDDH, and read noise at
+ff_hot by the conveyor's mirror, loads and standing-current sinks (design
+notes).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI

@@ -543,14 +543,15 @@ Bench floor
    copies), so it still does not scale: the bench's floor at 1e-4 is of the
    order of 20 uV, well under the 158 uV that 36 dB allows and the 50 uV of
    the stretch. A real entry does scale there: the VDDH tone part at ff_hot
-   reads VDDH20 uV for 20 mV against 522 uV for 10 mV.
+   reads 1027.5 uV for 20 mV against 521.8 uV for 10 mV.
 
    Every transient split of this project before this bench, and the split
    that set the plan's changes, was made at the default tolerance. The same
    bench at the default tolerance and ff_hot, before any mend, gave the
-   following split (``make psrr-split``, a development run at commit
-   7c3e04e plus the new bench; the shifters, row mux and gate groups ran
-   after the conveyors had moved to the rail, which none of them touches).
+   following split (``make psrr-split`` on the design of commit 7c3e04e with
+   the new bench and the pins split by group; the shifters, row mux and gate
+   groups ran after the conveyors had moved to the rail, which none of them
+   touches).
 
    ================================  ==============  ===========
    Tone on                           Tone part (uV)  Shared (uV)
@@ -564,8 +565,8 @@ Bench floor
    gate level and feet               110             152
    ================================  ==============  ===========
 
-   None of these figures scaled as a tone part must, so they say more about
-   the tolerance than about the circuit. The driver entry of the plan
+   The whole figure at this tolerance did not scale with the tone, so these
+   figures say more about the tolerance than about the circuit. The driver entry of the plan
    (1213 uV) belongs with them: on a trace bench of one pixel, its RST and
    TX drivers and lines, stepped at 0.1 ns, the drivers' VDD entry is 16.8,
    30.8 and 12.1 uV at tt, ss_cold and ff_hot.
@@ -644,7 +645,18 @@ DDS stage
       further.
 
 Split after the mends
-   The split on the slice as it now stands, at the tightened tolerance, is
-   given below (``make psrr-split``, development runs of the committed deck).
+   At the tightened tolerance the whole 1.8 V tone part is 27.4, 25.7 and
+   2.1 uV at tt, ss_cold and ff_hot (CI run of f401b80), which is 51.3, 51.8
+   and 73.7 dB, so the psrr row and its 46 dB stretch are met at every
+   corner, and every figure lies at or near the bench's floor. The split by
+   group on this design was started at every corner (``make psrr-split``)
+   but only the DDS group at ff_hot finished, at 19.7 uV with a shared part
+   of 42.3 uV, before the runs were stopped to free the machine for the CI
+   run. The split at tt and ss_cold, and of the other groups at ff_hot, has
+   not been run on this design.
 
-SPLITTABLE
+   The rejection from VDDH is 26.7, 27.5 and 25.6 dB (464, 422 and 522 uV)
+   at tt, ss_cold and ff_hot (sim psrr, the at-run of psrr_vddh), and it
+   scales with the tone. On the slice at ff_hot the rail's VDDH pin alone
+   gave 3.8 uV of it, so it enters through the drivers' boosted level, as the
+   trace bench shows. No mend of it has been tried, and its row stays open.

@@ -283,7 +283,7 @@ extracted and the rest schematic.
      - Done. The 10 and 20 mV runs showed that the bench's figure at the
        default tolerance was mostly step-to-step error (237 and 822 uV at
        ff_hot), so the deck runs at a relative tolerance of 1e-4, where the
-       tone part reads 2.1 and 17.7 uV, a floor of about 20 uV. PSRRRESULT
+       tone part reads 2.1 and 17.7 uV, a floor of about 20 uV. In the read order the psrr row is met: 51.3, 51.8 and 73.7 dB at tt, ss_cold and ff_hot (CI run of f401b80), so the 46 dB stretch is met too. The rejection from VDDH, a row of the project's own, is 26.7, 27.5 and 25.6 dB and stays open.
    * - W3
      - The conveyor's sinks and loads sit under X at 0.4 V, which the rail
        does not raise, and a lower standing current leaves a saturated
@@ -307,4 +307,9 @@ extracted and the rest schematic.
      - The DDS core's switch drivers run from a filtered level, and the
        OTA's entry is traced; each group is held to 40 uV.
      - psrr bench at every corner and the split by supply group.
-     - DDSRESULT
+     - The DDS core's clock drivers run from VQ inside the cell. On a trace
+       bench of the stage alone its entry fell from 66.9, 59.8 and 82.2 uV
+       to 10.2, 7.0 and 14.4 uV at tt, ss_cold and ff_hot. In the slice split
+       at ff_hot the DDS group gives 19.7 uV, at the bench's floor; the split
+       at tt and ss_cold was not run. The OTA's own entry at ss_cold (21 uV
+       on the trace bench) was not traced, and is listed in signoff/pending.

@@ -35,7 +35,7 @@ def run_group(group, groups, corner, folder):
     config = os.path.join(folder, f"psrr_{group}.toml")
     with open(config, "w", encoding="utf-8") as handle:
         handle.write(f'include = "signoff/safrix.toml"\n[[bench]]\nname = "psrr_{group}"\n'
-                     f'deck = "{os.path.relpath(deck, ROOT)}"\nminutes = 30\n')
+                     f'deck = "{os.path.relpath(deck, ROOT)}"\nminutes = 90\n')
     out = os.path.join(folder, group)
     result = subprocess.run(["signoff", "sim", os.path.relpath(config, ROOT), f"psrr_{group}",
                              "--corner", corner, "--out", os.path.relpath(out, ROOT)],
