@@ -100,15 +100,17 @@ regulator on VDDH whose native NMOS pass device holds the conveyors at
 1.5 x VREG (1.80 V at every corner, 1.798 to 1.800 V under load) with about
 45 dB of rejection from VDDH at 1 MHz and 10 uA of its own current.
 
-At typical the slice draws 0.731 mW averaged over its read sequence, of which
-0.729 mW comes from the two supplies and 2.1 uW from the references (bench
-readout, CI run of 8f9e2a3, schematic with the conveyor and row mux
-extracted). The split by block in the next table comes from the model card's
-block runs at each corner (bench model_card, same CI run): the conveyor with
-5 uA of row current, and the DDS stage averaged over its read pairs. The
-remainder of the slice total at tt, about 7 uW, is the bootstrapped drivers,
-level shifters, buffers and the filtered gate level. The block runs hold each
-block in one state, so the split is an estimate.
+At typical the slice draws 0.846 mW averaged over its read sequence, of which
+0.844 mW comes from the two supplies and 2.2 uW from the references (bench
+readout, CI run of f401b80, schematic with the conveyor and row mux
+extracted). It was 0.731 mW before the conveyors moved to the rail, because
+their current now comes from VDDH. The split by block in the next table
+comes from the model card's block runs at each corner (bench model_card, CI
+run of 8f9e2a3, before the conveyor rail): the conveyor with 5 uA of row
+current, and the DDS stage averaged over its read pairs. The block runs hold
+each block in one state, so the split is an estimate. The conveyor's block
+run now draws from VDDH through the rail, and the table has not been redrawn
+from it.
 
 ================================  ========  =========  ========
 Block, one a row                  tt        ss_cold    ff_hot
@@ -414,34 +416,47 @@ ff_hot     1.98 V  3.63 V   85 C   fast, low
 =========  ======  =======  =====  ==================
 
 The results against the specification's limits are given in the next table.
-Rows marked open are listed with their reasons in signoff/pending.
+Rows marked open are listed with their reasons in signoff/pending. The figures
+come from the CI run of f401b80 (schematic with the conveyor and row mux
+extracted), except those marked *, which that run had not reached when it
+was stopped; those are from the CI run of 8f9e2a3, before the conveyor rail
+and the DDS core's quiet level.
 
 ==========================  ============  ========  =========  ========  ========
 Row                         Limit         tt        ss_cold    ff_hot    Status
 ==========================  ============  ========  =========  ========  ========
 Readout pattern error       <= 2 %FS      0.125     0.146      0.132     met
-Linearity residual          <= 1 %FS      0.023     0.094      0.104     met
+Linearity residual *        <= 1 %FS      0.023     0.094      0.104     met
 Conveyor input resistance   <= 500 ohm    1.20      1.01       1.68      met
-Row read settling           <= 400 ns     332       346        351       met
-Supply rejection, 1 MHz     >= 36 dB      28.5      39.6       22.5      open
-Gain spread (30 samples)    <= 0.7 %      0.61                           met
-Read noise (estimate)       <= 1.0 mV     1.001     0.676      1.277     open
-Power                       <= 1.1 mW     0.731                          met
+Row read settling           <= 400 ns     332       335        353       met
+Supply rejection, 1 MHz     >= 36 dB      51.3      51.8       73.7      met
+Gain spread (30 samples)    <= 0.7 %      0.72                           open
+Read noise (estimate)       <= 1.0 mV     1.000     0.677      1.280     open
+Power                       <= 1.1 mW     0.846                          met
 Conveyor loop margin        >= 60 deg     70.1      78.3       62.3      met
 DDS loop margin             >= 60 deg     89.4      89.5       89.4      met
 CMFB loop margin            >= 45 deg     86.9      87.0       86.9      met
 Replica loop margin         >= 60 deg     67.5      65.3       68.5      met
-Start-up                    <= 20 us      1.91      2.28       2.00      met
-Model agreement             <= 1 %FS      0.082     0.151      0.270     met
-Sequencer bench failures    0             0                              met
-Unknown outputs at reset    0             0                              met
-Flow routing violations     0             0                              met
-Slack, slow corner          >= 0 ns       0.750                          met
-Slack, fast corner          >= 0 ns       0.237                          met
-Full scale (model)          0.9 to 1.1 V  0.9892    0.9865     0.9950    met
-1.8 V device stress         <= 1.98 V                          2.09      open
-5 V device stress           <= 5.5 V                           4.71      met
+Start-up                    <= 20 us      2.26      3.06       1.91      met
+Model agreement *           <= 1 %FS      0.082     0.151      0.270     met
+Sequencer bench failures *  0             0                              met
+Unknown outputs at reset *  0             0                              met
+Flow routing violations *   0             0                              met
+Slack, slow corner *        >= 0 ns       0.750                          met
+Slack, fast corner *        >= 0 ns       0.237                          met
+Full scale (model) *        0.9 to 1.1 V  0.9892    0.9865     0.9950    met
+1.8 V device stress *       <= 1.98 V                          2.09      open
+5 V device stress *         <= 5.5 V                           4.71      met
+VDDH rejection, 1 MHz       >= 36 dB      26.7      27.5       25.6      open
+Rail level, idle            1.7 to 1.9 V  1.799     1.798      1.800     met
+Rail loop margin            >= 60 deg     72.9      73.6       72.1      met
+Rail start-up, either order <= 6 us       3.27      3.92       2.64      met
+Rail step at X              <= 2 mV       0.57      0.47       0.66      met
 ==========================  ============  ========  =========  ========  ========
+
+The VDDH rejection row comes from development runs of the committed deck
+(sim psrr), and the rail's ss_cold and ff_hot figures from sim rail and sim
+rail_startup, because the CI run had not reached them.
 
 The linearity stretch target of 0.7 % and the supply-rejection stretch
 target of 46 dB are met at every corner. The full-scale, device-stress, VDDH
