@@ -660,3 +660,14 @@ Split after the mends
    scales with the tone. On the slice at ff_hot the rail's VDDH pin alone
    gave 3.8 uV of it, so it enters through the drivers' boosted level, as the
    trace bench shows. No mend of it has been tried, and its row stays open.
+
+Gain spread after the change
+   The gain bench over the same 30 seeds at tt gave 0.718 % (sigma over
+   mean; CI run of f401b80, read from its sample logs because the run was
+   stopped before its verdict), against 0.607 % before. The rail and the DDS
+   core's quiet level add devices, and every added device moves the mismatch
+   draw of those after it in each sample, so the samples are new draws. With
+   30 samples the spread itself is known to about 13 %, so the rise is within
+   what a new draw can give, but the draw and the design have not been
+   separated. The row is open in signoff/pending, and no attempt has been
+   made on it.
