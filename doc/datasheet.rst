@@ -417,16 +417,17 @@ ff_hot     1.98 V  3.63 V   85 C   fast, low
 
 The results against the specification's limits are given in the next table.
 Rows marked open are listed with their reasons in signoff/pending. The figures
-come from the CI run of f401b80 (schematic with the conveyor and row mux
-extracted), except those marked *, which that run had not reached when it
-was stopped; those are from the CI run of 8f9e2a3, before the conveyor rail
+come from the CI runs of f401b80 and 4935962, which differ only in the
+pending list and two run-time limits (schematic with the conveyor and row
+mux extracted), except those marked *, which neither run had reached when
+this was written; those are from the CI run of 8f9e2a3, before the conveyor rail
 and the DDS core's quiet level.
 
 ==========================  ============  ========  =========  ========  ========
 Row                         Limit         tt        ss_cold    ff_hot    Status
 ==========================  ============  ========  =========  ========  ========
 Readout pattern error       <= 2 %FS      0.125     0.146      0.132     met
-Linearity residual *        <= 1 %FS      0.023     0.094      0.104     met
+Linearity residual          <= 1 %FS      0.022     0.093      0.085     met
 Conveyor input resistance   <= 500 ohm    1.20      1.01       1.68      met
 Row read settling           <= 400 ns     332       335        353       met
 Supply rejection, 1 MHz     >= 36 dB      51.3      51.8       73.7      met

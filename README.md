@@ -7,8 +7,9 @@ bus, so its current is linear in the FD voltage. A regulated-cascode current
 conveyor holds each row bus at 0.4 V and copies the current to a fully
 differential switched-capacitor DDS stage, which converts it back to a voltage
 with a replica of the readout transistor and takes the difference of a reset
-sample and a signal sample. The slice is two by two super pixels with a
-SystemVerilog readout sequencer. The conveyor and its row mux are drawn by a
+sample and a signal sample. The conveyors run from their own regulated rail on
+the 3.3 V supply, so the 1.8 V supply never reaches their current path. The
+slice is two by two super pixels with a SystemVerilog readout sequencer. The conveyor and its row mux are drawn by a
 klayout.db script, and every slice bench simulates them from their extracted
 layout. The datasheet is doc/datasheet.rst.
 
@@ -63,6 +64,10 @@ Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
 |---|---|---|---|---|---|---|---|
 | Input resistance at 5 uA of the drawn conveyor, entered through its drawn row mux on the conveyor switch, extracted | at most 500 | 1.6781 | ohm | ff_hot | 1.0098 | 1.6781 | met |
 <!-- end of results table -->
+
+The table above is from the CI run of 8f9e2a3, before the conveyor rail,
+the supply groups and the new psrr bench. Section 10 of the datasheet gives
+the figures of the later runs and says which run made each.
 
 The rows still open are listed, with their reasons, in signoff/pending.
 
