@@ -11,9 +11,10 @@ IVERILOG ?= iverilog
 
 RTL     := rtl/safrix_sequencer.sv rtl/safrix_sequencer_cosim.sv rtl/safrix_ctrl.svh
 COSIM   := build/rtl/safrix_sequencer_cosim.vvp
+ROW0    := build/cells/safrix_slice_row0.spice
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl layout readout bench corners crossings m5 signoff unit test cases clean \
+.PHONY: all rtl netlists layout readout bench corners crossings m5 signoff unit test cases clean \
         sequencer flow model crosstalk psrr-split plots records transfer frame $(addprefix bench-,$(CORNERS))
 
 all: rtl
@@ -29,6 +30,16 @@ $(COSIM): $(RTL)
 	$(IVERILOG) -g2012 -I rtl -o $@ $(filter %.sv,$(RTL))
 
 # ------------------------------------------------------------------------------
+# Slice with row 0's read chain alone, for the benches that read row 0
+# ------------------------------------------------------------------------------
+
+netlists: $(ROW0)
+
+$(ROW0): cells/safrix_slice.spice scripts/slice_row0.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/slice_row0.py $< $@
+
+# ------------------------------------------------------------------------------
 # Drawn conveyor and row mux
 # ------------------------------------------------------------------------------
 
@@ -39,19 +50,19 @@ layout:
 # Benches
 # ------------------------------------------------------------------------------
 
-readout: rtl layout
+readout: rtl netlists layout
 	signoff sim $(CONFIG) readout --corner tt
 
-bench: rtl layout
+bench: rtl netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-$(addprefix bench-,$(CORNERS)): bench-%: rtl layout
+$(addprefix bench-,$(CORNERS)): bench-%: rtl netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $*
 
 corners: $(addprefix bench-,$(CORNERS))
 
 # block benches at the range crossings, results in build/crossings/results.txt
-crossings: rtl layout
+crossings: rtl netlists layout
 	bash scripts/crossings.sh
 
 # M5 alone has no supply, so it runs outside the slice's configuration
@@ -73,7 +84,7 @@ flow:
 	bash scripts/flow.sh
 
 # model fitted at each corner against the transistor slice
-model: rtl layout
+model: rtl netlists layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
 # ------------------------------------------------------------------------------
@@ -81,13 +92,13 @@ model: rtl layout
 # ------------------------------------------------------------------------------
 
 # column-bus crosstalk at every corner, in build/crosstalk_CORNER
-crosstalk: rtl layout
+crosstalk: rtl netlists layout
 	@mkdir -p build
 	@printf 'include = "signoff/safrix.toml"\n[[bench]]\nname = "crosstalk"\ndeck = "benches/crosstalk.sp"\npost = "python3 scripts/crosstalk.py"\nminutes = 25\n' > build/crosstalk.toml
 	for corner in $(CORNERS); do signoff sim build/crosstalk.toml crosstalk --corner $$corner --out build/crosstalk_$$corner || exit 1; done
 
 # supply tone split by 1.8 V pin group, in build/psrr_split/CORNER
-psrr-split: rtl layout
+psrr-split: rtl netlists layout
 	$(PYTHON) scripts/psrr_split.py --corner $(CORNER)
 
 # datasheet plots from sign-off run folders, named in each caption
@@ -101,13 +112,13 @@ RECORDS := build/records
 
 records: transfer frame
 
-transfer: layout
+transfer: netlists layout
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) model_card --corner $$corner --out $(RECORDS)/card_$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/records.py transfer --cards $(RECORDS)/card --out $(RECORDS)
 
-frame: layout
+frame: netlists layout
 	signoff sim $(CONFIG) model_card --corner tt --out $(RECORDS)/card_tt
 	signoff sim $(CONFIG) gain --corner tt --samples 30 --out $(RECORDS)/gain
 	$(PYTHON) scripts/records.py frame --cards $(RECORDS)/card --gain $(RECORDS)/gain --out $(RECORDS)
@@ -123,10 +134,10 @@ cases:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl netlists layout
 	signoff run $(CONFIG)
 
-test: rtl layout
+test: rtl netlists layout
 	@bash scripts/check.sh
 
 clean:

@@ -5,7 +5,8 @@
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
-.include $ROOT/cells/safrix_slice.spice
+* row 0's chain alone, row 1's conveyor and DDS stage as their loads
+.include $ROOT/build/cells/safrix_slice_row0.spice
 
 * pixel (0, 0): two settling pairs, a dark pair, then a pair of 0.5 V
 .param H=1.25u P=2.5u lead=1u
@@ -19,7 +20,8 @@ Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - 0.5*((time - lead - P*floor((time - l
 .control
 save outp0 outn0 pr0 ps0 vcx xslice.xpix00.fd xslice.rowp0 xslice.colp0 xslice.xs0 xslice.z0
 + @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
-tran 2n 11.1u uic
+option reltol=3e-4
+tran 2n 11.1u 0 10n uic
 
 meas tran t_dark when v(ps0)=0.9 fall=3
 meas tran t_reset when v(pr0)=0.9 fall=4

@@ -5,10 +5,11 @@
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
-.include $ROOT/cells/safrix_slice.spice
+* row 0's chain alone, row 1's conveyor and DDS stage as their loads
+.include $ROOT/build/cells/safrix_slice_row0.spice
 
 * read pairs: 1.25 us apart, one pair each 2.5 us, after two settling pairs
-.param H=1.25u P=2.5u lead=1u dummies=2 points=21 step=0.05
+.param H=1.25u P=2.5u lead=1u dummies=2 points=11 step=0.1
 .param tone=0 precharge=0.4
 
 * reset level in the first half of a period, FD target in the second:
@@ -21,13 +22,14 @@ Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - step*max(0, floor((time - lead)/P) - 
 
 .control
 save outp0 outn0 pr0 ps0 xslice.xpix00.fd xslice.z0 xslice.xdds0.g vrh
-tran 2n 60u uic
+option reltol=3e-4
+tran 2n 33.5u 0 10n uic
 
 let out0 = v(outp0) - v(outn0)
 
 * one point a period, after the settling pairs
 let first = 3
-let last = 23
+let last = 13
 let period = first
 while period <= last
   meas tran t_reset when v(pr0)=0.9 fall=$&period

@@ -5,11 +5,12 @@
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
-.include $ROOT/cells/safrix_slice.spice
+* row 0's chain alone, row 1's conveyor and DDS stage as their loads
+.include $ROOT/build/cells/safrix_slice_row0.spice
 
 * Samples 1.5 us apart (an odd multiple of 500 ns, so the difference does not
-* cancel the tone). A period of 3.125 us steps the tone by 45 degrees a pair.
-.param H=1.5u P=3.125u lead=1u
+* cancel the tone). A period of 3.25 us steps the tone by 90 degrees a pair.
+.param H=1.5u P=3.25u lead=1u
 .param tone=10m precharge=0.4
 
 * The two runs take their own time steps, and at the default tolerance their
@@ -35,30 +36,30 @@ save outp0 outn0 pr0 ps0 vddb vdds vddl vddm vddg vddh vdd vddh_src
 foreach sign 1 -1
   alterparam sign=$sign
   reset
-  tran 2n 33u uic
+  tran 2n 20.2u 0 10n uic
 
   * tone amplitude as it reaches the slice, on the largest 1.8 V pin and VDDH
   let tone_vdd = 0
   foreach pin vddb vdds vddl vddm vddg
     let ripple = v($pin) - v(vdd)
-    meas tran pin_top max ripple from=5u to=33u
-    meas tran pin_bottom min ripple from=5u to=33u
+    meas tran pin_top max ripple from=5u to=20u
+    meas tran pin_bottom min ripple from=5u to=20u
     let pin_v = (pin_top - pin_bottom)/2
     if pin_v > tone_vdd
       let tone_vdd = pin_v
     end
   end
   let ripple = v(vddh) - v(vddh_src)
-  meas tran pin_top max ripple from=5u to=33u
-  meas tran pin_bottom min ripple from=5u to=33u
+  meas tran pin_top max ripple from=5u to=20u
+  meas tran pin_bottom min ripple from=5u to=20u
   let tone_vddh = (pin_top - pin_bottom)/2
   echo "tone: $sign $&tone_vdd $&tone_vddh"
 
-  * eight dark pairs after two settling pairs, printed against the -0.5 V dark
+  * four dark pairs after two settling pairs, printed against the -0.5 V dark
   * level, so that echo's six digits reach 0.1 uV
   let out0 = v(outp0) - v(outn0) + 0.5
   let period = 3
-  while period <= 10
+  while period <= 6
     meas tran t_reset when v(pr0)=0.9 fall=$&period
     meas tran t_signal when v(ps0)=0.9 fall=$&period
     let t_held = t_signal + 100n

@@ -32,7 +32,9 @@ save outp0 outn0 outp1 outn1 pr0 pr1 ps0 ps1 done
 + xslice.z0 xslice.z1 xslice.xdds0.g xslice.xdds1.g
 + vdd vddh vdd#branch vddh#branch vvrh#branch vvcx#branch vvcs#branch vpre#branch vcal#branch
 + vvcm#branch vvref#branch vvreg#branch
-tran 2n 45u uic
+* The step is held at 2 ns: a longer one lets ngspice reject a time point the
+* sequencer has already passed, and the Icarus bridge stops on the reversal.
+tran 2n 45u 0 2n uic
 
 * every read: FD at both samples and the held difference after the signal sample
 let fd00 = v(xslice.xpix00.fd)

@@ -18,7 +18,9 @@ Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 
 .control
 save xslice.x0 xslice.x1 vcx vcm outp0 outn0 outp1 outn1
-tran 2n 6.85u uic
+* The step is held at 2 ns: a longer one lets ngspice reject a time point the
+* sequencer has already passed, and the Icarus bridge stops on the reversal.
+tran 2n 6.85u 0 2n uic
 * X against VCX, and the output common mode against where it ends, because
 * the SC CMFB holds it a few tens of mV off VCM; the larger miss of the two
 * rows is (a + b + |a - b|)/2

@@ -26,7 +26,9 @@ Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 .control
 * every node is kept, because the check reads them all
 listing expand > stress_listing.txt
-tran 2n 11.5u uic
+* The step is held at 2 ns: a longer one lets ngspice reject a time point the
+* sequencer has already passed, and the Icarus bridge stops on the reversal.
+tran 2n 11.5u 0 2n uic
 
 * ngspice takes a '>' on any command line as its own redirection, so the
 * script writes its file itself

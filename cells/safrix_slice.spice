@@ -90,10 +90,15 @@ Xbsp1 SP1 spd1 VDDM VSS safrix_buffer
 Xbsc1 SC1 scd1 vgate VSS safrix_buffer
 Xbsk1 SK1 skd1 VDDM VSS safrix_buffer
 Xrmux1 rowm1 x1 xs1 PRE CAL sgd1 spd1 scd1 skd1 VDDM VSS safrix_rowmux
+* row 1 read chain
+* scripts/slice_row0.py replaces this group with its loads for the decks that
+* read row 0 alone. Every row-0 device must come before it, so that a
+* mismatch sample draws the same values in both netlists.
 Xconv1 x1 xs1 VCX z1 IBC1 vconv VSS safrix_conveyor
 Xbpaz1 PAZ1 pazd1 VDDS VSS safrix_buffer
 Xbpr1 PR1 prd1 VDDS VSS safrix_buffer
 Xbps1 PS1 psd1 VDDS VSS safrix_buffer
 Xdds1 z1 xs1 OUTP1 OUTN1 VCM VCX VREF IBD1 pazd1 prd1 psd1 VDDS VDDH VSS safrix_dds
+* end of row 1 read chain
 
 .ends safrix_slice
