@@ -60,7 +60,7 @@ XSR  0 rst 0 0 0 0 0 0 pr1 pr2 pr3 pr4 0 safrix_superpixel
 .control
 set num_threads=1
 option reltol=1e-4
-save v(xsp.fd) v(pd1) v(rst) v(tx1) v(vrst) v(vdrv) v(vddh) v(xload.line)
+save v(xsp.fd) v(pd1) v(rst) v(tx1) v(vrst) v(vdrv) v(vddh) v(xload.line) i(Vvddh)
 tran 1n 7.2u 0 5n uic
 
 * ------------------------------------------------------------------------------
@@ -103,5 +103,15 @@ echo "transfer_mv = $&transfer_mv"
 echo "tx_high_v = $&tx_high"
 echo "pedestal_mv = $&pedestal_mv"
 echo "fd_dark_v = $&fd_after"
+
+* ------------------------------------------------------------------------------
+* Charge of the all-rows RST pulse
+* ------------------------------------------------------------------------------
+* VDDH charge from the rising edge to the end of the recovery, less the idle
+* current over the same span
+meas tran i_idle avg i(Vvddh) from=5.3u to=5.49u
+meas tran q_pulse integ i(Vvddh) from=5.49u to=6.69u
+let pulse_charge_pc = -1e12*(q_pulse - i_idle*1.2u)
+echo "pulse_charge_pc = $&pulse_charge_pc"
 .endc
 .end

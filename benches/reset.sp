@@ -13,6 +13,8 @@ Vvddh vddh 0 pwl(0 0 1u {vddh})
 Vvrh  vrhs 0 pwl(0 0 1u {vrh})
 Rvrh  vrhs vrh 300
 Vvcx  vcxs 0 pwl(0 0 1u {vcx})
+Vreg  vregs 0 pwl(0 0 1u 1.2)
+Rreg  vregs vreg 1k
 Rpre  vcxs pre 200
 Rvcs  vcxs vcs 200
 
@@ -57,15 +59,16 @@ XCVF vrst 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 * ------------------------------------------------------------------------------
 * Gate drivers and their lines
 * ------------------------------------------------------------------------------
-* the drivers draw VDDH through their own ammeter
-Vib  vddh vddhb 0
-XBR  rstin rstn vdd vddhb 0 safrix_boost
+* the drivers draw from the driver rail through their own ammeter
+XRAIL vdrv vreg vddh 0 safrix_drvrail
+Vib  vdrv vdrvb 0
+XBR  rstin rstn vdd vdrvb 0 safrix_boost
 * RST line, 0.55 kohm and 0.4 pF
 XCRN rstn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRR  rstn rst sky130_fd_pr__res_generic_po w=1 l=10.8
 XCRF rst 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-XBT  txin txn vdd vddhb 0 safrix_boost
+XBT  txin txn vdd vdrvb 0 safrix_boost
 * TX line, 0.4 kohm and 0.2 pF
 XCTN txn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XRT  txn tx1 sky130_fd_pr__res_generic_po w=1 l=7.9
@@ -100,7 +103,7 @@ Vtg  tg 0 0
 XVT  td tg 0 0 sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 .control
-save v(xsp.fd) v(rst) v(tx1) v(rstin) v(txin) v(rstn) v(txn) v(pd1) v(vrst) v(xbr.boot) v(xbt.boot) v(xbr.well) v(row) v(colp) v(vddh) v(tg) i(vtd) i(vib)
+save v(xsp.fd) v(rst) v(tx1) v(rstin) v(txin) v(rstn) v(txn) v(pd1) v(vrst) v(xbr.boot) v(xbt.boot) v(xbr.well) v(row) v(colp) v(vdrv) v(tg) i(vtd) i(vib)
 tran 0.5n 8.5u 0 2n
 
 * FD levels
@@ -139,18 +142,18 @@ meas tran boot_tx_max  max v(xbt.boot) from=1.2u to=8.5u
 echo "boot_rst_max_v = $&boot_rst_max"
 echo "boot_tx_max_v = $&boot_tx_max"
 
-* n-well of the RST driver against VDDH, boot and its output
-let wdr = v(xbr.well) - v(vddh)
+* n-well of the RST driver against its supply, boot and its output
+let wdr = v(xbr.well) - v(vdrv)
 let wjr = v(xbr.well) - v(xbr.boot)
 let wor = v(xbr.well) - v(rstn)
-meas tran well_vddh_min min wdr from=1.2u to=8.5u
+meas tran well_supply_min min wdr from=1.2u to=8.5u
 meas tran well_boot_min min wjr from=1.2u to=8.5u
 meas tran well_out_min min wor from=1.2u to=8.5u
-echo "well_to_vddh_min_v = $&well_vddh_min"
+echo "well_to_supply_min_v = $&well_supply_min"
 echo "well_to_boot_min_v = $&well_boot_min"
 echo "well_to_out_min_v = $&well_out_min"
 
-* idle VDDH current of both drivers
+* idle current of both drivers
 meas tran iboost_idle avg i(vib) from=6.5u to=6.9u
 let boost_idle_na = 1e9*iboost_idle
 echo "boost_idle_na = $&boost_idle_na"

@@ -30,7 +30,7 @@ are too long for transistor runs.
                 |          |             (126 SP)                                   v
    VRST -- column mux    foot: GND or VCX                 replica M5R (triode, drain at XS)
           (VRH | GND)    col load (48 rows)                 gate G ~ FD --> SC DDS --> OUTP/OUTN
-   RST, TX from bootstrapped drivers (about 1.35 x VDDH)
+   RST, TX from bootstrapped drivers (about 1.4 x the 2.44 V driver rail)
 
 2 Pins
 ======
@@ -67,9 +67,10 @@ outside. They are listed in the next table.
 Name       Value           Use
 =========  ==============  ===========================================================
 VDD        1.8 V +-10 %    OTAs, switches, buffers and logic, by group (next table)
-VDDH       3.3 V +-10 %    conveyor rail, replica amplifiers, 5 V DDS input switches,
-                           level shifters, bootstrapped RST and TX drivers
-VREG       1.2 V           conveyor rail reference, gates only (rail at 1.5 x VREG)
+VDDH       3.3 V +-10 %    conveyor and driver rails, replica amplifiers, 5 V DDS input
+                           switches, level shifters
+VREG       1.2 V           reference of both rails, gates only (conveyor rail at
+                           1.5 x VREG, driver rail at 2 x VREG)
 VRH        1.7 V           FD reset level on the column reset-drain bus
 VCX        0.4 V           conveyor reference
 VCS, PRE   0.4 V           unselected column sources, row precharge
@@ -99,6 +100,17 @@ The conveyors never see the 1.8 V supply. They run from safrix_rail, a
 regulator on VDDH whose native NMOS pass device holds the conveyors at
 1.5 x VREG (1.80 V at every corner, 1.798 to 1.800 V under load) with about
 45 dB of rejection from VDDH at 1 MHz and 10 uA of its own current.
+
+The bootstrapped RST and TX drivers run from safrix_drvrail, a second
+regulator on VDDH with a 5 V PMOS pass device and 310 pF of MIM on its
+output. It holds the drivers at 2 x VREG (2.43 to 2.46 V at the corners) with
+36 to 40 dB of rejection from VDDH at 1 MHz and 33 to 39 uA of its own
+current, so the boosted levels no longer follow VDDH. Step 1 of a read pulses
+the RST line of every row, so the rail in the slice also carries
+safrix_rstload, the drivers, bootstrap capacitors (1 pF a row) and RST lines
+(0.6 pF a row) of the array's other 48 rows, switched with RST0. That edge
+pulls the rail down by 105 to 127 mV, and the rail is back within 2 mV by
+the end of the 200 ns pulse.
 
 At typical the slice draws 0.846 mW averaged over its read sequence, of which
 0.844 mW comes from the two supplies and 2.2 uW from the references (bench
@@ -130,8 +142,8 @@ rows into the unselected column buses, estimated by hand at about 0.14 mA
 The devices are split by the voltage they see. M5 and the replica are the
 kit's native 5 V NMOS (nfet_05v0_nvt), so M5 conducts across the whole FD
 swing. M0 and the transfer gates are 5 V NMOS with gates driven to about
-1.35 x VDDH, because M0 passes 1.7 V hard only with its gate above 3.3 V at
-ss_cold. The replica's gate reaches VRH, above VDD at ss_cold, so the replica
+1.4 x the driver rail (3.14 to 3.47 V at the corners), because M0 passes
+1.7 V hard only with its gate above about 3.15 V at ss_cold. The replica's gate reaches VRH, above VDD at ss_cold, so the replica
 amplifier's tail, cascodes and output stage and the CS_P sampling switch are
 5 V devices on VDDH, while its input pair and loads stay below 1.7 V and are
 1.8 V devices. The conveyors, row muxes, feet and the OTA behind the sampling
@@ -423,41 +435,48 @@ mux extracted), except those marked *, which neither run had reached when
 this was written; those are from the CI run of 8f9e2a3, before the conveyor rail
 and the DDS core's quiet level.
 
-==========================  ============  ========  =========  ========  ========
-Row                         Limit         tt        ss_cold    ff_hot    Status
-==========================  ============  ========  =========  ========  ========
-Readout pattern error       <= 2 %FS      0.125     0.146      0.132     met
-Linearity residual          <= 1 %FS      0.022     0.093      0.085     met
-Conveyor input resistance   <= 500 ohm    1.20      1.01       1.68      met
-Row read settling           <= 400 ns     332       335        353       met
-Supply rejection, 1 MHz     >= 36 dB      51.3      51.8       73.7      met
-Gain spread (30 samples)    <= 0.7 %      0.72                           open
-Read noise (estimate)       <= 1.0 mV     1.000     0.677      1.280     open
-Power                       <= 1.1 mW     0.846                          met
-Conveyor loop margin        >= 60 deg     70.1      78.3       62.3      met
-DDS loop margin             >= 60 deg     89.4      89.5       89.4      met
-CMFB loop margin            >= 45 deg     86.9      87.0       86.9      met
-Replica loop margin         >= 60 deg     67.5      65.3       68.5      met
-Start-up                    <= 20 us      2.26      3.06       1.91      met
-Model agreement *           <= 1 %FS      0.082     0.151      0.270     met
-Sequencer bench failures *  0             0                              met
-Unknown outputs at reset *  0             0                              met
-Flow routing violations *   0             0                              met
-Slack, slow corner *        >= 0 ns       0.750                          met
-Slack, fast corner *        >= 0 ns       0.237                          met
-Full scale (model) *        0.9 to 1.1 V  0.9892    0.9865     0.9950    met
-1.8 V device stress *       <= 1.98 V                          2.09      open
-5 V device stress *         <= 5.5 V                           4.71      met
-VDDH rejection, 1 MHz       >= 36 dB      26.7      27.5       25.6      open
-Rail level, idle            1.7 to 1.9 V  1.799     1.798      1.800     met
-Rail loop margin            >= 60 deg     72.9      73.6       72.1      met
-Rail start-up, either order <= 6 us       3.27      3.92       2.64      met
-Rail step at X              <= 2 mV       0.57      0.47       0.66      met
-==========================  ============  ========  =========  ========  ========
+============================  =============  ========  =========  ========  ========
+Row                           Limit          tt        ss_cold    ff_hot    Status
+============================  =============  ========  =========  ========  ========
+Readout pattern error         <= 2 %FS       0.125     0.146      0.132     met
+Linearity residual            <= 1 %FS       0.022     0.093      0.085     met
+Conveyor input resistance     <= 500 ohm     1.20      1.01       1.68      met
+Row read settling             <= 400 ns      332       335        353       met
+Supply rejection, 1 MHz       >= 36 dB       51.3      51.8       73.7      met
+Gain spread (30 samples)      <= 0.7 %       0.72                           open
+Read noise (estimate)         <= 1.0 mV      1.000     0.677      1.280     open
+Power +                       <= 1.1 mW      1.211                          missed
+Conveyor loop margin          >= 60 deg      70.1      78.3       62.3      met
+DDS loop margin               >= 60 deg      89.4      89.5       89.4      met
+CMFB loop margin              >= 45 deg      86.9      87.0       86.9      met
+Replica loop margin           >= 60 deg      67.5      65.3       68.5      met
+Start-up                      <= 20 us       2.26      3.06       1.91      met
+Model agreement *             <= 1 %FS       0.082     0.151      0.270     met
+Sequencer bench failures *    0              0                              met
+Unknown outputs at reset *    0              0                              met
+Flow routing violations *     0              0                              met
+Slack, slow corner *          >= 0 ns        0.750                          met
+Slack, fast corner *          >= 0 ns        0.237                          met
+Full scale (model) *          0.9 to 1.1 V   0.9892    0.9865     0.9950    met
+1.8 V device stress *         <= 1.98 V                           2.09      open
+5 V device stress *           <= 5.5 V                            4.71      met
+VDDH rejection, 1 MHz +       >= 36 dB       40.6      42.4       37.7      met
+Rail level, idle              1.7 to 1.9 V   1.799     1.798      1.800     met
+Rail loop margin              >= 60 deg      72.9      73.6       72.1      met
+Rail start-up, either order   <= 6 us        3.27      3.92       2.64      met
+Rail step at X                <= 2 mV        0.57      0.47       0.66      met
+Driver rail level, idle +     2.3 to 2.55 V  2.441     2.430      2.463     met
+Driver rail loop margin +     >= 60 deg      71.0      65.2       76.1      met
+Driver rail start-up +        <= 2 us        1.34      1.50       1.28      met
+FD short of VRH, RST +        <= 1 mV        0.022     0.030      0.030     met
+Transfer, PD against FD +     <= 1 mV        0.007     0.005      0.004     met
+============================  =============  ========  =========  ========  ========
 
-The VDDH rejection row comes from development runs of the committed deck
-(sim psrr), and the rail's ss_cold and ff_hot figures from sim rail and sim
-rail_startup, because the CI run had not reached them.
+The rail's ss_cold and ff_hot figures come from sim rail and sim
+rail_startup, because the CI run had not reached them. The rows marked +
+come from development runs with the driver rail (sim psrr, readout,
+drvrail, drvrail_startup and drvrail_reset), which no CI run has reached.
+The start-up figure is the later of the two supply orders.
 
 The linearity stretch target of 0.7 % and the supply-rejection stretch
 target of 46 dB are met at every corner. The full-scale, device-stress, VDDH
@@ -466,8 +485,10 @@ are judged once, because no analog corner bears on them.
 
 The rejection from the 1.8 V supply is measured on dark reads in the read
 order, twice with the tone's sign flipped, and its figures lie near the
-bench's floor of about 20 uV. The rejection from VDDH is limited by the
-bootstrapped drivers, whose boosted TX level follows VDDH, and read noise at
+bench's floor of about 20 uV. The rejection from VDDH, once limited by the
+boosted TX level following VDDH, is met with the drivers on their own rail.
+Power is missed with the RST load of the array's other rows on that rail
+(design notes), and read noise at
 ff_hot by the conveyor's mirror, loads and standing-current sinks (design
 notes).
 
@@ -503,34 +524,40 @@ and supply benches hold the SC common-mode node at its operating point with a
 1 Gohm servo, because the SC common-mode feedback holds it only by charge.
 The benches are listed in the next table.
 
-=============  ===========================================================================
-Bench          What it runs
-=============  ===========================================================================
-readout        the whole slice with the sequencer in Icarus through d_cosim, 16 reads
-linearity      21 FD levels written through M0 from the VRST bus, FD probed directly
-settle         sequencer timing, eight accesses at the top and bottom of the swing,
-               precharge 5 mV above and below VCX, judged at the CS plate
-psrr           dark reads in the read order, 10 mV at 1 MHz on every 1.8 V pin (or on
-               VDDH), eight pairs 1.5 us apart, run twice with the tone's sign flipped,
-               half the difference fitted as a sine
-rail,          conveyor rail under two drawn conveyors: level, loop, rejection, read
-rail_startup   step; start-up with either supply first
-gain           30 mismatch samples, pixel beta divided out, X and replica offsets printed
-noise          .noise of one row across CS in the reset sample, two samples plus kT/C
-stability      conveyor loop with the row mux and bus, replica, DDS and CMFB loops
-startup        supplies ramped from zero, conveyor input and output common mode
-conveyor_rin   conveyor input resistance at 5 uA through the row mux, X and Z ripple
-stress         largest voltage across every 1.8 V and 5 V device from power-up
-model          block fits, then the transistor slice and the model over the linearity
-               sweep, largest difference
-model_card     block fits and the model alone, card and full scale
-sequencer      self-checking sequencer bench with the model, and the reset test
-flow           stock OpenROAD flow, then each corner timed alone
-supply         ripple at G per volt of VDD at 1 MHz, one supply entry at a time
-m5, reset,     M5 alone, FD reset through the bootstrapped drivers, row mux sense
-rowmux         changeover and foot resistance
-crosstalk      read pixel at mid swing while row 1 on the same column swings
-=============  ===========================================================================
+===============  ===========================================================================
+Bench            What it runs
+===============  ===========================================================================
+readout          the whole slice with the sequencer in Icarus through d_cosim, 16 reads
+linearity        21 FD levels written through M0 from the VRST bus, FD probed directly
+settle           sequencer timing, eight accesses at the top and bottom of the swing,
+                 precharge 5 mV above and below VCX, judged at the CS plate
+psrr             dark reads in the read order, 10 mV at 1 MHz on every 1.8 V pin (or on
+                 VDDH), eight pairs 1.5 us apart, run twice with the tone's sign flipped,
+                 half the difference fitted as a sine
+rail,            conveyor rail under two drawn conveyors: level, loop, rejection, read
+rail_startup     step; start-up with either supply first
+drvrail          driver rail: level, quiescent current, loop at 0, 50 and 150 uA,
+                 rejection from VDDH
+drvrail_startup  driver rail with either supply first, drivers and the other rows' load
+                 idle
+drvrail_reset    one super pixel, its RST and TX drivers and the other rows' load on
+                 the driver rail: FD reset on the all-rows edge, dark transfer
+gain             30 mismatch samples, pixel beta divided out, X and replica offsets printed
+noise            .noise of one row across CS in the reset sample, two samples plus kT/C
+stability        conveyor loop with the row mux and bus, replica, DDS and CMFB loops
+startup          supplies ramped from zero, conveyor input and output common mode
+conveyor_rin     conveyor input resistance at 5 uA through the row mux, X and Z ripple
+stress           largest voltage across every 1.8 V and 5 V device from power-up
+model            block fits, then the transistor slice and the model over the linearity
+                 sweep, largest difference
+model_card       block fits and the model alone, card and full scale
+sequencer        self-checking sequencer bench with the model, and the reset test
+flow             stock OpenROAD flow, then each corner timed alone
+supply           ripple at G per volt of VDD at 1 MHz, one supply entry at a time
+m5, reset,       M5 alone, FD reset through the bootstrapped drivers, row mux sense
+rowmux           changeover and foot resistance
+crosstalk        read pixel at mid swing while row 1 on the same column swings
+===============  ===========================================================================
 
 Settling is timed from PRE opening, the edge at which the row bus switches
 from precharge to the conveyor, to the last time the CS plate leaves 0.5 % of

@@ -671,3 +671,123 @@ Gain spread after the change
    what a new draw can give, but the draw and the design have not been
    separated. The row is open in signoff/pending, and no attempt has been
    made on it.
+
+10 Driver rail
+==============
+
+The RST and TX drivers (safrix_boost) take every supply they had on VDDH
+from safrix_drvrail, a regulator on VDDH referenced to VREG. The boosted
+level is about 1.4 times the rail, so it no longer follows VDDH, and the TX
+falling edge no longer carries a VDDH tone into FD. The rail and
+safrix_rstload, which stands for the RST drivers and lines of the array's
+other 48 rows, are the last two instances of the slice, so that every block
+above them keeps its mismatch draw.
+
+Design
+   The pass device is a 5 V PMOS (60/0.5 um, source on VDDH). A native
+   follower cannot serve, because from VDDH at 2.97 V it reaches only about
+   2.3 V. The error amplifier has a native input pair on a 24 uA tail and
+   short PMOS loads on VDDH, so its gain stays near 30 and its pole above
+   the crossover. A native follower with a 10 uA sink drives the pass gate.
+   The output capacitor (310 pF of MIM) is the loop's dominant pole and
+   holds the all-rows RST edge to a droop of about 0.1 V, which the loop
+   returns within the 200 ns pulse. A divider of four 100 kohm units sets
+   the rail at twice VREG, and VREG reaches the pair through 100 kohm and
+   2 pF, because it is shared with the conveyor rail. The bias comes from
+   VREG, so the cell needs no start-up circuit.
+
+Level
+   At ss_cold RST must pass VRH (1.7 V) hard through M0, whose threshold is
+   near 1.35 V with its source at 1.7 V, so the boosted RST level must be at
+   least about 3.15 V, or 2.25 V of rail at 1.4 times. At most the rail can
+   be VDDH at 2.97 V less 0.2 V of pass overdrive, 0.2 V of saturation
+   margin and the 10 mV tone, 2.56 V. The row drvrail_level holds the idle
+   rail between 2.3 and 2.55 V.
+
+Other rows
+   safrix_rstload is the safrix_boost circuit with every device 48 times
+   (1 pF of bootstrap capacitor a row) and 0.6 pF of RST line a row, driven
+   by RST0. Its input inverters run from VDDB like the drivers'.
+
+The block figures are given in the next table (``signoff sim
+signoff/safrix.toml drvrail drvrail_reset drvrail_startup reset --corner C``,
+schematic, runs in build/rail_block_C).
+
+==========================================  ========  =========  ========
+Figure                                      tt        ss_cold    ff_hot
+==========================================  ========  =========  ========
+Rail, drivers idle (V)                      2.4408    2.4304     2.4630
+Quiescent current from VDDH (uA)            35.2      32.6       39.0
+VDDH less pass gate (V)                     0.92      1.11       0.74
+Loop margin, worst of 0, 50, 150 uA (deg)   71.0      65.2       76.1
+Crossover at 0 and 150 uA (MHz)             0.71, 10  1.04, 12   0.19, 8.7
+Rejection from VDDH at 1 MHz, worst (dB)    38.5      39.7       36.3
+Droop on the all-rows RST edge (mV)         113       105        127
+Droop left at the end of the pulse (mV)     0.57      0.48       -1.74
+Boosted RST at the end of the pulse (V)     3.297     3.465      3.141
+Boosted TX (V)                              3.264     3.448      3.104
+FD short of VRH after RST (mV)              0.022     0.030      0.030
+Photodiode against FD after TX (mV)         0.007     0.005      0.004
+Start-up, VDD first (us)                    1.34      1.50       1.28
+Start-up, VDDH first (us)                   0.27      0.31       0.27
+VDDH charge of an all-rows RST pulse (pC)   185       208        163
+==========================================  ========  =========  ========
+
+FD is reset from about 0.65 V below VRH in the reset figure. With VDDH up
+and VDD still off, the drivers' inputs are undefined and the RST lines rise
+to 1.6 to 1.8 V (bench drvrail_startup, VDDH first). That resets FD before
+the sequencer's own initial reset and is harmless. The drivers on VDDH
+before the rail were not run in this order.
+
+FD window
+   The RST step, the TX pedestal and the top of FD's swing (the dark level
+   after TX) from bench drvrail_reset are given in the next table, with M5's
+   threshold from bench reset. The margin is the bottom of a 1.0 V swing less
+   that threshold and the 0.4 V of VDS that M5 needs to stay in triode.
+
+   =======================================  ========  =========  ========
+   Figure                                   tt        ss_cold    ff_hot
+   =======================================  ========  =========  ========
+   RST step below VRH (mV)                  52.4      51.5       53.1
+   TX pedestal (mV)                         32.8      38.6       28.8
+   Dark FD, top of the swing (V)            1.614     1.609      1.617
+   Bottom of a 1.0 V swing (V)              0.614     0.609      0.617
+   M5 threshold (V)                         0.134     0.219      0.056
+   Triode margin at the bottom (V)          0.080     -0.010     0.161
+   =======================================  ========  =========  ========
+
+   The lower TX level halves the pedestal that the drivers on VDDH gave
+   (79 mV at tt on the slice), but at ss_cold the bottom of the swing still
+   sits 10 mV inside M5's saturation edge. The figures are from one super
+   pixel with its own lines, not from the slice.
+
+Rejection from VDDH
+   One design was run on the whole slice (``signoff sim signoff/safrix.toml
+   psrr --corner C --at on_vdd=0 --at on_vddh=1``, runs in
+   build/rail_psrrh1_C), and it meets the project's 36 dB at every corner.
+
+   =========================================  ========  =========  ========
+   Figure                                     tt        ss_cold    ff_hot
+   =========================================  ========  =========  ========
+   VDDH tone part, 10 mV tone (uV)            93.0      76.2       130.0
+   Rejection from VDDH (dB)                   40.6      42.4       37.7
+   Shared part (uV)                           19.3      28.4       41.3
+   =========================================  ========  =========  ========
+
+   The rail passes 36 to 40 dB of a VDDH tone, the boosted TX level follows
+   the rail at about 1.4 V/V, and FD follows the boosted level at
+   0.054 V/V, so the drivers' share is estimated at about 10 uV. The rest
+   (up to 130 uV at ff_hot) enters through the other VDDH blocks and was not
+   split. The 1.8 V rejection at tt is 64.4 dB (6.1 uV, build/rail_psrr_tt)
+   with the rail, against 51.3 dB before; that change was not traced.
+
+Power
+   With the other rows' RST load the readout bench at tt gives 1.211 mW
+   (pattern error 0.138 %, build/rail_readout_tt) against 0.846 mW before
+   and the 1.1 mW limit. The sequencer pulses every row's RST twice in each
+   access (the FD reset and the photodiode reset), about 17 times in the
+   run, and each pulse draws 185 pC from VDDH at tt, which is 0.25 mW. The
+   rail's own 35 uA adds 0.12 mW. A leaner rail cannot close the gap alone,
+   because the other rows' pulses exceed it. The slice's power row is missed
+   with this load, and whether the other rows' RST charge belongs to the
+   slice's power has not been settled.

@@ -20,7 +20,7 @@ layout. The datasheet is doc/datasheet.rst.
               |          |             (126 SP)                                   v
  VRST -- column mux    foot: GND or VCX                 replica M5R (triode, drain at VCX)
         (VRH | GND)    col load (48 rows)                 gate G ~ FD --> SC DDS --> OUTP/OUTN
- RST, TX from bootstrapped drivers (about 1.35 x VDDH)
+ RST, TX from bootstrapped drivers (about 1.4 x the 2.44 V driver rail)
 ```
 
 ## Results
