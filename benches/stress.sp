@@ -26,7 +26,9 @@ Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 .control
 * every node is kept, because the check reads them all
 listing expand > stress_listing.txt
-tran 2n 11.5u uic
+* A 1 ns maximum step, because at 2 ns the run at ff_hot stopped at 9.8 us
+* on a time reversal in the sequencer's co-simulation
+tran 1n 11.5u 0 1n uic
 
 * ngspice takes a '>' on any command line as its own redirection, so the
 * script writes its file itself
