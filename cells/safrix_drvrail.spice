@@ -2,9 +2,10 @@
 * safrix_drvrail.spice      RST and TX driver supply regulated from VDDH
 * ==============================================================================
 
-* OUT is twice REF (2.40 V). The boosted levels are about 1.35 times OUT, so
-* they no longer follow VDDH. The bias is taken from REF, so the cell needs no
-* start-up circuit.
+* OUT is twice REF, 2.43 to 2.46 V over the corners with the amplifier's
+* offset. The boosted levels are 1.3 to 1.4 times OUT, so they no longer
+* follow VDDH. The bias is taken from REF, so the cell needs no start-up
+* circuit.
 .subckt safrix_drvrail OUT REF VDDH VSS
 
 * ------------------------------------------------------------------------------
@@ -32,12 +33,12 @@ XMNB   nbias nbias VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5   w=2    l=8   ad=0.
 * Error amplifier
 * ------------------------------------------------------------------------------
 
-* 24 uA tail, twelve times the reference
+* tail twelve times the reference
 XMNT   tail  nbias VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5   w=24   l=8   ad=6.96  as=6.96  pd=48.58 ps=48.58
 * native pair, so the tail keeps about 1 V of headroom with the inputs at 1.2 V
 XMIR   amp   refq  tail   VSS  sky130_fd_pr__nfet_05v0_nvt    w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMIF   mir   fb    tail   VSS  sky130_fd_pr__nfet_05v0_nvt    w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58
-* short loads keep the gain near 30, so the amplifier's pole stays above the
+* short loads keep the gain low, so the amplifier's pole stays above the
 * crossover that the output capacitor sets
 XMLF   mir   mir   VDDH   VDDH sky130_fd_pr__pfet_g5v0d10v5   w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMLR   amp   mir   VDDH   VDDH sky130_fd_pr__pfet_g5v0d10v5   w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -46,8 +47,8 @@ XMLR   amp   mir   VDDH   VDDH sky130_fd_pr__pfet_g5v0d10v5   w=4    l=0.5 ad=1.
 * Gate buffer
 * ------------------------------------------------------------------------------
 
-* native follower with a 10 uA sink drives the pass gate at about 10 kohm, so
-* the gate pole sits far above the crossover
+* native follower with a sink of five times the reference drives the pass
+* gate from a low impedance, so the gate pole sits far above the crossover
 XMFB   VDDH  amp   gate   VSS  sky130_fd_pr__nfet_05v0_nvt    w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMFS   gate  nbias VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5   w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
 

@@ -677,7 +677,7 @@ Gain spread after the change
 
 The RST and TX drivers (safrix_boost) take every supply they had on VDDH
 from safrix_drvrail, a regulator on VDDH referenced to VREG. The boosted
-level is about 1.4 times the rail, so it no longer follows VDDH, and the TX
+level is 1.3 to 1.4 times the rail, so it no longer follows VDDH, and the TX
 falling edge no longer carries a VDDH tone into FD. The rail and
 safrix_rstload, which stands for the RST drivers and lines of the array's
 other 48 rows, are the last two instances of the slice, so that every block
@@ -686,9 +686,10 @@ above them keeps its mismatch draw.
 Design
    The pass device is a 5 V PMOS (60/0.5 um, source on VDDH). A native
    follower cannot serve, because from VDDH at 2.97 V it reaches only about
-   2.3 V. The error amplifier has a native input pair on a 24 uA tail and
-   short PMOS loads on VDDH, so its gain stays near 30 and its pole above
-   the crossover. A native follower with a 10 uA sink drives the pass gate.
+   2.3 V. The error amplifier has a native input pair on a tail of twelve
+   times the reference current and short PMOS loads on VDDH, so its gain
+   stays low and its pole above the crossover. A native follower with a sink
+   of five times the reference drives the pass gate.
    The output capacitor (310 pF of MIM) is the loop's dominant pole and
    holds the all-rows RST edge to a droop of about 0.1 V, which the loop
    returns within the 200 ns pulse. A divider of four 100 kohm units sets
@@ -733,6 +734,10 @@ Start-up, VDDH first (us)                   0.27      0.31       0.27
 VDDH charge of an all-rows RST pulse (pC)   185       208        163
 ==========================================  ========  =========  ========
 
+At the fast and hot crossing with both supplies low (ff_hot devices,
+VDD 1.62 V, VDDH 2.97 V) the rail sits at 2.446 V with 75.5 degrees of
+margin, FD is reset to within 0.032 mV of VRH and the transfer ends within
+0.004 mV (runs in build/rail_cross_fflow_a and build/rail_cross_fflow_b).
 FD is reset from about 0.65 V below VRH in the reset figure. With VDDH up
 and VDD still off, the drivers' inputs are undefined and the RST lines rise
 to 1.6 to 1.8 V (bench drvrail_startup, VDDH first). That resets FD before
@@ -780,6 +785,10 @@ Rejection from VDDH
    (up to 130 uV at ff_hot) enters through the other VDDH blocks and was not
    split. The 1.8 V rejection at tt is 64.4 dB (6.1 uV, build/rail_psrr_tt)
    with the rail, against 51.3 dB before; that change was not traced.
+   With a 1 ns maximum step in the stress bench (at 2 ns its run stopped on
+   a time reversal in the co-simulation), the largest voltage on a 5 V
+   device at ff_hot is 4.235 V against 4.71 V before, and on a 1.8 V device
+   2.060 V (build/rail_stress2_ff).
 
 Power
    With the other rows' RST load the readout bench at tt gives 1.211 mW
