@@ -793,7 +793,9 @@ Rejection from VDDH
 Power
    With the other rows' RST load the readout bench at tt gives 1.211 mW
    (pattern error 0.138 %, build/rail_readout_tt) against 0.846 mW before
-   and the 1.1 mW limit. The sequencer pulses every row's RST twice in each
+   and the 1.1 mW limit. At ss_cold and ff_hot it gives 1.060 and 1.373 mW,
+   with pattern errors of 0.152 and 0.140 % (build/rail_readout_ss_cold and
+   build/rail_readout_ff_hot). The sequencer pulses every row's RST twice in each
    access (the FD reset and the photodiode reset), about 17 times in the
    run, and each pulse draws 185 pC from VDDH at tt, which is 0.25 mW. The
    rail's own 35 uA adds 0.12 mW. A leaner rail cannot close the gap alone,
