@@ -30,7 +30,7 @@ Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 save outp0 outn0 outp1 outn1 pr0 pr1 ps0 ps1 done
 + xslice.xpix00.fd xslice.xpix01.fd xslice.xpix10.fd xslice.xpix11.fd
 + xslice.z0 xslice.z1 xslice.xdds0.g xslice.xdds1.g
-+ vdd vddh vdd#branch vddh#branch vvrh#branch vvcx#branch vvcs#branch vpre#branch vcal#branch
++ vdd vddh vddb vdd#branch vddh#branch vrows_drv#branch vrows_vdd#branch vvrh#branch vvcx#branch vvcs#branch vpre#branch vcal#branch
 + vvcm#branch vvref#branch vvreg#branch
 * The step is held at 2 ns: a longer one lets ngspice reject a time point the
 * sequencer has already passed, and the Icarus bridge stops on the reversal.
@@ -68,13 +68,18 @@ meas tran g0_max max v(xslice.xdds0.g)
 * power from the reset release (1 us) to the end of the sequence
 meas tran t_done when v(done)=0.9 rise=1
 let supply = -v(vdd)*i(Vdd) - v(vddh)*i(Vddh)
+* the other rows' drivers take their charge from VDDH through the rail's
+* pass device, and their inverters from VDDB
+let rows = v(vddh)*i(Vrows_drv) + v(vddb)*i(Vrows_vdd)
 let reference = -1.2*i(Vvreg) - 1.7*i(Vvrh) - 0.4*(i(Vvcx) + i(Vvcs) + i(Vpre) + i(Vcal)) - 0.9*i(Vvcm) - 0.5*i(Vvref)
 meas tran supply_w avg supply from=1u to=$&t_done
 meas tran reference_w avg reference from=1u to=$&t_done
-let supply_mw = 1e3*supply_w
+meas tran rows_w avg rows from=1u to=$&t_done
+let other_rows_mw = 1e3*rows_w
+let supply_mw = 1e3*supply_w - other_rows_mw
 let reference_mw = 1e3*reference_w
 let power_mw = supply_mw + reference_mw
-print supply_mw reference_mw power_mw
+print supply_mw reference_mw other_rows_mw power_mw
 .endc
 
 .end

@@ -55,7 +55,15 @@ Xslice vddb vdds vddl vddm vddg vddh 0 vreg vrh vcx vcs pre cal vcm vref ibc0 ib
 + colsel0 colsel1 foot0 foot1 footb0 footb1 rst0 rst1 tx01 tx02 tx03 tx04 tx11 tx12 tx13 tx14
 + sg0 sg1 sp0 sp1 sc0 sc1 sk0 sk1 paz0 paz1 pr0 pr1 ps0 ps1
 + pd001 pd002 pd003 pd004 pd011 pd012 pd013 pd014 pd101 pd102 pd103 pd104 pd111 pd112 pd113 pd114
-+ outp0 outn0 outp1 outn1 safrix_slice
++ outp0 outn0 outp1 outn1 vdrv safrix_slice
+
+* the array's other 48 rows
+* Every row's RST pulses together, so their drivers and lines load the slice's
+* driver rail. They belong to the rest of the array, so each of their supplies
+* passes a meter and the slice's power leaves them out.
+Vrows_drv vdrv vdrv_rows 0
+Vrows_vdd vddb vddb_rows 0
+Xrows rst0 vddb_rows vdrv_rows 0 safrix_rstload
 
 * next stage: the column ADC's sampling capacitors
 Cop0 outp0 0 0.5p

@@ -5,7 +5,7 @@
 .subckt safrix_slice VDDB VDDS VDDL VDDM VDDG VDDH VSS VREG VRH VCX VCS PRE CAL VCM VREF IBC0 IBC1 IBD0 IBD1
 + COLSEL0 COLSEL1 FOOT0 FOOT1 FOOTB0 FOOTB1 RST0 RST1 TX01 TX02 TX03 TX04 TX11 TX12 TX13 TX14 SG0 SG1 SP0 SP1 SC0 SC1 SK0 SK1 PAZ0 PAZ1 PR0 PR1 PS0 PS1
 + PD001 PD002 PD003 PD004 PD011 PD012 PD013 PD014 PD101 PD102 PD103 PD104 PD111 PD112 PD113 PD114
-+ OUTP0 OUTN0 OUTP1 OUTN1
++ OUTP0 OUTN0 OUTP1 OUTN1 VDRV
 
 * The 1.8 V supply enters by block group (RST and TX drivers VDDB, DDS stages
 * VDDS, level shifters VDDL, row muxes VDDM, gate level and feet VDDG). The
@@ -44,27 +44,27 @@ Xcload1 colp1 colf1 vrst1 VSS safrix_colload
 Xfoot1 colf1 VCS footd1 footbd1 VDDG VSS safrix_colfoot
 
 * reset row lines
-Xbrst0 RST0 rstd0 VDDB vdrv VSS safrix_boost
+Xbrst0 RST0 rstd0 VDDB VDRV VSS safrix_boost
 Xrstl0 rstd0 rstl0 VSS safrix_line squares=11.4 side=9.8
-Xbrst1 RST1 rstd1 VDDB vdrv VSS safrix_boost
+Xbrst1 RST1 rstd1 VDDB VDRV VSS safrix_boost
 Xrstl1 rstd1 rstl1 VSS safrix_line squares=11.4 side=9.8
 
 * transfer column lines
-Xbtx01 TX01 txd01 VDDB vdrv VSS safrix_boost
+Xbtx01 TX01 txd01 VDDB VDRV VSS safrix_boost
 Xtxl01 txd01 txl01 VSS safrix_line squares=8.3 side=6.9
-Xbtx02 TX02 txd02 VDDB vdrv VSS safrix_boost
+Xbtx02 TX02 txd02 VDDB VDRV VSS safrix_boost
 Xtxl02 txd02 txl02 VSS safrix_line squares=8.3 side=6.9
-Xbtx03 TX03 txd03 VDDB vdrv VSS safrix_boost
+Xbtx03 TX03 txd03 VDDB VDRV VSS safrix_boost
 Xtxl03 txd03 txl03 VSS safrix_line squares=8.3 side=6.9
-Xbtx04 TX04 txd04 VDDB vdrv VSS safrix_boost
+Xbtx04 TX04 txd04 VDDB VDRV VSS safrix_boost
 Xtxl04 txd04 txl04 VSS safrix_line squares=8.3 side=6.9
-Xbtx11 TX11 txd11 VDDB vdrv VSS safrix_boost
+Xbtx11 TX11 txd11 VDDB VDRV VSS safrix_boost
 Xtxl11 txd11 txl11 VSS safrix_line squares=8.3 side=6.9
-Xbtx12 TX12 txd12 VDDB vdrv VSS safrix_boost
+Xbtx12 TX12 txd12 VDDB VDRV VSS safrix_boost
 Xtxl12 txd12 txl12 VSS safrix_line squares=8.3 side=6.9
-Xbtx13 TX13 txd13 VDDB vdrv VSS safrix_boost
+Xbtx13 TX13 txd13 VDDB VDRV VSS safrix_boost
 Xtxl13 txd13 txl13 VSS safrix_line squares=8.3 side=6.9
-Xbtx14 TX14 txd14 VDDB vdrv VSS safrix_boost
+Xbtx14 TX14 txd14 VDDB VDRV VSS safrix_boost
 Xtxl14 txd14 txl14 VSS safrix_line squares=8.3 side=6.9
 
 * conveyor rail
@@ -105,9 +105,8 @@ Xdds1 z1 xs1 OUTP1 OUTN1 VCM VCX VREF IBD1 pazd1 prd1 psd1 VDDS VDDH VSS safrix_
 * driver rail
 * The RST and TX drivers take their boosted level from a rail regulated from
 * VDDH and referenced to VREG, so a VDDH tone no longer rides on the TX edge
-* into FD. The rail and the RST load of the array's other 48 rows are placed
-* last, so that the mismatch draws of every block above keep their order.
-Xdrv vdrv VREG VDDH VSS safrix_drvrail
-Xrows RST0 VDDB vdrv VSS safrix_rstload
+* into FD. The rail is placed last, so that the mismatch draws of every block
+* above keep their order. VDRV brings it out for the other rows' RST drivers.
+Xdrv VDRV VREG VDDH VSS safrix_drvrail
 
 .ends safrix_slice
