@@ -8,11 +8,11 @@
 * row 0's chain alone, row 1's conveyor and DDS stage as their loads
 .include $ROOT/build/cells/safrix_slice_row0.spice
 
-* pixel (0, 0): two settling pairs, a dark pair, then a pair of 0.5 V
+* pixel (0, 0): a settling pair, a dark pair, then a pair of 0.5 V
 .param H=1.25u P=2.5u lead=1u
 .param tone=0 precharge=0.4
 Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - 0.5*((time - lead - P*floor((time - lead)/P)) >= H ? 1 : 0)
-+ * (floor((time - lead)/P) >= 3 ? 1 : 0) * (time > lead ? 1 : 0)
++ * (floor((time - lead)/P) >= 2 ? 1 : 0) * (time > lead ? 1 : 0)
 
 .include $ROOT/benches/slice.inc
 .include $ROOT/benches/rowdrive.inc
@@ -21,11 +21,11 @@ Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - 0.5*((time - lead - P*floor((time - l
 save outp0 outn0 pr0 ps0 vcx xslice.xpix00.fd xslice.rowp0 xslice.colp0 xslice.xs0 xslice.z0
 + @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
 option reltol=3e-4
-tran 2n 11.1u 0 10n uic
+tran 2n 8.6u 0 10n uic
 
-meas tran t_dark when v(ps0)=0.9 fall=3
-meas tran t_reset when v(pr0)=0.9 fall=4
-meas tran t_signal when v(ps0)=0.9 fall=4
+meas tran t_dark when v(ps0)=0.9 fall=2
+meas tran t_reset when v(pr0)=0.9 fall=3
+meas tran t_signal when v(ps0)=0.9 fall=3
 let t_dark_held = t_dark + 100n
 let t_held = t_signal + 100n
 

@@ -263,10 +263,26 @@ def fit_dds(folder, m5, vxs):
             "tau_g": tau_g, "dds_gain": gain, "dds_offset": offset}, worst, power
 
 
+# The comparison reads every second level of the linearity sweep, 0.2 V
+# apart, which keeps the slice run to 21 us.
+SWEEP_CUT = [("points=11 step=0.1", "points=6 step=0.2"),
+             ("let last = 13", "let last = 8"),
+             ("tran 2n 33.5u ", "tran 2n 21u ")]
+
+
+def shortened_sweep(body):
+    for old, new in SWEEP_CUT:
+        if body.count(old) != 1:
+            raise FitError(f"the linearity deck must hold '{old}' once to be shortened")
+        body = body.replace(old, new)
+    return body
+
+
 def transistor_sweep(folder):
     deck = open(os.path.join(ROOT, "benches", "linearity.sp"), encoding="utf-8").read()
     body = deck.split("\n", 1)[1].replace("$ROOT", ROOT)
     body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
+    body = shortened_sweep(body)
     log = ngspice(folder, "slice", body)
     return runlog.read_records(log, "point", SWEEP_FIELDS)
 

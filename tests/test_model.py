@@ -134,3 +134,16 @@ def test_mean_over_unequal_steps():
 def test_mean_over_needs_a_span():
     with pytest.raises(model.FitError):
         model.mean_over(numpy.array([1.0]), numpy.array([2.0]))
+
+
+# the comparison's shorter sweep
+
+def test_sweep_shortened_from_the_linearity_deck():
+    with open(os.path.join(ROOT, "benches", "linearity.sp"), encoding="utf-8") as handle:
+        body = model.shortened_sweep(handle.read())
+    assert "points=6 step=0.2" in body and "let last = 8" in body and "tran 2n 21u " in body
+
+
+def test_sweep_not_shortened_from_another_deck_fails():
+    with pytest.raises(model.FitError):
+        model.shortened_sweep(".param points=21 step=0.05\ntran 2n 60u uic\n")
