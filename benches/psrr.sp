@@ -5,8 +5,9 @@
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
-* row 0's chain alone, row 1's conveyor and DDS stage as their loads
-.include $ROOT/build/cells/safrix_slice_row0.spice
+* The whole slice: with row 1's conveyor and DDS stage replaced by their loads
+* the VDDH tone part at ss_cold read 3 dB higher, which is not yet traced.
+.include $ROOT/cells/safrix_slice.spice
 
 * Samples 1.5 us apart (an odd multiple of 500 ns, so the difference does not
 * cancel the tone). A period of 3.25 us steps the tone by 90 degrees a pair.
