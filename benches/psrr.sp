@@ -5,8 +5,9 @@
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
-* The whole slice: with row 1's conveyor and DDS stage replaced by their loads
-* the VDDH tone part at ss_cold read 3 dB higher, which is not yet traced.
+* The whole slice. Row 0's chain alone gives the same VDDH figures within
+* 0.3 dB at a converged tolerance; the whole slice is kept because the run
+* budget allows it.
 .include $ROOT/cells/safrix_slice.spice
 
 * Samples 1.5 us apart (an odd multiple of 500 ns, so the difference does not
@@ -14,11 +15,12 @@
 .param H=1.5u P=3.25u lead=1u
 .param tone=10m precharge=0.4
 
-* The two runs take their own time steps, and at the default tolerance their
-* step-to-step error reads as a tone part many times the real one (at ff_hot
-* 237 uV for a 10 mV tone and 822 uV for 20 mV), so the relative tolerance is
-* a tenth of the default.
-.options reltol=1e-4
+* The two runs take their own time steps, and their step-to-step error reads
+* as a tone part: at ff_hot 237 uV for a 10 mV tone at the default tolerance,
+* 22 uV at 1e-4 and 5 uV at 1e-5. The 1.8 V figure at tt was 50.2, 65.0, 69.2
+* and 69.0 dB at 1e-4, 1e-5, 1e-6 and 1e-7, so the relative tolerance is 1e-6,
+* the loosest at which a tenfold tighter run agrees within the threshold.
+.options reltol=1e-6
 
 Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 .include $ROOT/benches/slice.inc

@@ -32,9 +32,11 @@ save outp0 outn0 outp1 outn1 pr0 pr1 ps0 ps1 done
 + xslice.z0 xslice.z1 xslice.xdds0.g xslice.xdds1.g
 + vdd vddh vddb vdd#branch vddh#branch vrows_drv#branch vrows_vdd#branch vvrh#branch vvcx#branch vvcs#branch vpre#branch vcal#branch
 + vvcm#branch vvref#branch vvreg#branch
-* The step is held at 2 ns: a longer one lets ngspice reject a time point the
-* sequencer has already passed, and the Icarus bridge stops on the reversal.
-tran 2n 45u 0 2n uic
+* The step is held at 1 ns: a longer one lets ngspice reject a time point the
+* sequencer has already passed, and the Icarus bridge reports the reversal.
+* At 2 ns the same deck at reltol 1e-4 logged such reversals and stopped, so
+* its convergence could not be shown; at 1 ns both tolerances run clean.
+tran 1n 45u 0 1n uic
 
 * every read: FD at both samples and the held difference after the signal sample
 let fd00 = v(xslice.xpix00.fd)

@@ -31,9 +31,12 @@ Ipd111 pd111 0 pwl(0 0 1600n 0 1610n 1.64n 13.55u 1.64n 13.56u 0)
 save sp0 sp1 sc0 sc1 pr0 pr1 ps0 ps1 xslice.xdds0.xcore.cpl xslice.xdds1.xcore.cpl
 + xslice.xdds0.g xslice.xdds1.g xslice.rowp0 xslice.rowp1 outp0 outn0 outp1 outn1
 + xslice.xpix00.fd xslice.xpix01.fd xslice.xpix10.fd xslice.xpix11.fd
-* The step is held at 2 ns: a longer one lets ngspice reject a time point the
-* sequencer has already passed, and the Icarus bridge stops on the reversal.
-tran 2n 15.1u 0 2n uic
+* The step is held at 1 ns: a longer one lets ngspice reject a time point the
+* sequencer has already passed, and the Icarus bridge reports the reversal.
+* At 2 ns the same deck at reltol 1e-4 logged such reversals, which void a
+* run, so its convergence could not be shown; at 1 ns both tolerances run
+* clean.
+tran 1n 15.1u 0 1n uic
 let worst = 0
 let dip = 0
 let top = 0
