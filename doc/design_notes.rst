@@ -609,10 +609,11 @@ RST and TX drivers
    The trace bench shows the path. A tone on the driver's VDD moves the
    delay of every falling edge by 21.6 ps per 10 mV at tt (16.7 ps of it in
    the input inverter, whose trip point and output rise follow VDD), while
-   the fall time moves by 1 ps or less and the boosted level by 0.6 uV. The
-   transfer is still running when TX falls, because the photodiode is left
-   near 1.54 V against 1.70 V on FD, so the charge moved follows the pulse
-   width: 7 uV at FD per mV.
+   the fall time moves by 1 ps or less and the boosted level by 0.6 uV. On
+   that trace bench the photodiode was left near 1.54 V against 1.70 V on
+   FD, and the charge moved followed the pulse width (7 uV at FD per mV).
+   The trace bench did not hold the read order, and the slice does not show
+   this (below).
 
    1. The input inverter on a filtered copy of VDD inside the driver (two
       sections of 400 kohm and 2 pF): the trace bench's VDD entry fell to
@@ -624,9 +625,18 @@ RST and TX drivers
       its 40 uV share on the slice (below).
 
    The same trace bench gives the drivers' VDDH entry as 454, 385 and
-   443 uV at tt, ss_cold and ff_hot for a 10 mV tone: the boosted TX level
-   follows VDDH at 0.96 V/V, and with the transfer still running as TX falls
-   the moved charge follows that level. No mend of it was tried.
+   443 uV at tt, ss_cold and ff_hot for a 10 mV tone, and the boosted TX
+   level follows VDDH at 0.96 V/V.
+
+   The cause was first put on a transfer still running as TX falls. That is
+   wrong for the slice. In the read order at tt the photodiode and FD are
+   equal at the end of the TX pulse (1.7599 V each), so the transfer is
+   complete. FD falls 198 mV as TX falls and, in a dark read, ends 79 mV
+   below its level before TX. With VDDH 10 mV higher (DC) the boosted TX
+   level rises 10 mV and that end level falls 0.54 mV (0.054 V/V). The VDDH
+   entry is the charge of the TX falling edge (channel charge and overlap)
+   into FD, which follows the boosted level. The RST edge comes before both
+   samples and cancels. Section 10 gives the mend.
 
 DDS stage
    A trace bench of the DDS stage alone, fed by a stand-in conveyor, put the
@@ -659,7 +669,7 @@ Split after the mends
    at tt, ss_cold and ff_hot (sim psrr, the at-run of psrr_vddh), and it
    scales with the tone. On the slice at ff_hot the rail's VDDH pin alone
    gave 3.8 uV of it, so it enters through the drivers' boosted level, as the
-   trace bench shows. No mend of it has been tried, and its row stays open.
+   trace bench shows. Section 10 gives the mend.
 
 Gain spread after the change
    The gain bench over the same 30 seeds at tt gave 0.718 % (sigma over
@@ -669,8 +679,9 @@ Gain spread after the change
    draw of those after it in each sample, so the samples are new draws. With
    30 samples the spread itself is known to about 13 %, so the rise is within
    what a new draw can give, but the draw and the design have not been
-   separated. The row is open in signoff/pending, and no attempt has been
-   made on it.
+   separated. Section 11 shows that most of the rise was the simulator's
+   error at the default tolerance. Converged, the same design gives 0.558 %,
+   and the row is met again.
 
 10 Driver rail
 ==============
@@ -680,8 +691,10 @@ from safrix_drvrail, a regulator on VDDH referenced to VREG. The boosted
 level is 1.3 to 1.4 times the rail, so it no longer follows VDDH, and the TX
 falling edge no longer carries a VDDH tone into FD. The rail and
 safrix_rstload, which stands for the RST drivers and lines of the array's
-other 48 rows, are the last two instances of the slice, so that every block
-above them keeps its mismatch draw.
+other 48 rows, come after every other device of the slice, so that every
+block above them keeps its mismatch draw. The rail is the slice's last
+instance, and the other rows' load is placed by the benches (benches/slice.inc)
+on the slice's VDRV pin.
 
 Design
    The pass device is a 5 V PMOS (60/0.5 um, source on VDDH). A native
@@ -708,7 +721,9 @@ Level
 Other rows
    safrix_rstload is the safrix_boost circuit with every device 48 times
    (1 pF of bootstrap capacitor a row) and 0.6 pF of RST line a row, driven
-   by RST0. Its input inverters run from VDDB like the drivers'.
+   by RST0. Its input inverters run from VDDB like the drivers'. It belongs
+   to the rest of the array, so in the benches its rail and VDDB currents
+   pass their own meters, and the slice's power leaves them out (below).
 
 The block figures are given in the next table (``signoff sim
 signoff/safrix.toml drvrail drvrail_reset drvrail_startup reset --corner C``,
@@ -767,9 +782,12 @@ FD window
    pixel with its own lines, not from the slice.
 
 Rejection from VDDH
-   One design was run on the whole slice (``signoff sim signoff/safrix.toml
-   psrr --corner C --at on_vdd=0 --at on_vddh=1``, runs in
-   build/rail_psrrh1_C), and it meets the project's 36 dB at every corner.
+   The rail is the first attempt at the row psrr_vddh, and it meets the
+   project's 36 dB at every corner. The whole slice with the earlier psrr
+   deck (eight phases, ``signoff sim signoff/safrix.toml psrr --corner C
+   --at on_vdd=0 --at on_vddh=1``, development runs in build/rail_psrrh1_C)
+   gave the first three lines of the next table. The CI run of 8c0278c, with
+   the deck of section 11, gives the last.
 
    =========================================  ========  =========  ========
    Figure                                     tt        ss_cold    ff_hot
@@ -777,28 +795,252 @@ Rejection from VDDH
    VDDH tone part, 10 mV tone (uV)            93.0      76.2       130.0
    Rejection from VDDH (dB)                   40.6      42.4       37.7
    Shared part (uV)                           19.3      28.4       41.3
+   Rejection from VDDH, CI (dB)               40.53     42.02      38.16
    =========================================  ========  =========  ========
 
    The rail passes 36 to 40 dB of a VDDH tone, the boosted TX level follows
    the rail at about 1.4 V/V, and FD follows the boosted level at
    0.054 V/V, so the drivers' share is estimated at about 10 uV. The rest
    (up to 130 uV at ff_hot) enters through the other VDDH blocks and was not
-   split. The 1.8 V rejection at tt is 64.4 dB (6.1 uV, build/rail_psrr_tt)
-   with the rail, against 51.3 dB before; that change was not traced.
-   With a 1 ns maximum step in the stress bench (at 2 ns its run stopped on
-   a time reversal in the co-simulation), the largest voltage on a 5 V
-   device at ff_hot is 4.235 V against 4.71 V before, and on a 1.8 V device
-   2.060 V (build/rail_stress2_ff).
+   split. With a 1 ns maximum step in the stress bench (at 2 ns its run
+   stopped on a time reversal in the co-simulation) and reltol 1e-4, the
+   largest voltage on a 5 V device at ff_hot is 4.234 V against 4.71 V
+   before, and on a 1.8 V device 2.087 V (CI run of 8c0278c).
 
 Power
-   With the other rows' RST load the readout bench at tt gives 1.211 mW
-   (pattern error 0.138 %, build/rail_readout_tt) against 0.846 mW before
-   and the 1.1 mW limit. At ss_cold and ff_hot it gives 1.060 and 1.373 mW,
-   with pattern errors of 0.152 and 0.140 % (build/rail_readout_ss_cold and
-   build/rail_readout_ff_hot). The sequencer pulses every row's RST twice in each
-   access (the FD reset and the photodiode reset), about 17 times in the
-   run, and each pulse draws 185 pC from VDDH at tt, which is 0.25 mW. The
-   rail's own 35 uA adds 0.12 mW. A leaner rail cannot close the gap alone,
-   because the other rows' pulses exceed it. The slice's power row is missed
-   with this load, and whether the other rows' RST charge belongs to the
-   slice's power has not been settled.
+   The sequencer pulses every row's RST twice in each access (the FD reset
+   and the photodiode reset), about 17 times in the readout run, and each
+   pulse of the other 48 rows draws 185 pC from VDDH at tt, which is
+   0.25 mW. With that load counted, the readout bench at tt gave 1.211 mW
+   (development run build/rail_readout_tt), against the 1.1 mW limit. That
+   charge belongs to the rest of the array, as the other rows' bus currents
+   do, and the array's 50 rows share it. The benches therefore feed the
+   load through meters (benches/slice.inc), and the readout bench prints it
+   as other_rows_mw beside the slice's power. The CI run of 8c0278c gives
+   0.959 mW for the slice and 0.252 mW for the other rows' drivers at tt.
+   The slice's figure is 0.113 mW above the 0.846 mW before the rail, which
+   is the rail's own 35 uA from VDDH.
+
+11 Converged benches and run budget
+===================================
+
+Two runs of one held switched-capacitor output at the default relative
+tolerance (1e-3) can differ by hundreds of microvolts, and the error is a
+sporadic step in some runs, not a smooth trend. Every transient bench that
+carries a row therefore runs at a setting shown converged on that row's own
+figure. Once, outside CI and with the decks as cut for the run budget, the
+figure at each corner where the row is judged was taken at the bench's
+setting and again with the relative tolerance ten times tighter. The two must
+differ by less than a tenth of the distance to the limit or 1 % of the
+limit, whichever is larger, and a row whose two figures fall on either side
+of its limit counts as missed. The tighter runs were made with ``signoff
+sim`` in copies of the tree whose decks differ only in reltol, with longer
+run limits in their configuration (development runs, not committed).
+
+Settings
+   The benches run with the settings in the next table. A maximum step is
+   set in every transient (rail_startup's 2 ns print step sets its cap).
+   The decks that run the sequencer in Icarus hold it at 1 ns (startup at
+   2 ns), because a longer step lets ngspice reject a time point that the
+   digital side has already passed, and the bridge reports a time reversal,
+   which voids the run. At 2 ns the readout deck at reltol 1e-4 logged such
+   reversals and stopped with "timestep too small" at 18.2 us at tt (and at
+   22.8 us at ss_cold on the design before the driver rail), and the settle
+   deck at 1e-4 logged one to three of them at each corner. At 1 ns neither
+   deck logs one at either tolerance, and the startup deck logs none at
+   2 ns. The model's DDS block fit (a transient
+   of the DDS stage alone) keeps the default tolerance with a 1 ns step.
+
+   ===============================  ==========  =========  =================
+   Bench                            reltol      Max step   Slice
+   ===============================  ==========  =========  =================
+   readout, settle                  1e-3        1 ns       whole
+   startup                          1e-3        2 ns       whole
+   stress                           1e-4        1 ns       whole, trtol 1
+   psrr                             1e-6        10 ns      whole
+   gain                             3e-4        10 ns      row 0's chain
+   linearity, model's sweep         3e-4        10 ns      row 0's chain
+   model's DDS block fit            1e-3        1 ns       block
+   rail, rail_startup               1e-3        2 ns       block
+   drvrail, drvrail_startup         1e-4        10 ns      block
+   drvrail_reset                    1e-4        5 ns       block
+   ===============================  ==========  =========  =================
+
+Row 0's chain
+   The gain and linearity benches, and the model's transistor sweep, read
+   row 0 alone. They include build/cells/safrix_slice_row0.spice, which
+   scripts/slice_row0.py makes from the slice at build time: row 1's
+   conveyor, DDS stage and DDS buffers are replaced by the loads they
+   present (20 uA on the conveyor rail, X held at VCX, the bias pins and
+   the outputs terminated). Row 1's bus, row load and row mux stay. Every
+   row-0 device comes before the replaced group, so each mismatch sample
+   keeps its draws. On the design before the driver rail, the gain of 16
+   samples at 3e-4 agreed with the whole slice within 0.016 %, and the
+   spread over them was 0.5738 % against 0.5743 %. A sample of row 0 alone
+   costs about 60 % of the whole slice. The psrr bench runs the whole slice:
+   see "Supply rejection" below.
+
+Cuts for the budget
+   The psrr deck reads four tone phases, 90 degrees apart, after two
+   settling pairs (20.2 us a run, against eight phases and 33 us). The
+   linearity deck writes eleven FD levels 0.1 V apart (33.5 us, against 21
+   levels and 60 us), and the model compares its sweep with every second of
+   them (21 us). The gain deck has one settling pair before the dark pair
+   (8.6 us, against 11.1 us). Over ten samples its gains agreed with two
+   settling pairs within 0.037 % (a development run against a .ci/run on a
+   clean clone of commit a9adf4e), which is the bench's own scatter at that
+   tolerance.
+
+Run budget
+   The next table gives the run minutes of each bench in the CI run of
+   8c0278c (from the file times of each run folder; signoff runs one
+   ngspice thread a run, eight runs at a time), with each deck's simulated
+   time and the part of it before the first read that a row measures. That
+   part is power-up, the rails' start-up and the settling pairs that the
+   held outputs need; start-up and stress measure from power-up. The whole
+   run took 121.5 CPU minutes (user and system time of ``.ci/run``) and
+   20.8 minutes of wall time on 8 cores. The rows of the table sum to 117.0
+   minutes; the rest is the unit tests, the conveyor's sign-off and the
+   planted faults. A CI run of a9adf4e on another, busier machine, with the
+   psrr deck at 1e-4, took 257 CPU minutes, so the same decks can cost
+   several times more on a slower or shared host. The longest run here is
+   9.8 minutes, against the 20-minute limit of each bench.
+
+   ==================  ======  ============  ============  =========  =========
+   Bench               Runs    Sim a run     Before read   Minutes    Longest
+   ==================  ======  ============  ============  =========  =========
+   psrr                6       2 x 20.2 us   7.5 us        55.7       9.8
+   readout             3       45 us         6.9 us        19.7       6.6
+   gain                30      8.6 us        3.5 us        11.6       0.5
+   settle              3       15.1 us       6.9 us        6.9        2.5
+   linearity           3       33.5 us       6.0 us        4.9        1.7
+   stress              1       11.5 us       none          3.9        3.9
+   model               3       21 us         6.0 us        3.9        1.4
+   conveyor_rin        3       dc            -             2.4        0.9
+   startup             3       6.85 us       none          2.3        0.8
+   flow                1       -             -             1.7        1.7
+   model_card          3       block fits    -             1.0        0.4
+   rail                3       10 us         -             1.0        0.3
+   rail_startup        3       2 x 14 us     none          0.8        0.3
+   stability           3       ac            -             0.8        0.3
+   noise               3       noise         -             0.2        0.1
+   drvrail_reset       3       7.2 us        -             0.1        0.0
+   drvrail_startup     3       2 x 10 us     none          0.0        0.0
+   sequencer           1       Icarus        -             0.0        0.0
+   drvrail             3       10 us         -             0.0        0.0
+   ==================  ======  ============  ============  =========  =========
+
+Tolerance check
+   The next table gives each row's figure at the bench's setting, from the
+   CI run of 8c0278c, and with the relative tolerance ten times tighter
+   (development runs on the same decks and design as that run), and the
+   threshold between them. The gain spread was compared over all 30
+   samples, which moved by 0.071 % at most between the two settings. The
+   tighter model and full-scale runs tighten the DDS block fit (to 1e-4) as
+   well as the sweep (to 3e-5). The stability rows (ac), conveyor_rin (dc)
+   and read_noise (noise) have no transient.
+
+   ==========================  ========  ==========  ==========  =========  ==========
+   Row                         Corner    Setting     Tighter     Threshold  Verdict
+   ==========================  ========  ==========  ==========  =========  ==========
+   function                    tt        0.1395      0.1329      0.1861     converged
+   function                    ss_cold   0.1565      0.1565      0.1844     converged
+   function                    ff_hot    0.1291      0.1312      0.1871     converged
+   power                       tt        0.9592      0.9592      0.0141     converged
+   linearity                   tt        0.0255      0.0268      0.0975     converged
+   linearity                   ss_cold   0.0902      0.0870      0.0910     converged
+   linearity                   ff_hot    0.0523      0.0513      0.0948     converged
+   settling                    tt        333.0       332.9       6.7        converged
+   settling                    ss_cold   336.4       335.6       6.4        converged
+   settling                    ff_hot    353.6       353.9       4.6        converged
+   gain_spread (%)             tt        0.5591      0.5595      0.0141     converged
+   model                       tt        0.0654      0.0726      0.0935     converged
+   model                       ss_cold   0.1219      0.1531      0.0878     converged
+   model                       ff_hot    0.2016      0.2117      0.0798     converged
+   full_scale                  tt        0.98915     0.98962     0.00900    converged
+   full_scale                  ss_cold   0.98689     0.98684     0.00900    converged
+   full_scale                  ff_hot    0.99241     0.99364     0.00924    converged
+   startup                     tt        2.260       2.260       1.774      converged
+   startup                     ss_cold   3.058       3.058       1.694      converged
+   startup                     ff_hot    1.904       1.903       1.810      converged
+   stress_1v8                  ff_hot    2.0871      2.0911      0.0198     converged
+   stress_5v                   ff_hot    4.2337      4.2340      0.1266     converged
+   psrr                        tt        69.19       68.95       3.32       converged
+   psrr                        ss_cold   58.48       58.31       2.25       converged
+   psrr                        ff_hot    63.17       63.00       2.72       converged
+   psrr_vddh                   tt        40.53       40.49       0.45       converged
+   psrr_vddh                   ss_cold   42.02       42.02       0.60       converged
+   psrr_vddh                   ff_hot    38.16       38.13       0.36       converged
+   rail_level                  tt        1.7988      1.7988      0.0170     converged
+   rail_level                  ss_cold   1.7979      1.7979      0.0170     converged
+   rail_level                  ff_hot    1.7997      1.7997      0.0170     converged
+   rail_startup_vdd_first      tt        3.270       3.270       0.273      converged
+   rail_startup_vdd_first      ss_cold   3.922       3.922       0.208      converged
+   rail_startup_vdd_first      ff_hot    2.645       2.645       0.336      converged
+   rail_startup_vddh_first     tt        2.096       2.096       0.390      converged
+   rail_startup_vddh_first     ss_cold   2.470       2.470       0.353      converged
+   rail_startup_vddh_first     ff_hot    1.815       1.815       0.419      converged
+   rail_load_step              tt        0.570       0.569       0.143      converged
+   rail_load_step              ss_cold   0.471       0.471       0.153      converged
+   rail_load_step              ff_hot    0.664       0.665       0.134      converged
+   drvrail_level               tt        2.4408      2.4408      0.0230     converged
+   drvrail_level               ss_cold   2.4304      2.4304      0.0230     converged
+   drvrail_level               ff_hot    2.4630      2.4630      0.0230     converged
+   drvrail_startup_vdd_first   tt        1.341       1.341       0.066      converged
+   drvrail_startup_vdd_first   ss_cold   1.501       1.501       0.050      converged
+   drvrail_startup_vdd_first   ff_hot    1.283       1.283       0.072      converged
+   drvrail_startup_vddh_first  tt        0.272       0.272       0.173      converged
+   drvrail_startup_vddh_first  ss_cold   0.309       0.309       0.169      converged
+   drvrail_startup_vddh_first  ff_hot    0.268       0.268       0.173      converged
+   drvrail_reset               tt        0.0215      0.0229      0.0978     converged
+   drvrail_reset               ss_cold   0.0297      0.0142      0.0970     converged
+   drvrail_reset               ff_hot    0.0301      0.0298      0.0970     converged
+   drvrail_transfer            tt        0.007       0.006       0.099      converged
+   drvrail_transfer            ss_cold   0.005       0.004       0.100      converged
+   drvrail_transfer            ff_hot    0.004       0.004       0.100      converged
+   ==========================  ========  ==========  ==========  =========  ==========
+
+Supply rejection
+   Both psrr rows come from one bench, which runs the tone twice with its
+   sign flipped and takes half the read-by-read difference. The two runs
+   take their own time steps, and what their steps do not share reads as a
+   tone part. The whole slice gave the next figures (dB) at four
+   tolerances: 1e-4 from the CI run of 137b2c6, the rest from development
+   runs.
+
+   ==================  =========  ========  ========  ========  ========
+   Row                 Corner     1e-4      1e-5      1e-6      1e-7
+   ==================  =========  ========  ========  ========  ========
+   psrr                tt         50.23     65.02     69.19     68.95
+   psrr                ss_cold    50.36     57.65     58.48     58.31
+   psrr                ff_hot     53.04     65.60     63.17     63.00
+   psrr_vddh           tt         40.48     40.38     40.53     40.49
+   psrr_vddh           ss_cold    45.07     41.89     42.02     42.02
+   psrr_vddh           ff_hot     38.00     38.19     38.16     38.13
+   ==================  =========  ========  ========  ========  ========
+
+   At 1e-4 and 1e-5 the 1.8 V figure moves by more than the threshold
+   against the next setting (4.2 dB at tt between 1e-5 and 1e-6, against
+   2.9 dB), and at 1e-4 so does the VDDH figure at ss_cold (3.2 dB against
+   0.9 dB). From 1e-6 to 1e-7 every figure moves by 0.25 dB or less, so the
+   bench runs at 1e-6, at about three times the cost of a run at 1e-4.
+
+   The earlier notes of this section put a 3 dB difference in the VDDH
+   figure at ss_cold between row 0's chain (41.99 dB) and the whole slice
+   (45.07 dB) down to the slice, and moved the psrr bench back to the whole
+   slice. Both were taken at 1e-4, and the whole slice's figure was the one
+   not converged: at 1e-5 and 1e-6 it reads 41.89 and 42.02 dB, and row 0's
+   chain read 42.21 dB at 1e-5. The bench stays on the whole slice, which
+   the budget allows.
+
+Co-simulated decks
+   At 2 ns the readout deck at reltol 1e-4 stopped with "timestep too
+   small" at the branch of the row mux's supply-tone source (18.2 us at
+   tt), after time reversals in the Icarus bridge, so the function rows had
+   no tighter run to compare. With the step held at 1 ns, the readout and
+   settle decks log no reversal at either tolerance at any corner. At 1 ns
+   and 1e-3 the readout gave 0.1395, 0.1565 and 0.1291 %FS and 0.9592 mW in
+   a development run, the same as the CI run, against 0.1279, 0.1514 and
+   0.1383 %FS at 2 ns (CI run of 137b2c6). The stress bench went to reltol
+   1e-4, which costs no more time: at 1e-3 its 1.8 V figure was 2.060 V
+   against 2.087 V at 1e-4 and 2.091 V at 1e-5.

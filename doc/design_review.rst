@@ -313,3 +313,133 @@ extracted and the rest schematic.
        at ff_hot the DDS group gives 19.7 uV, at the bench's floor; the split
        at tt and ss_cold was not run. The OTA's own entry at ss_cold (21 uV
        on the trace bench) was not traced, and is listed in signoff/pending.
+
+5 Review of the supply-rejection changes and of the run budget
+==============================================================
+
+The slice with its conveyors on their own rail was reviewed from its CI run
+(X1 to X5) and the plan for the next changes was broken by reading (Y1 to
+Y6). The table gives each failing case, its severity, the fix, the test or
+run that covers it and its result, with the run that made each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - X1
+     - The gain bench's 30 samples at tt at reltol 1e-3 and 1e-4: eight
+       move up by more than 0.1 % and the spread falls from 0.730 to
+       0.560 %. Every slice figure was taken at the default tolerance.
+     - serious
+     - Every transient bench with a row runs at a tolerance shown converged
+       on that row (Y1).
+     - Tolerance table, design notes section 11.
+     - Done for every transient row at every judged corner (design notes,
+       section 11). Every row passes the check at the settings of the CI
+       run of 8c0278c. The psrr bench needed reltol 1e-6 (at 1e-4 and 1e-5
+       its figures moved by more than the threshold), the readout and
+       settle decks a 1 ns step (at 2 ns the tighter readout stopped), and
+       the stress bench 1e-4.
+   * - X2
+     - gain_spread, met at 0.607 %, rose to 0.730 % with the rail and the
+       quiet level and was listed in signoff/pending.
+     - serious
+     - The row leaves the list and is measured converged.
+     - gain bench in CI, 30 samples.
+     - 0.559 % over the 30 samples in the CI run of 8c0278c, met and absent
+       from signoff/pending. The same seeds gave 0.5595 % at 3e-5, with
+       no sample moving by more than 0.071 %.
+   * - X3
+     - The CI run took 424 CPU minutes, over 210 minutes on two cores.
+     - serious
+     - At most 200 CPU minutes and no run over 20 minutes, every row, corner
+       and sample kept (Y2).
+     - CPU table from the CI run, design notes section 11.
+     - 121.5 CPU minutes and 20.8 minutes of wall time on 8 cores
+       (CI run of 8c0278c), with every row, corner and sample kept. The
+       longest run took 9.8 minutes.
+   * - X4
+     - The design notes put the VDDH entry on a transfer still running as
+       TX falls. In the read order the transfer is complete, and 10 mV more
+       VDDH lowers the dark FD by 0.54 mV through the TX falling edge.
+     - serious
+     - The drivers' boosted level comes from a driver rail regulated from
+       VDDH (Y3, Y5). The design notes are corrected (section 9).
+     - psrr_vddh at every corner; drvrail_transfer at every corner.
+     - psrr_vddh 40.5, 42.0 and 38.2 dB at tt, ss_cold and ff_hot
+       (CI run of 8c0278c), against 26.7, 27.5 and 25.6 dB with the drivers
+       on VDDH, at the first attempt. The photodiode ends within 0.004 to
+       0.007 mV of FD after TX at every corner.
+   * - X5
+     - The README's table showed psrr missed at 22.5 dB from a run before
+       the rail, and the datasheet mixed three runs.
+     - moderate
+     - Both come from one complete CI run of the final commit, named.
+     - README and datasheet section 10.
+     - Both give the CI run of 8c0278c.
+   * - Y1
+     - A convergence check on one case picks a well-behaved sample seven
+       times in eight, and a tenth of a negative margin is no threshold.
+     - serious
+     - The row's own figure over every sample at each judged corner, at the
+       setting and at a tenth of its relative tolerance, within a tenth of
+       the distance to the limit or 1 % of the limit. A straddle is a miss.
+     - Tolerance table, design notes section 11.
+     - Done. The table gives both figures and the threshold for every
+       judged corner. The gain spread was compared over all 30 samples on
+       the final design.
+   * - Y2
+     - With the tighter tolerance and 25-minute psrr runs the named levers
+       leave the run near 300 CPU minutes.
+     - serious
+     - CPU table first, then the cuts: a maximum step where the bench allows
+       one, four psrr phases, eleven linearity levels, row 0's chain alone
+       for gain and linearity, one settling pair for gain, a shorter sweep
+       for the model. The psrr bench went back to the whole slice.
+     - CPU table from the CI run.
+     - 121.5 CPU minutes in the CI run of 8c0278c (design notes,
+       section 11, with the table by bench).
+   * - Y3
+     - Step 1 pulses every row's RST together. A driver rail sized on the
+       slice's two RST lines collapses to about 1.1 V in the array.
+     - serious
+     - The rail in every slice bench carries safrix_rstload, the other 48
+       rows' drivers, bootstrap capacitors and lines, switched with RST0.
+     - drvrail_reset at every corner (FD reset on the all-rows edge).
+     - FD reset within 0.022 to 0.030 mV of VRH on the all-rows edge;
+       the rail droops 105 to 127 mV and returns within 2 mV by the end
+       of the 200 ns pulse (drvrail_reset, CI run of 8c0278c).
+   * - Y4
+     - Twice the mirror's gate area for matching moves its pole from 49 to
+       about 98 ns at ff_hot, and the row settles in about 600 ns.
+     - serious
+     - Matching only from degeneration and DDS capacitors, kept only once
+       settle passes at the ff crossing with R and C high.
+     - settle at every corner; gain spread.
+     - Not needed: the converged spread meets the row without a resize, and
+       no device was resized.
+   * - Y5
+     - A native follower from VDDH at 2.97 V reaches about 2.3 V, under
+       what RST needs to pass VRH.
+     - minor
+     - 5 V PMOS pass device, the level window at ss_cold stated.
+     - drvrail_level at every corner; psrr_vddh at ss_cold.
+     - The rail sits at 2.430 to 2.463 V against its 2.3 to 2.55 V
+       window, and psrr_vddh is 42.0 dB at ss_cold.
+   * - Y6
+     - After RST FD sits 59 mV below VRH and the TX pedestal is 79 mV, so a
+       1.0 V swing ends near 0.56 V at ss_cold.
+     - minor
+     - The datasheet reports the RST step, the pedestal and FD's window at
+       each corner.
+     - linearity at every corner; drvrail_reset.
+     - Datasheet section 6. The RST step is 51.5 to 53.1 mV and the
+       pedestal 28.8 to 38.6 mV. At ss_cold the bottom of a full swing
+       sits about 10 mV past M5's triode edge, and the linearity residual
+       there is 0.090 %FS.

@@ -8,10 +8,12 @@ conveyor holds each row bus at 0.4 V and copies the current to a fully
 differential switched-capacitor DDS stage, which converts it back to a voltage
 with a replica of the readout transistor and takes the difference of a reset
 sample and a signal sample. The conveyors run from their own regulated rail on
-the 3.3 V supply, so the 1.8 V supply never reaches their current path. The
-slice is two by two super pixels with a SystemVerilog readout sequencer. The conveyor and its row mux are drawn by a
-klayout.db script, and every slice bench simulates them from their extracted
-layout. The datasheet is doc/datasheet.rst.
+the 3.3 V supply, so the 1.8 V supply never reaches their current path, and
+the bootstrapped RST and TX drivers run from a second rail on the 3.3 V
+supply, so their boosted level does not follow it. The slice is two by two
+super pixels with a SystemVerilog readout sequencer. The conveyor and its row
+mux are drawn by a klayout.db script, and every slice bench simulates them
+from their extracted layout. The datasheet is doc/datasheet.rst.
 
 ```
  PD1..4 -TX- FD -- M5 (native, triode) -- ROW ---- row mux ---- conveyor X        Z
@@ -26,37 +28,49 @@ layout. The datasheet is doc/datasheet.rst.
 ## Results
 
 <!-- results table: written by scripts/readme_table.py -->
-From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit 8f9e2a3`.
+From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit 8c0278c`.
 
 Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their extracted layout (capacitance only) in every slice bench, the rest from the schematic. signoff's status reads "on the schematic" because these rows are not bound to one drawn cell. The model row compares the real-number model, fitted at each corner, with that transistor slice, and the full-scale row is the model's own; the sequencer and flow rows come from the logic benches and the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole slice at typical: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1254 | %FS | tt | 0.1254 | 0.1254 | met on the schematic |
-| Whole slice at every corner: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1458 | %FS | ss_cold | 0.1254 | 0.1458 | met on the schematic |
-| Linearity residual of the DDS output over a 1.0 V FD swing below reset: largest deviation from the least-squares line, in % of the output span over that swing | at most 1 | 0.104 | %FS | ff_hot | 0.0231 | 0.104 | met on the schematic |
+| Whole slice at typical: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1395 | %FS | tt | 0.1395 | 0.1395 | met on the schematic |
+| Whole slice at every corner: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1565 | %FS | ss_cold | 0.1291 | 0.1565 | met on the schematic |
+| Linearity residual of the DDS output over a 1.0 V FD swing below reset: largest deviation from the least-squares line, in % of the output span over that swing | at most 1 | 0.0902 | %FS | ss_cold | 0.0255 | 0.0902 | met on the schematic |
 | Conveyor input resistance at 5 uA input current | at most 500 | 1.6781 | ohm | ff_hot | 1.0098 | 1.6781 | met on the schematic |
-| Row read settled to 0.5 % of its final value, from the row bus switching from precharge to the conveyor | at most 400 | 351.16 | ns | ff_hot | 332 | 351.16 | met on the schematic |
-| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 22.462 | dB | ff_hot | 22.462 | 39.604 | missed on the schematic |
-| Row-to-row gain spread from conveyor and DDS, before calibration (sigma over mean, 0.007 is 0.7 %), mismatch at typical | at most 0.007 | 0.0060662 | 1 | tt, sigma/mean of 30 samples | 0.0060662 | 0.0060662 | met on the schematic |
-| Read noise referred to FD, excluding FD reset noise; an estimate from .noise | at most 1 | 1.277 | mV | ff_hot | 0.6756 | 1.277 | missed on the schematic |
-| Power of the slice from both supplies and all references, averaged over the read sequence | at most 1.1 | 0.731 | mW | tt | 0.731 | 0.731 | met on the schematic |
+| Row read settled to 0.5 % of its final value, from the row bus switching from precharge to the conveyor | at most 400 | 353.64 | ns | ff_hot | 332.98 | 353.64 | met on the schematic |
+| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 58.478 | dB | ss_cold | 58.478 | 69.186 | met on the schematic |
+| Row-to-row gain spread from conveyor and DDS, before calibration (sigma over mean, 0.007 is 0.7 %), mismatch at typical | at most 0.007 | 0.0055912 | 1 | tt, sigma/mean of 30 samples | 0.0055912 | 0.0055912 | met on the schematic |
+| Read noise referred to FD, excluding FD reset noise; an estimate from .noise | at most 1 | 1.2795 | mV | ff_hot | 0.6765 | 1.2795 | missed on the schematic |
+| Power of the slice from both supplies and all references, averaged over the read sequence | at most 1.1 | 0.95924 | mW | tt | 0.95924 | 0.95924 | met on the schematic |
 | Phase margin of the conveyor's regulation loop with the loaded row bus, over its input current range | at least 60 | 62.34 | deg | ff_hot | 62.34 | 78.269 | met on the schematic |
 | Phase margin of the DDS amplifier's differential loop in its transfer phase | at least 60 | 89.363 | deg | ff_hot | 89.363 | 89.463 | met on the schematic |
 | Phase margin of the DDS amplifier's common-mode loop | at least 45 | 86.918 | deg | ff_hot | 86.918 | 87.004 | met on the schematic |
 | Phase margin of the DDS replica loop that holds the replica's drain at VCX, over its current range | at least 60 | 65.258 | deg | ss_cold | 65.258 | 68.512 | met on the schematic |
-| Time from both supplies ramping up until the conveyor input and the DDS output common mode hold their operating points | at most 20 | 2.279 | us | ss_cold | 1.9064 | 2.279 | met on the schematic |
-| Real-number model against the transistors on the DDS output across the FD sweep | at most 1 | 0.2703 | %FS | ff_hot | 0.0821 | 0.2703 | met on the schematic |
+| Time from both supplies ramping up until the conveyor input and the DDS output common mode hold their operating points | at most 20 | 3.0584 | us | ss_cold | 1.9045 | 3.0584 | met on the schematic |
+| Real-number model against the transistors on the DDS output across the FD sweep | at most 1 | 0.2016 | %FS | ff_hot | 0.0654 | 0.2016 | met on the schematic |
 | Failures of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer outputs still unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing violations of the sequencer after the OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.75 | ns | tt | 0.75 | 0.75 | met |
 | Worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
-| Linearity residual, stretch | at most 0.7 | 0.104 | %FS | ff_hot | 0.0231 | 0.104 | met on the schematic (stretch) |
-| Supply rejection at 1 MHz, stretch | at least 46 | 22.462 | dB | ff_hot | 22.462 | 39.604 | missed on the schematic (stretch) |
-| Largest voltage across any terminal pair of a 1.8 V device, from power-up through the first column read | at most 1.98 | 2.0877 | V | ff_hot | 2.0877 | 2.0877 | missed on the schematic |
-| Largest voltage across any terminal pair of a 5 V device, from power-up through the first column read | at most 5.5 | 4.714 | V | ff_hot | 4.714 | 4.714 | met on the schematic |
-| DDS differential output for a 1.0 V FD swing, from the model fitted at the corner; the next stage takes 1.0 V | at least 0.9, at most 1.1 | 0.9865 | V | ss_cold | 0.9865 | 0.99496 | met on the schematic |
+| Linearity residual, stretch | at most 0.7 | 0.0902 | %FS | ss_cold | 0.0255 | 0.0902 | met on the schematic (stretch) |
+| Supply rejection at 1 MHz, stretch | at least 46 | 58.478 | dB | ss_cold | 58.478 | 69.186 | met on the schematic (stretch) |
+| Largest voltage across any terminal pair of a 1.8 V device, from power-up through the first column read | at most 1.98 | 2.0871 | V | ff_hot | 2.0871 | 2.0871 | missed on the schematic |
+| Largest voltage across any terminal pair of a 5 V device, from power-up through the first column read | at most 5.5 | 4.2337 | V | ff_hot | 4.2337 | 4.2337 | met on the schematic |
+| Rejection from a 1 MHz tone on the 3.3 V supply to the DDS output, held to the 1.8 V supply's limit so that no entry is merely moved to VDDH | at least 36 | 38.164 | dB | ff_hot on_vdd=0 on_vddh=1 | 38.164 | 42.018 | met on the schematic |
+| Conveyor rail with both conveyors idle: above the 1.62 V the conveyors were sized for, and within their 1.98 V rating | at least 1.7, at most 1.9 | 1.7979 | V | ss_cold | 1.7979 | 1.7997 | met on the schematic |
+| Phase margin of the conveyor rail's regulation loop with both conveyors, at 0, 8 and 16 uA of row current each | at least 60 | 72.134 | deg | ff_hot | 72.134 | 73.608 | met on the schematic |
+| Rail and both conveyor inputs held, from VDDH ramping 2 us after VDD; the first access starts 6.9 us after power-up | at most 6 | 3.9225 | us | ss_cold | 2.6449 | 3.9225 | met on the schematic |
+| Rail and both conveyor inputs held, from VDD ramping 2 us after VDDH; the first access starts 6.9 us after power-up | at most 6 | 2.4704 | us | ss_cold | 1.8149 | 2.4704 | met on the schematic |
+| Largest move of a conveyor input caused by the rail as both conveyors switch from waiting to a 10 uA read, against rows on a held supply | at most 2 | 0.66434 | mV | ff_hot | 0.47118 | 0.66434 | met on the schematic |
+| Driver rail with the drivers idle: at least 3.15 V of boosted RST (VRH plus the reset device's cold threshold and 0.1 V) at 1.4 times the rail, and at most VDDH at 2.97 V less 0.2 V of pass overdrive, 0.2 V of margin and the tone | at least 2.3, at most 2.55 | 2.463 | V | ff_hot | 2.4304 | 2.463 | met on the schematic |
+| Phase margin of the driver rail's loop at 0, 50 and 150 uA of load, the last above the 120 uA that the psrr read pattern draws on average | at least 60 | 65.226 | deg | ss_cold | 65.226 | 76.083 | met on the schematic |
+| Driver rail within 1 % of its level, from VDDH ramping 2 us after VDD, with the drivers and the other rows' load idle | at most 2 | 1.5006 | us | ss_cold | 1.2825 | 1.5006 | met on the schematic |
+| Driver rail within 1 % of its level, from VDD ramping 2 us after VDDH, with the drivers and the other rows' load idle | at most 2 | 0.30946 | us | ss_cold | 0.26824 | 0.30946 | met on the schematic |
+| FD short of VRH at the end of an RST pulse on the driver rail, from 0.6 V below VRH and on the all-rows edge with the other 48 rows' RST load | at most 1 | 0.030059 | mV | ff_hot | 0.021503 | 0.030059 | met on the schematic |
+| Photodiode against FD at the end of a dark TX pulse from the driver rail: the transfer is complete | at most 1 | 0.007 | mV | tt | 0.004 | 0.007 | met on the schematic |
+| DDS differential output for a 1.0 V FD swing, from the model fitted at the corner; the next stage takes 1.0 V | at least 0.9, at most 1.1 | 0.98689 | V | ss_cold | 0.98689 | 0.99241 | met on the schematic |
 
 Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
 
@@ -65,9 +79,12 @@ Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
 | Input resistance at 5 uA of the drawn conveyor, entered through its drawn row mux on the conveyor switch, extracted | at most 500 | 1.6781 | ohm | ff_hot | 1.0098 | 1.6781 | met |
 <!-- end of results table -->
 
-The table above is from the CI run of 8f9e2a3, before the conveyor rail,
-the supply groups and the new psrr bench. Section 10 of the datasheet gives
-the figures of the later runs and says which run made each.
+The gain and linearity benches, and the model's transistor sweep, run row
+0's read chain with row 1's conveyor and DDS stage as the loads they
+present, which gives the whole slice's gains within the convergence
+threshold (design notes, section 11). Every transient bench with a row runs
+at a tolerance shown converged on that row. The CI run of 8c0278c took 121.5
+CPU minutes and 20.8 minutes of wall time on 8 cores.
 
 The rows still open are listed, with their reasons, in signoff/pending.
 
@@ -98,6 +115,7 @@ the project's machines; Debian's packages do not carry the d_cosim bridge.
 | `make bench-tt BENCH=psrr` (also `bench-ss_cold`, `bench-ff_hot`) | one bench, a target a corner |
 | `make rtl` | builds the sequencer for d_cosim from source |
 | `make layout` | draws the conveyor and row mux into build/gds |
+| `make netlists` | the slice with row 0's read chain alone, for the gain and linearity benches and the model's sweep (scripts/slice_row0.py) |
 | `make crossings` | the block benches at the range crossings, results in build/crossings |
 | `make sequencer` | the self-checking sequencer bench and the reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners |
