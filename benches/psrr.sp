@@ -15,11 +15,11 @@
 .param H=1.5u P=3.25u lead=1u
 .param tone=10m precharge=0.4
 
-* The two runs take their own time steps, and their step-to-step error reads
-* as a tone part: at ff_hot 237 uV for a 10 mV tone at the default tolerance,
-* 22 uV at 1e-4 and 5 uV at 1e-5. The 1.8 V figure at tt was 50.2, 65.0, 69.2
-* and 69.0 dB at 1e-4, 1e-5, 1e-6 and 1e-7, so the relative tolerance is 1e-6,
-* the loosest at which a tenfold tighter run agrees within the threshold.
+* The two runs take their own time steps, and what their steps do not share
+* reads as a tone part. At tt the 1.8 V tone part read 30.8, 5.6, 3.5 and
+* 3.6 uV (50.2, 65.0, 69.2 and 69.0 dB) at 1e-4, 1e-5, 1e-6 and 1e-7, so the
+* relative tolerance is 1e-6, the loosest at which a tenfold tighter run
+* agrees within the threshold.
 .options reltol=1e-6
 
 Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)

@@ -21,7 +21,7 @@ Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 * node such as the inner node of a series stack jump by volts in one step.
 * Those jumps are not in the circuit, so this bench takes the tolerance back
 * to 1. The relative tolerance is 1e-4: at 1e-3 the 1.8 V figure moved by
-* 28 mV against a run at 1e-4, and 1e-4 costs no more time.
+* 28 mV against a run at 1e-4, and 1e-4 costs about a minute more a run.
 .option xtrtol=1 trtol=1 reltol=1e-4
 
 .control

@@ -1042,5 +1042,6 @@ Co-simulated decks
    and 1e-3 the readout gave 0.1395, 0.1565 and 0.1291 %FS and 0.9592 mW in
    a development run, the same as the CI run, against 0.1279, 0.1514 and
    0.1383 %FS at 2 ns (CI run of 137b2c6). The stress bench went to reltol
-   1e-4, which costs no more time: at 1e-3 its 1.8 V figure was 2.060 V
+   1e-4, which costs about a minute more (3.9 against 2.9 minutes in the CI
+   runs of 8c0278c and 137b2c6): at 1e-3 its 1.8 V figure was 2.060 V
    against 2.087 V at 1e-4 and 2.091 V at 1e-5.
