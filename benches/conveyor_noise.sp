@@ -41,7 +41,7 @@ Rxs      bus0    xs      100     noisy=0
 Cb0      bus0    0       0.3p
 Rbus     bus0    bus1    550     noisy=0
 Cb1      bus1    0       0.3p
-XM5L     bus1    0       vcs  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=127
+XM5L     bus1    0       vcs  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=254
 Ipix     bus1    0       {ix_noise}
 
 .nodeset v(x)=0.4 v(bus0)=0.4 v(bus1)=0.4 v(xs)=0.4 v(z)=0.4

@@ -51,7 +51,7 @@ Xmux     bus0 xm xs vcs vcs off off sc off vdd 0 safrix_rowmux
 
 Xbus     bus1    bus0    vcs  0  safrix_rowload
 Vfd      fd      0       1.0
-XM5      bus1    fd      m5s  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XM5      bus1    fd      m5s  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=2
 Rm5s     m5s     0       400
 Irest    bus1    0       0
 

@@ -51,9 +51,9 @@ XMSX     xs      scb     x     0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 Cb0      bus0    0       0.3p
 Rbus     bus0    bus1    550
 Cb1      bus1    0       0.3p
-XM5L     bus1    0       vcs  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=127
+XM5L     bus1    0       vcs  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=254
 Vfd      fd      0       0.7
-XM5      bus1    fd      m5s  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XM5      bus1    fd      m5s  0  sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=2
 Rm5s     m5s     0       400
 
 .control

@@ -28,7 +28,7 @@ VIBM  ibo   ibias 0
 * Bench copy of M5 with its drain held at VCX. Its current is copied into IN
 * while the access is on, with 0.2 pF of conveyor output capacitance.
 VROW  row   0     0.4
-XM5   row   fd    0    0    sky130_fd_pr__nfet_05v0_nvt  w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XM5   row   fd    0    0    sky130_fd_pr__nfet_05v0_nvt  w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=2
 BZ    0     in    i = -i(VROW)*v(acc)
 CZ    in    0     0.2p
 

@@ -19,7 +19,7 @@ Bvrh vrh_src 0 V = min(1, time/0.5u)*1.7 - 0.5*((time - lead - P*floor((time - l
 
 .control
 save outp0 outn0 pr0 ps0 vcx xslice.xpix00.fd xslice.rowp0 xslice.colp0 xslice.xs0 xslice.z0
-+ @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
++ @m.xslice.xpix00.xm5a.msky130_fd_pr__nfet_05v0_nvt[id] @m.xslice.xpix00.xm5b.msky130_fd_pr__nfet_05v0_nvt[id]
 option reltol=3e-4
 tran 2n 8.6u 0 10n uic
 
@@ -35,7 +35,7 @@ let vx = v(xslice.xs0) - v(vcx)
 let vin = v(xslice.z0) - v(xslice.xs0)
 
 * pixel: FD, drain current and VDS at both samples
-let id5 = @m.xslice.xpix00.xm5.msky130_fd_pr__nfet_05v0_nvt[id]
+let id5 = @m.xslice.xpix00.xm5a.msky130_fd_pr__nfet_05v0_nvt[id] + @m.xslice.xpix00.xm5b.msky130_fd_pr__nfet_05v0_nvt[id]
 meas tran fd_reset find v(xslice.xpix00.fd) at=$&t_reset
 meas tran fd_signal find v(xslice.xpix00.fd) at=$&t_signal
 meas tran id_reset find id5 at=$&t_reset
@@ -53,10 +53,10 @@ meas tran out_dark find out0 at=$&t_dark_held
 meas tran out find out0 at=$&t_held
 
 * The pixel's own beta is divided out and the VDS it is given is kept, so the
-* conveyor's X offset acts. 20 uA/V2 is M5's typical beta, a scale only.
+* conveyor's X offset acts. 40 uA/V2 is M5's typical beta, a scale only.
 let dfd = fd_reset - fd_signal
 let beta5 = (id_reset - id_signal)/(dfd*(vds_reset + vds_signal)/2)
-let gain = (out - out_dark)/dfd * 20e-6/beta5
+let gain = (out - out_dark)/dfd * 40e-6/beta5
 let x_offset_mv = 1e3*vx_signal
 let replica_offset_mv = 1e3*vin_signal
 print dfd beta5 x_offset_mv replica_offset_mv gain

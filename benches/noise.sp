@@ -68,13 +68,13 @@ Rcms  cms cmc 1g noisy=0
 Cop   outp 0 0.5p
 Con   outn 0 0.5p
 
-* one capacitor of the SC stage, four 8 um units as in safrix_ddscore, to read
+* one capacitor of the SC stage, four 16 um units as in safrix_ddscore, to read
 * its value at the corner
 Vcap  cap_src 0 dc 0 ac 1
-XCT1  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCT2  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCT3  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCT4  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCT1  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCT2  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCT3  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCT4  cap_src 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .control
 * FD to plate gain, from two operating points

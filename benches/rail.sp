@@ -10,7 +10,7 @@ rail: conveyor supply rail level, rejection, loop and read step
 
 .param tsw  = 8u
 .param tpre = {tsw + 50n}
-.param ipix = 10u
+.param ipix = 20u
 .param level = 1.2
 .param tbias = 0
 
@@ -108,13 +108,13 @@ echo "x_settle_ns = $&x_settle_ns"
 echo "x_settle_held_ns = $&x_settle_held_ns"
 
 * ------------------------------------------------------------------------------
-* Loop gain and rejection at 0, 16 and 32 uA of input current
+* Loop gain and rejection at 0, 24 and 48 uA of input current
 * ------------------------------------------------------------------------------
 * With the tone on REF, T = fb/(REF - fb), because REF and fb enter the pair
 * on opposite sides and the divider closes the loop.
 set pm_worst = 180
 set psrr_worst = 200
-foreach ipoint 0 8u 16u
+foreach ipoint 0 12u 24u
   alter Ipix0 dc = $ipoint
   alter Ipix1 dc = $ipoint
   alter Vrr ac = 1

@@ -8,7 +8,7 @@ rail_startup: conveyor rail and row inputs after power-up in either order
 .param tvdd  = 0
 .param tvddh = 2u
 .param level = 1.2
-.param ipix  = 10u
+.param ipix  = 20u
 .param tbias = {tvdd}
 
 .include $ROOT/benches/railrow.inc

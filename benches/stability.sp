@@ -35,10 +35,11 @@ Vcv_inj  cv_inj 0 dc 0 ac 1
 * row bus and the read pixel's M5, its source through the column path
 Xcv_bus  cv_rowp cv_rowm cv_vcs 0 safrix_rowload
 Vcv_fd   cv_fd 0 0.7
-XMcv_m5  cv_rowp cv_fd cv_m5s 0 sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMcv_m5  cv_rowp cv_fd cv_m5s 0 sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=2
 Rcv_m5s  cv_m5s 0 400
 
-* rest of the input current, so the sweep spans 2 to 16 uA at every corner
+* rest of the input current, so the sweep spans 2 to 24 uA at every corner,
+* past the top of the swing with two M5 fingers (about 21 uA at ss_cold)
 Icv_rest cv_rowp 0 0
 
 * ------------------------------------------------------------------------------
@@ -55,12 +56,12 @@ IRPI   0        rp_gr   dc 0 ac 0
 * sampling capacitor through copies of the input resistor and switch, to a
 * virtual ground
 XRPSR  rp_g  rp_gs  0   sky130_fd_pr__res_high_po  w=0.35 l=2
-XRPSN  rp_gs vddh   rp_cl  0     sky130_fd_pr__nfet_g5v0d10v5  w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRPSP  rp_gs 0      rp_cl  vddh  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPC1  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XRPC2  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XRPC3  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XRPC4  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
+XRPSN  rp_gs vddh   rp_cl  0     sky130_fd_pr__nfet_g5v0d10v5  w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPSP  rp_gs 0      rp_cl  vddh  sky130_fd_pr__pfet_g5v0d10v5  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPC1  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XRPC2  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XRPC3  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XRPC4  rp_cl rp_vx  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 VRPVX  rp_vx    0       0.9
 
 * same loop without the sampling capacitor
@@ -82,22 +83,22 @@ IDDB   vdd      dd_ibias 10u
 XDD    dd_xp dd_xn dd_outp dd_outn dd_vcm 0 dd_cmc dd_cmc dd_ibias vdd vdd 0 safrix_ota
 VDDCM  dd_vcm   0       0.9
 VDDLP  dd_lp    0       1.2
-XDDS1  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDS2  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDS3  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDS4  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDS5  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDS6  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDS7  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDS8  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF1  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF2  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF3  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF4  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF5  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF6  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF7  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XDDF8  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
+XDDS1  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDS2  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDS3  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDS4  dd_lp  dd_fp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDS5  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDS6  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDS7  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDS8  0      dd_fn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF1  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF2  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF3  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF4  dd_outp dd_fp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF5  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF6  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF7  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XDDF8  dd_outn dd_fn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 CDDLP  dd_outp  0       0.5p
 CDDLN  dd_outn  0       0.5p
 EDDP   dd_ep    0       dd_outp 0 1
@@ -123,22 +124,22 @@ XCM    cm_xp cm_xn cm_outp cm_outn cm_vcm cm_paz cm_cmc cm_cmg cm_ibias vdd vdd 
 VCMCM  cm_vcm   0       0.9
 VCMPZ  cm_paz   0       0
 VCMLP  cm_lp    0       1.2
-XCMS1  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMS2  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMS3  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMS4  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMS5  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMS6  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMS7  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMS8  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF1  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF2  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF3  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF4  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF5  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF6  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF7  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
-XCMF8  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=8 l=8
+XCMS1  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMS2  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMS3  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMS4  cm_lp  cm_xp  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMS5  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMS6  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMS7  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMS8  0      cm_xn  sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF1  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF2  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF3  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF4  cm_outp cm_xp sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF5  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF6  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF7  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+XCMF8  cm_outn cm_xn sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 CCMLP  cm_outp  0       0.5p
 CCMLN  cm_outn  0       0.5p
 ECMP   cm_ep    0       cm_outp 0 1
@@ -169,7 +170,7 @@ set vls = "$&vlow"
 * ------------------------------------------------------------------------------
 let cv_pixel = i(Vcv_xm)
 set pixel = "$&cv_pixel"
-foreach target 2e-6 4e-6 8e-6 12e-6 16e-6
+foreach target 2e-6 4e-6 8e-6 12e-6 16e-6 20e-6 24e-6
   let rest = $target - $pixel
   alter Icv_rest dc = $&rest
   ac dec 40 1e3 1e9
@@ -191,7 +192,7 @@ alter Icv_rest dc = 0
 * Replica loop over current, with and without CS
 * ------------------------------------------------------------------------------
 foreach cs 1 0
-  foreach cur 2u 4u 8u 12u 16u
+  foreach cur 2u 4u 8u 12u 16u 20u 24u
     alter IRP dc = $cur
     alter IRQ dc = $cur
     if $cs = 1

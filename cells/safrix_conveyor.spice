@@ -52,16 +52,19 @@ XRSZ   szs   VSS   VSS        sky130_fd_pr__res_high_po   w=0.35  l=47
 * Regulating amplifier
 * ------------------------------------------------------------------------------
 
-* first stage, 4 uA tail
-XMPT   tail  pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=10.67 l=2   ad=3.09  as=3.09  pd=21.92 ps=21.92
+* first stage, 8 uA tail
+* The amplifier's noise at X reaches G through the replica's input resistor,
+* which the sense-node reference does not cancel, so the tail is twice the
+* first cut's for half the input noise power.
+XMPT   tail  pb    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=21.33 l=2   ad=6.19  as=6.19  pd=43.24 ps=43.24
 * The pair sits in one well tied to the tail. With the well on VDD, the
 * ripple moved the tail through body effect and the 0.6 pF gate charge
 * pushed about 1 nA/mV into the sensed bus.
 XMIS   ny    XS    tail   tail sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
 XMIY   o1    Y     tail   tail sky130_fd_pr__pfet_01v8_lvt w=30    l=4   ad=8.7   as=8.7   pd=60.58 ps=60.58
 * lvt loads, so ny leaves the pair 0.2 V of drain headroom at ff_hot
-XMLS   ny    ny    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMLY   o1    ny    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=4     l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMLS   ny    ny    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=8     l=4   ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMLY   o1    ny    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=8     l=4   ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * second stage, 6 uA
 * cascoded load, so VDD does not reach the cascode gate through its output conductance
@@ -76,11 +79,12 @@ XMN3   gate  o1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=12    l=4   ad=3.48 
 * corner and raises it at another when extracted.
 
 * Miller compensation
-* 0.58 pF with 34 kohm, whose left-half-plane zero offsets the X pole at low
+* 1.16 pF with 17 kohm, whose left-half-plane zero offsets the X pole at low
 * input current; keep the resistor short, because a 45 um one with 0.3 pF gave
-* a second crossover near 50 MHz at ss_cold
-XRZ    gate  cz    VSS        sky130_fd_pr__res_high_po   w=0.35  l=33
-XCC    cz    o1               sky130_fd_pr__cap_mim_m3_1  w=17    l=17
+* a second crossover near 50 MHz at ss_cold, and 34 kohm with the 8 uA tail
+* lost all margin above 12 uA there
+XRZ    gate  cz    VSS        sky130_fd_pr__res_high_po   w=0.35  l=17
+XCC    cz    o1               sky130_fd_pr__cap_mim_m3_1  w=24    l=24
 
 * ------------------------------------------------------------------------------
 * Input cascode and mirror to Z
@@ -93,11 +97,14 @@ XMC    drain gate  X      VSS sky130_fd_pr__nfet_01v8_lvt w=20    l=1   ad=5.8  
 XCD    drain VDD              sky130_fd_pr__cap_mim_m3_1  w=10    l=10
 
 * wide-swing cascode mirror, gain 1
-* 180 um2 per device for 0.3 % sigma; no source resistors, because short poly
-* resistors mismatch by several percent and the headroom allows no long ones
-XMP1   m1d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=6   ad=8.7   as=8.7   pd=60.58 ps=60.58
+* L 3 um, so the mirror devices stay saturated at 24 uA (two M5 fingers) with
+* half the gate area on the drain node; at L 6 um they left saturation at the
+* top of the swing and the row settled with a slow tail. No source resistors,
+* because short poly resistors mismatch by several percent and the headroom
+* allows no long ones
+XMP1   m1d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=3   ad=8.7   as=8.7   pd=60.58 ps=60.58
 XMP1C  drain pc    m1d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
-XMP2   m2d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=6   ad=8.7   as=8.7   pd=60.58 ps=60.58
+XMP2   m2d   drain VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=30    l=3   ad=8.7   as=8.7   pd=60.58 ps=60.58
 XMP2C  Z     pc    m2d    VDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2   ad=11.6  as=11.6  pd=80.58 ps=80.58
 
 * ripple cancel at Z

@@ -48,11 +48,13 @@ XLI4  SHB   SH    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.
 
 * G input switch
 * RG (2 kohm) and the switch put the plate a few ns behind G, so G's own loop
-* is the only slow pole of the sampled path. The switch has small 5 V gates to
-* keep the signal-dependent charge injection small.
+* is the only slow pole of the sampled path. The switch gates are small for
+* little signal-dependent charge, and twice the first cut's width, so the
+* 2.1 pF plate still tracks G at the top of the swing at ss_cold; the injected
+* charge per volt of plate is half the first cut's.
 XRG   G     GS    VSS   sky130_fd_pr__res_high_po      w=0.35 l=2
-XTN   GS    SH    CPL   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTP   GS    SHB   CPL   VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XTN   GS    SH    CPL   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XTP   GS    SHB   CPL   VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * reference side switches
 * 0.5 um long to keep the subthreshold leak of the floating plate low at 85 C
@@ -69,24 +71,26 @@ XANN  OUTN  PAZD  XN    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29
 XANP  OUTN  PAZB  XN    VQ    sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * sampling capacitors
-* four separate 8 um units per capacitor, CS and CF alike, for ratio matching
-XCP1  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XCP2  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XCP3  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XCP4  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XCN1  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XCN2  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XCN3  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XCN4  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+* four separate 16 um units per capacitor, CS and CF alike, for ratio matching.
+* About 2.1 pF each, four times the first cut, for the kT/C terms and for the
+* plate's RC, which filters G's wideband noise.
+XCP1  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XCP2  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XCP3  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XCP4  CPL   XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XCN1  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XCN2  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XCN3  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XCN4  CNL   XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
 
 * feedback capacitors
-XFP1  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XFP2  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XFP3  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XFP4  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XFN1  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XFN2  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XFN3  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
-XFN4  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=8  l=8
+XFP1  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XFP2  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XFP3  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XFP4  OUTP  XP    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XFN1  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XFN2  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XFN3  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
+XFN4  OUTN  XN    sky130_fd_pr__cap_mim_m3_1   w=16 l=16
 
 .ends safrix_ddscore

@@ -6,16 +6,20 @@
 * VDD is kept in the port list only; no device of the cell uses it
 
 * replica of M5
-* W and L of M5 exactly, so both sit in the same model bin. The gate is its own
-* port (GR, tied to G outside) so the loop can be opened where the load is 10 fF.
-XMR   IN    GR    VSS   VSS   sky130_fd_pr__nfet_05v0_nvt    w=0.8  l=4    ad=0.23  as=0.23  pd=2.18  ps=2.18
+* Two fingers of M5's W and L exactly, so both sit in the same model bin. The
+* gate is its own port (GR, tied to G outside) so the loop can be opened where
+* the load is 20 fF.
+XMRA  IN    GR    VSS   VSS   sky130_fd_pr__nfet_05v0_nvt    w=0.8  l=4    ad=0.23  as=0.23  pd=2.18  ps=2.18
+XMRB  IN    GR    VSS   VSS   sky130_fd_pr__nfet_05v0_nvt    w=0.8  l=4    ad=0.23  as=0.23  pd=2.18  ps=2.18
 
 * input damping
 * IN carries no added capacitance, because the amplifier noise reaches G as
 * (gds + g_IN + jw C_IN)/gm of the replica. At 2 uA the replica's gds is below
-* 1 uS, so 50 kohm to VCX keeps the IN pole near 9 MHz instead. It carries
-* only offset current, and it holds IN at VCX with no input current.
-XRIN  IN    VCX   VSS   sky130_fd_pr__res_high_po      w=0.35 l=55
+* 1 uS, so the resistor to VCX keeps the IN pole near 9 MHz instead. It carries
+* only offset current, and it holds IN at VCX with no input current. 25 kohm
+* with two replica fingers keeps gm R, and so the loop's crossover, at every
+* current; 50 kohm raised it at the top of the swing and the row settled late.
+XRIN  IN    VCX   VSS   sky130_fd_pr__res_high_po      w=0.35 l=27.5
 
 * bias
 * Both cascode gates sit on PB, one PMOS drop below VDDH, so a tone on VDD no

@@ -15,8 +15,9 @@ XCP ROWP VSUB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCM ROWM VSUB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * other pixels on the row
-* 126 readout devices, half at each end, FD at ground and source held at VCX
-XMP ROWP VSUB VCS VSUB sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=63
-XMM ROWM VSUB VCS VSUB sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=63
+* 126 readout devices of two fingers, half at each end, FD at ground and source
+* held at VCX
+XMP ROWP VSUB VCS VSUB sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=126
+XMM ROWM VSUB VCS VSUB sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=126
 
 .ends safrix_rowload

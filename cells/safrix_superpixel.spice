@@ -22,7 +22,10 @@ XM3 PD3 TX3 fd VSUB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1
 XM4 PD4 TX4 fd VSUB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * readout, triode between ROW and COL
-* W/L 0.2 in the L 4 um bin, fixed by the M5 sweep
-XM5 ROW fd COL VSUB sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* Two 0.8/4 fingers, the L 4 um bin of the M5 sweep. Twice one finger's gm
+* halves the conveyor's current noise referred to FD, for about 9 fF more on
+* FD at the reset level. Two instances, so each finger draws its own mismatch.
+XM5A ROW fd COL VSUB sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XM5B ROW fd COL VSUB sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 .ends safrix_superpixel

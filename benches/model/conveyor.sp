@@ -24,7 +24,7 @@ Ix row 0 dc 1u
 
 .control
 set num_threads=1
-dc Ix 0.2u 13.2u 0.25u
+dc Ix 0.2u 26.2u 0.25u
 wrdata conveyor.txt i(Vz) v(xs) v(x) i(Vddh)
 .endc
 
