@@ -362,12 +362,12 @@ def conveyor(layout):
     x = c.stack(x, ["p3d", "gate", "p3d", "gate", "p3d"], ["pcas"] * 4, 4, 1, "p", lvt=True, supply="VDD", joined=True) + 0.6
     x = c.stack(x, ["VDD", "p3d", "VDD", "p3d", "VDD"], ["pb"] * 4, 4, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
     x = c.stack(x, ["VDD", "pb", "VDD"], ["pb", "pb"], 4, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
-    x = c.stack(x, ["VDD", "tail", "VDD"], ["pb", "pb"], 5.335, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
+    x = c.stack(x, ["VDD", "tail", "VDD", "tail", "VDD"], ["pb"] * 4, 5.3325, 2, "p", lvt=True, supply="VDD", joined=True) + 0.6
     x = c.stack(x, ["VDD", "pcd", "VDD"], ["pcd", "pcd"], 2, 2, "p", lvt=True, supply="VDD") + 0.6
 
     # mirror, dummies on VDD, then P1 P1 P2 P2 P2 P2 P1 P1
     x = c.stack(x, ["VDD", "VDD", "m1d", "VDD", "m2d", "VDD", "m2d", "VDD", "m1d", "VDD", "VDD"],
-                ["VDD"] + ["drain"] * 8 + ["VDD"], 7.5, 6, "p", lvt=True, supply="VDD") + 0.6
+                ["VDD"] + ["drain"] * 8 + ["VDD"], 7.5, 3, "p", lvt=True, supply="VDD") + 0.6
     vdd_point = x
 
     # cascodes in units of two fingers, P1C P2C P2C P1C P1C P2C P2C P1C
@@ -393,7 +393,7 @@ def conveyor(layout):
 
     # loads, dummies on ground, then LS LS LY LY LY LY LS LS
     x = c.stack(x, ["VSS", "VSS", "ny", "VSS", "o1", "VSS", "o1", "VSS", "ny", "VSS", "VSS"],
-                ["VSS"] + ["ny"] * 8 + ["VSS"], 1, 4, "n", lvt=True) + 0.6
+                ["VSS"] + ["ny"] * 8 + ["VSS"], 2, 4, "n", lvt=True) + 0.6
 
     # standing-current sinks either side of their reference
     x = c.stack(x, ["VSS", "VSS"], ["VSS"], 2, 4, "n") + 0.6
@@ -417,7 +417,7 @@ def conveyor(layout):
         ("ncs",   "VSS",  94,  7),
         ("IBIAS", "nbf",  190, 12),
         ("pcd",   "pc",   280, 18),
-        ("gate",  "cz",   33,  2),
+        ("gate",  "cz",   17,  2),
     ]
     for first, last, length, count in resistors:
         x = c.resistor(x, first, last, length, count) + 1.0
@@ -435,7 +435,7 @@ def conveyor(layout):
     x = c.capacitor(x, 30, 30, "nbf", "VSS") + 17.0
     x = c.capacitor(x, 20, 20, "pc", "VDD") + 1.0
     x = c.capacitor(x, 10, 10, "drain", "VDD") + 1.0
-    x = c.capacitor(x, 17, 17, "cz", "o1") + 1.0
+    x = c.capacitor(x, 24, 24, "cz", "o1") + 1.0
     x = c.capacitor(x, 6.5, 6.5, "m2d", "VSS") + 1.0
 
     # --------------------------------------------------------------------------
