@@ -93,9 +93,7 @@ model: rtl netlists layout
 
 # column-bus crosstalk at every corner, in build/crosstalk_CORNER
 crosstalk: rtl netlists layout
-	@mkdir -p build
-	@printf 'include = "signoff/safrix.toml"\n[[bench]]\nname = "crosstalk"\ndeck = "benches/crosstalk.sp"\npost = "python3 scripts/crosstalk.py"\nminutes = 25\n' > build/crosstalk.toml
-	for corner in $(CORNERS); do signoff sim build/crosstalk.toml crosstalk --corner $$corner --out build/crosstalk_$$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim $(CONFIG) crosstalk --corner $$corner --out build/crosstalk_$$corner || exit 1; done
 
 # supply tone split by 1.8 V pin group, in build/psrr_split/CORNER
 psrr-split: rtl netlists layout

@@ -5,7 +5,8 @@
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
-.include $ROOT/cells/safrix_slice.spice
+* row 0's chain alone, row 1's conveyor and DDS stage as their loads
+.include $ROOT/build/cells/safrix_slice_row0.spice
 
 * Pixel (0, 0) is read in pairs while pixel (1, 0) waits on the precharge, as
 * in the sequencer's row order, so both M5 currents share the column source
@@ -96,7 +97,8 @@ Rd_tx14 0 tx14 1k
 
 .control
 save outp0 outn0 sg0 pr0 ps0 xslice.xpix00.fd xslice.xpix10.fd xslice.colp0
-tran 2n 20.2u uic
+option reltol=3e-4
+tran 2n 20.2u 0 10n uic
 
 let out0 = v(outp0) - v(outn0)
 

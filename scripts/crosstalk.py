@@ -60,6 +60,7 @@ def crosstalk(quiet, aggressor, scale):
     def coupled(row):
         return swing(row, "fd0_reset", "fd0_signal") - swing(row, "written_reset", "written_signal")
 
+    percent = change / span * FULL_SWING / aggressor_swing * 100
     return {
         "full_scale_v": span,
         "out_quiet_v": mean([row["out"] for row in quiet]),
@@ -70,7 +71,8 @@ def crosstalk(quiet, aggressor, scale):
         "fd0_shift_mv": (mean([coupled(row) for row in aggressor])
                          - mean([coupled(row) for row in quiet])) * 1e3,
         "quiet_spread_mv": (max(quiet_outs) - min(quiet_outs)) * 1e3,
-        "crosstalk_pct": change / span * FULL_SWING / aggressor_swing * 100,
+        "crosstalk_pct": percent,
+        "crosstalk_magnitude_pct": abs(percent),
     }
 
 
@@ -86,6 +88,9 @@ def report(path):
     print(f"fd0_shift_mv = {result['fd0_shift_mv']:.4f}")
     print(f"quiet_spread_mv = {result['quiet_spread_mv']:.4f}")
     print(f"crosstalk_pct = {result['crosstalk_pct']:.4f}")
+
+    # the row's figure, which holds either sign to one limit
+    print(f"crosstalk_magnitude_pct = {result['crosstalk_magnitude_pct']:.4f}")
 
 
 if __name__ == "__main__":

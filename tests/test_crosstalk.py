@@ -43,6 +43,7 @@ def test_known_answer():
     assert result["fd0_shift_mv"] == pytest.approx(0.5, abs=1e-9)
     assert result["quiet_spread_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["crosstalk_pct"] == pytest.approx(-0.0025 / 0.9 / 1.25 * 100, abs=1e-9)
+    assert result["crosstalk_magnitude_pct"] == pytest.approx(0.0025 / 0.9 / 1.25 * 100, abs=1e-9)
 
 
 def test_write_scatter_is_taken_out():
@@ -60,6 +61,7 @@ def test_cli_prints_figure():
     result = run(case("crosstalk_known.log"))
     assert result.returncode == 0
     assert "crosstalk_pct = -0.2222" in result.stdout
+    assert "crosstalk_magnitude_pct = 0.2222" in result.stdout
     assert "full_scale_v = 0.90000" in result.stdout
 
 
@@ -72,9 +74,10 @@ def test_swapped_pairs_flip_the_sign():
     fd1_quiet = {"fd1_reset": quiet[0]["fd1_reset"], "fd1_signal": quiet[0]["fd1_signal"]}
     swapped_quiet = [dict(aggressor[0], **fd1_quiet)]
     swapped_aggressor = [dict(row, **fd1) for row in quiet]
-    backward = crosstalk.crosstalk(swapped_quiet, swapped_aggressor, scale)["crosstalk_pct"]
+    backward = crosstalk.crosstalk(swapped_quiet, swapped_aggressor, scale)
     assert forward < 0
-    assert backward == pytest.approx(-forward, abs=1e-9)
+    assert backward["crosstalk_pct"] == pytest.approx(-forward, abs=1e-9)
+    assert backward["crosstalk_magnitude_pct"] == pytest.approx(-forward, abs=1e-9)
 
 
 def test_inverted_scale_fails():
