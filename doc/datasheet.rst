@@ -273,47 +273,61 @@ The bus loads are wire estimates with the kit's resistor models and MIM
 capacitors, and the devices of the rest of the array. The row bus is metal 3,
 2 um wide (the kit's res_generic_m3, 54.5 to 59.6 ohm over the corners), so a
 pixel at the far end of the bus has 0.012 % less gain than one at the near
-end at ff_hot. The other wires are poly estimates. They are given in the next
-table.
+end at ff_hot. The column source bus is metal 4, 6 um wide along the column
+(the kit's res_generic_m4, 6.9 to 7.7 ohm over the corners), because it is
+the return that every read and waiting pixel of the column shares. The other
+wires are poly estimates. They are given in the next table.
 
 =======  ========  =========  ========  ================================================
 Bus      Length    R          C         Load devices
 =======  ========  =========  ========  ================================================
 ROW      2.56 mm   60 Ohm     0.6 pF    126 M5 drains, FD at ground, sources at VCS
-COL      1.0 mm    0.2 kOhm   0.3 pF    48 M5 sources, gates on the column's VRST
+COL      1.0 mm    8 Ohm      0.2 pF    48 M5 sources, gates on the column's VRST
 VRST     1.0 mm    0.2 kOhm   0.25 pF   (49 M0 drains not modelled)
 TX       1.0 mm    0.4 kOhm   0.2 pF    two super pixels
 RST      2.56 mm   0.55 kOhm  0.4 pF    two super pixels
 =======  ========  =========  ========  ================================================
 
-The source bus, its foot and the other readout devices on the read column
-give about 0.2 kohm from the read pixel's source to ground (model card: 198,
-203 and 191 ohm at tt, ss_cold and ff_hot). While a row is read, the next row
-waits on PRE, so the selected column carries both pixel currents, and the
-drop of the second raises the read pixel's source. The crosstalk bench
-(benches/crosstalk.sp, ``make crosstalk``) reads pixel (0, 0) at mid swing
-while the pixel of row 1 on the same column goes from dark to a 1.0 V swing
-between the reset and signal reads, as it does in a real frame. Its results
-are given in the next table (runs build/crosstalk_CORNER at commit 7340243,
-schematic with the conveyor and row mux extracted).
+The foot's ground switch is six 20 um fingers of the 1.8 V NMOS (6.1 to
+7.0 ohm). The source bus, its foot and the other readout devices on the read
+column give 13.8, 12.8 and 14.7 ohm from the read pixel's source to ground at
+tt, ss_cold and ff_hot, against 198, 203 and 192 ohm with the first cut's
+poly estimate and 20 um foot (development deck of the foot drive, schematic,
+20 uA). While a row is read, the next row waits on PRE, so the selected
+column carries both pixel currents, and the drop of the second raises the
+read pixel's source. The crosstalk bench (benches/crosstalk.sp, row 0's
+chain) reads pixel (0, 0) at mid swing while the pixel of row 1 on the same
+column goes from dark to a 1.0 V swing between the reset and signal reads,
+as it does in a real frame. Its results are given in the next table, with the
+first cut's figures (runs build/crosstalk_CORNER at commit 7340243, whole
+slice) for comparison. The figures of the present design come from sim
+crosstalk on the schematic with the conveyor and row mux extracted
+(development runs on this design, reltol 3e-4).
 
-================================================  ========  =========  ========
-Figure                                            tt        ss_cold    ff_hot
-================================================  ========  =========  ========
-Read output change, %FS per 1.0 V of row 1        -0.465    -0.581     -0.394
-Column source change (mV)                         -1.57     -2.30      -1.21
-FD of the read pixel, following its source (mV)   0.90      1.31       0.67
-================================================  ========  =========  ========
+================================================  ================  ================  ================
+Figure                                            tt                ss_cold           ff_hot
+================================================  ================  ================  ================
+Read output change, %FS per 1.0 V of row 1        -0.0249           -0.0284           -0.0291
+Same, first cut                                   -0.465            -0.581            -0.394
+Same, M5 as two fingers                           -0.0538           -0.0552           -0.0590
+Column source change (mV)                         -0.107            -0.141            -0.091
+FD of the read pixel, following its source (mV)   0.065             0.065             0.045
+================================================  ================  ================  ================
 
-FD follows the column through M5's gate capacitance, which takes back a part
-of the drop. A neighbour that stays bright through both reads also lowers the
-read row's gain, because its static drop shortens the read pixel's
-drain-source voltage. In the model's frame record (section 9) the rows read
-with a neighbour on PRE come out 1.07 % lower in gain than the rows read
-without one, with both parts acting. Per-row gain calibration cannot remove
-either part, because both follow the neighbour's signal. The feet of
-unselected columns hold their source buses at VCS, so unselected M5 on the
-read row have no drain-source voltage and add neither current nor noise.
+The row column_crosstalk holds the magnitude of the read output change to at
+most 0.1 %FS per volt at every corner. The row "M5 as two fingers" comes from
+a development copy with m=2 on M5, on the replica and on the native load
+devices of both buses (M5 sweep not rerun), which doubles every pixel
+current, and so the crosstalk. FD follows the column through M5's gate
+capacitance, which takes back a part of the drop. A neighbour that stays
+bright through both reads also lowers the read row's gain, because its
+static drop shortens the read pixel's drain-source voltage. In the model's
+frame record (section 9) the rows read with a neighbour on PRE come out
+0.076 % lower in gain than the rows read without one (1.07 % with the first
+cut), with both parts acting. Per-row gain calibration cannot remove either
+part, because both follow the neighbour's signal. The feet of unselected
+columns hold their source buses at VCS, so unselected M5 on the read row
+have no drain-source voltage and add neither current nor noise.
 
 8 Drawn conveyor and row mux
 ============================
@@ -418,18 +432,20 @@ ff_hot     0.9950 V    0.010 %FS            0.08 %
 
 A whole 100 by 256 frame is read at tt as 25 strips of two super-pixel rows,
 each strip by the sequencer at 128 columns. Each row has a gain factor and an
-offset drawn with a fixed seed from the 30-sample mismatch run at tt (0.61 %
-and 6.45 mV sigma). The scene is a horizontal gradient with three bright
+offset drawn with a fixed seed from the 30-sample mismatch run at tt (0.56 %
+and 5.45 mV sigma). The scene is a horizontal gradient with three bright
 squares and one dark square, and each photodiode integrates from the initial
 reset to its own transfer, so the read order also shows as a ramp and a 2 by
-2 texture. The raw frame has a row offset sigma of 0.68 %FS and a row gain
-sigma of 0.84 %FS. After a two-point calibration of each row (dark and
-0.8 V) the worst error is 0.45 %FS. The rows read with a neighbour on PRE
-come out 1.07 % lower in gain than the others, and that column-bus
-crosstalk follows the neighbour's signal, so the calibration does not
-remove it. The picture below is the raw frame from the model, written by
-scripts/records.py, black at the mean dark read and white one full scale
-above it.
+2 texture. The raw frame has a row offset sigma of 0.56 %FS and a row gain
+sigma of 0.55 %FS. After a two-point calibration of each row (dark and
+0.8 V) the worst error is 0.044 %FS. The rows read with a neighbour on PRE
+come out 0.076 % lower in gain than the others (1.07 % with the first cut's
+poly column bus). That column-bus crosstalk follows the neighbour's signal,
+so the calibration does not remove it. These frame figures come from the
+model with the metal-4 column bus (``make frame`` steps as development runs,
+card and gain at commit 25cfb92). The picture below is the raw frame from
+that run, written by scripts/records.py, black at the mean dark read and
+white one full scale above it.
 
 .. image:: plots/frame.png
    :width: 100%
@@ -581,7 +597,8 @@ flow             stock OpenROAD flow, then each corner timed alone
 supply           ripple at G per volt of VDD at 1 MHz, one supply entry at a time
 m5, reset,       M5 alone, FD reset through the bootstrapped drivers, row mux sense
 rowmux           changeover and foot resistance
-crosstalk        read pixel at mid swing while row 1 on the same column swings
+crosstalk        read pixel at mid swing while row 1 on the same column swings, row 0's
+                 chain alone
 ===============  ===========================================================================
 
 Settling is timed from PRE opening, the edge at which the row bus switches

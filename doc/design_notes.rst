@@ -318,6 +318,60 @@ Loading of the shared VCX reference
    draw under 0.06 uA from VCX. Row 1 is held in auto-zero in that deck, so
    its own output was not sampled.
 
+Column source bus (column_crosstalk, at most 0.1 %FS/V)
+   The row waiting on PRE shares the read column's source bus and foot, so
+   its current raises the read pixel's source. With the first cut's bus (a
+   0.2 kohm poly estimate) and 20 um foot the read moved by -0.465, -0.581
+   and -0.394 %FS per volt of the neighbour's swing at tt, ss_cold and ff_hot
+   (bench crosstalk, commit 7340243, whole slice at reltol 1e-3), and
+   -0.4658 % at tt on the parent of this change (same deck). The model's
+   frame record put the rows read with a neighbour on PRE 1.07 % lower in
+   gain (commit f8d1eaf).
+
+   1. Bus on metal 4 (res_generic_m4, 6 um wide and 1000 um long, 7.70, 6.88
+      and 7.72 ohm at tt, ss_cold and ff_hot), with 0.1 pF at each end from
+      6000 um2 over field, 2 mm of edge and the metal-3 row-bus crossings
+      (about 0.17 pF), and the foot's ground switch as six 20 um fingers
+      (6.26, 6.09 and 6.99 ohm with its gate at VDD). The source to ground,
+      with the column's other readout devices, is 13.8, 12.8 and 14.7 ohm at
+      20 uA. The bench, now on row 0's chain at reltol 3e-4 with a 10 ns
+      step, gives -0.0249, -0.0284 and -0.0291 %FS/V (sim crosstalk), and a
+      development copy with M5 as two fingers (m=2 on M5, the replica and the
+      native loads of both buses) gives -0.0538, -0.0552 and -0.0590 %FS/V.
+      The row is met at every corner in both cases.
+
+   The wider foot has six times the gate charge, which its buffer draws
+   from the filtered gate level's 2 pF. A development deck of the gate
+   supply, the four foot buffers, both CONV buffers and both columns, with
+   20 uA on the newly selected column, switched the feet from column 0 to
+   column 1 in the sequencer's break-before-make order. The foot gate
+   follows the gate level within 1 % in 2.4, 3.0 and 2.1 ns at tt, ss_cold
+   and ff_hot, and the column is within 4.4 uV of its final level 650 ns
+   after the edge, when the first PRE of the column opens. The gate level
+   itself droops by 139, 104 and 187 mV (46, 30 and 81 mV with the 20 um
+   foot) and is still 46, 40 and 35 mV low at the first reset sample of the
+   column, 1.3 us after the edge, against 14, 15 and 6 mV at its signal
+   sample. The CONV gates share that level, so the first row read after a
+   column change takes its two samples at CONV gate levels some 30 mV
+   apart. Through the CONV gate's entry at G (0.009 V/V at 1 MHz, bench
+   supply) that is about 0.3 mV at G, the same on every column, so a row
+   offset. The readout bench, which switches columns, was not run on this
+   design.
+
+   In the model's frame record (the steps of ``make frame``, card and 30
+   gain samples at tt as development runs) the rows read with a neighbour on
+   PRE now come out 0.076 % lower in gain, against 1.07 % before. The card's
+   column resistance is 13.79 ohm at tt (198 ohm before).
+
+   The lower column resistance raises the gain (full scale 0.99822 V at tt on
+   the model card, against 0.98915 V in the CI run of 8c0278c) and moves
+   other figures a little. At tt the linearity residual is 0.0333 %FS
+   (0.0255 %FS in that CI run), the row settles in 334.98 ns (333.0 ns) and
+   the gain spread over 30 samples is 0.5555 % (0.5591 %), all met (sim
+   linearity, sim settle and sim gain, single runs at tt). The other
+   corners, and the readout, psrr, noise, stress and model benches, were
+   not run on this design.
+
 5 Drawn conveyor and row mux
 ============================
 
@@ -860,6 +914,7 @@ Settings
    psrr                             1e-6        10 ns      whole
    gain                             3e-4        10 ns      row 0's chain
    linearity, model's sweep         3e-4        10 ns      row 0's chain
+   crosstalk                        3e-4        10 ns      row 0's chain
    model's DDS block fit            1e-3        1 ns       block
    rail, rail_startup               1e-3        2 ns       block
    drvrail, drvrail_startup         1e-4        10 ns      block
@@ -877,7 +932,9 @@ Row 0's chain
    keeps its draws. On the design before the driver rail, the gain of 16
    samples at 3e-4 agreed with the whole slice within 0.016 %, and the
    spread over them was 0.5738 % against 0.5743 %. A sample of row 0 alone
-   costs about 60 % of the whole slice. The psrr bench runs the whole slice:
+   costs about 60 % of the whole slice. The crosstalk bench reads row 0's
+   chain as well, because the row that waits on PRE needs only its pixel,
+   bus, row load and row mux. The psrr bench runs the whole slice:
    see "Supply rejection" below.
 
 Cuts for the budget
@@ -905,6 +962,12 @@ Run budget
    psrr deck at 1e-4, took 257 CPU minutes, so the same decks can cost
    several times more on a slower or shared host. The longest run here is
    9.8 minutes, against the 20-minute limit of each bench.
+
+   The crosstalk bench joined CI after that run. It simulates 20.2 us a
+   run, of which 4.2 us come before the first measured pair, and took 68,
+   75 and 72 s at tt, ss_cold and ff_hot (development runs on row 0's
+   chain at 3e-4, one ngspice thread each), so it adds about 3.6 CPU
+   minutes. The whole slice at 1e-3 took 153 s at tt.
 
    ==================  ======  ============  ============  =========  =========
    Bench               Runs    Sim a run     Before read   Minutes    Longest
@@ -934,7 +997,9 @@ Tolerance check
    The next table gives each row's figure at the bench's setting, from the
    CI run of 8c0278c, and with the relative tolerance ten times tighter
    (development runs on the same decks and design as that run), and the
-   threshold between them. The gain spread was compared over all 30
+   threshold between them. The column_crosstalk rows come from
+   development runs at 3e-4 and 3e-5 on the design with the metal-4 column
+   bus (section 4). The gain spread was compared over all 30
    samples, which moved by 0.071 % at most between the two settings. The
    tighter model and full-scale runs tighten the DDS block fit (to 1e-4) as
    well as the sweep (to 3e-5). The stability rows (ac), conveyor_rin (dc)
@@ -998,6 +1063,9 @@ Tolerance check
    drvrail_transfer            tt        0.007       0.006       0.099      converged
    drvrail_transfer            ss_cold   0.005       0.004       0.100      converged
    drvrail_transfer            ff_hot    0.004       0.004       0.100      converged
+   column_crosstalk            tt        0.0249      0.0256      0.0075     converged
+   column_crosstalk            ss_cold   0.0284      0.0263      0.0072     converged
+   column_crosstalk            ff_hot    0.0291      0.0297      0.0071     converged
    ==========================  ========  ==========  ==========  =========  ==========
 
 Supply rejection
