@@ -27,19 +27,23 @@ Xlsh1 COLSEL1 selh1 selhb1 VDDL VDDH VSS safrix_levelshift
 Xcmux1 vrstm1 VRH selh1 selhb1 VDDH VSS safrix_colmux
 Xvrst1 vrstm1 vrst1 VSS safrix_line squares=4.15 side=7.8
 
-* quiet gate supply
+* quiet gate supplies
 * The CONV gates and the foot gates are static through a read and draw only
-* their edge charge, so their buffers run from a filtered copy of VDD. Their
-* ripple otherwise reaches G through the switch capacitance.
+* their edge charge, so their buffers run from filtered copies of VDD. Their
+* ripple otherwise reaches G through the switch capacitance. The feet have a
+* copy of their own, because a six-finger foot turning on pulls its level down
+* by 0.1 to 0.2 V, which on a shared level moved the CONV gates between the
+* two samples of a column's first read.
 Xgate VDDG vgate VSS safrix_gatesupply
+Xgatef VDDG vfoot VSS safrix_gatesupply
 
 * column source buses and feet
-Xbft0 FOOT0 footd0 vgate VSS safrix_buffer
-Xbfb0 FOOTB0 footbd0 vgate VSS safrix_buffer
+Xbft0 FOOT0 footd0 vfoot VSS safrix_buffer
+Xbfb0 FOOTB0 footbd0 vfoot VSS safrix_buffer
 Xcload0 colp0 colf0 vrst0 VSS safrix_colload
 Xfoot0 colf0 VCS footd0 footbd0 VDDG VSS safrix_colfoot
-Xbft1 FOOT1 footd1 vgate VSS safrix_buffer
-Xbfb1 FOOTB1 footbd1 vgate VSS safrix_buffer
+Xbft1 FOOT1 footd1 vfoot VSS safrix_buffer
+Xbfb1 FOOTB1 footbd1 vfoot VSS safrix_buffer
 Xcload1 colp1 colf1 vrst1 VSS safrix_colload
 Xfoot1 colf1 VCS footd1 footbd1 VDDG VSS safrix_colfoot
 
