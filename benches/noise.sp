@@ -68,6 +68,15 @@ Rcms  cms cmc 1g noisy=0
 Cop   outp 0 0.5p
 Con   outn 0 0.5p
 
+* a copy of the pixel on stiff references, to read FD's capacitance at the
+* reset level with M5 in triode as in the read; the sources carry its noise
+* away from the row
+Vfdc  xpixc.fd 0 dc 1.7 ac 0
+Vrhc  vrhc  0 1.7
+Vrowc rowc  0 0.4
+Vpdc  pdc   0 1.0
+Xpixc vrhc 0 0 0 0 0 rowc 0 pdc pdc pdc pdc 0 safrix_superpixel
+
 * one capacitor of the SC stage, four 16 um units as in safrix_ddscore, to read
 * its value at the corner
 Vcap  cap_src 0 dc 0 ac 1
@@ -92,6 +101,15 @@ ac lin 1 1meg 1meg
 let unit_cap = abs(i(Vcap))/(2*pi*1e6)
 echo "noise_caps: $&unit_cap $&unit_cap $&unit_cap"
 
+* FD capacitance, for the conversion gain
+alter @Vfd[acmag] = 0
+alter @Vfdc[acmag] = 1
+ac lin 1 1meg 1meg
+let fd_cap = abs(i(Vfdc))/(2*pi*1e6)
+echo "noise_fd_cap: $&fd_cap"
+alter @Vfdc[acmag] = 0
+alter @Vfd[acmag] = 1
+
 * ripple at G per volt on the VDD of the DDS stage, 1 MHz
 alter @Vfd[acmag] = 0
 alter @Vddd[acmag] = 1
@@ -108,7 +126,7 @@ ac dec 10 10k 1g
 noise v(xcore.cpl, xp) Vfd dec 20 10k 1g 1
 * the integrated plot is the current one after the analysis
 print all > noise_parts.txt
-wrdata noise_spectrum.txt noise4.onoise_spectrum
+wrdata noise_spectrum.txt noise5.onoise_spectrum
 .endc
 
 .end

@@ -8,6 +8,7 @@ import os
 import runlog
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 BLOCKS = {"row load": ".xrload.", "conveyor": ".xconv.", "rail": ".xrail.", "replica": ".xrep.",
           "pixel": ".xpix."}
 
@@ -91,6 +92,13 @@ def read_noise(sampled_v, gain, terms):
     return math.sqrt(power) / gain
 
 
+def conversion_gain(fd_cap_f):
+    """FD volts per electron."""
+    if not fd_cap_f > 0:
+        raise runlog.RecordError("the FD capacitance must be positive")
+    return ELECTRON / fd_cap_f
+
+
 def shares(devices, terms):
     """Each block's part of the read-noise power, in %."""
     sampled = {label: 2 * sum(value ** 2 for name, value in devices.items() if key in name)
@@ -107,8 +115,9 @@ def report(path):
     folder = os.path.dirname(path)
     gains = runlog.read_records(path, "noise_gain", ["gain"])
     caps = runlog.read_records(path, "noise_caps", ["cs", "cf", "cn"])
-    if len(gains) != 1 or len(caps) != 1:
-        raise runlog.RecordError("expected one 'noise_gain' and one 'noise_caps' record")
+    fd_caps = runlog.read_records(path, "noise_fd_cap", ["fd_cap"])
+    if len(gains) != 1 or len(caps) != 1 or len(fd_caps) != 1:
+        raise runlog.RecordError("expected one 'noise_gain', one 'noise_caps' and one 'noise_fd_cap' record")
     try:
         temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
@@ -124,7 +133,12 @@ def report(path):
     print(f"sampled_plate_uv = {sampled * 1e6:.2f}")
     for label, power in terms.items():
         print(f"sc_{label.replace(' ', '_').replace('-', '_')}_uv = {math.sqrt(power) / gain * 1e6:.2f}")
-    print(f"read_noise_mv = {read_noise(sampled, gain, terms) * 1e3:.4f}")
+    volts_per_electron = conversion_gain(fd_caps[0]["fd_cap"])
+    noise_v = read_noise(sampled, gain, terms)
+    print(f"fd_cap_ff = {fd_caps[0]['fd_cap'] * 1e15:.2f}")
+    print(f"conversion_gain_uv_per_e = {volts_per_electron * 1e6:.2f}")
+    print(f"read_noise_e = {noise_v / volts_per_electron:.2f}")
+    print(f"read_noise_mv = {noise_v * 1e3:.4f}")
 
 
 if __name__ == "__main__":

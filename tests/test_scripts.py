@@ -210,6 +210,13 @@ def test_noise_cli():
     assert result.returncode == 0, result.stderr
     assert "read_noise_mv = 0.4507" in result.stdout
     assert "share_sc_stage_pct = 18.78" in result.stdout
+    assert "conversion_gain_uv_per_e = 80.11" in result.stdout
+    assert "read_noise_e = 5.63" in result.stdout
+
+
+def test_noise_conversion_gain_known_answer():
+    assert noise.conversion_gain(2e-15) == pytest.approx(80.109e-6, rel=1e-4)
+    assert noise.conversion_gain(4e-15) == pytest.approx(40.055e-6, rel=1e-4)
 
 
 def test_noise_kept_device_not_finite_fails():
@@ -222,6 +229,8 @@ def test_noise_kept_device_not_finite_fails():
     ("noise_known", "", "SIGNOFF_TEMP"),
     ("noise_no_caps", "27", "one 'noise_caps'"),
     ("noise_caps_garbled", "27", "'noise_caps' needs 3 values"),
+    ("noise_no_fd_cap", "27", "one 'noise_fd_cap'"),
+    ("noise_fd_cap_zero", "27", "FD capacitance must be positive"),
 ])
 def test_noise_bad_input_fails(folder, temp, words):
     result = run_noise(folder, temp)

@@ -53,11 +53,13 @@ def psrr_runs(tone_part=100e-6, shared_part=300e-6, vdd=0.010, vddh=0.0, phase_c
     return lines
 
 
-def noise_case(folder, with_total=True, caps="1e-12 1e-12 1e-12", plate_switch="nan"):
+def noise_case(folder, with_total=True, caps="1e-12 1e-12 1e-12", plate_switch="nan", fd_cap="2e-15"):
     os.makedirs(os.path.join(HERE, folder), exist_ok=True)
     records = ["noise_gain: 1.0"]
     if caps is not None:
         records.append(f"noise_caps: {caps}")
+    if fd_cap is not None:
+        records.append(f"noise_fd_cap: {fd_cap}")
     write(os.path.join(folder, "run.log"), "noise: gain 1", records)
     parts = {
         "onoise_total": 300e-6,
@@ -85,6 +87,8 @@ if __name__ == "__main__":
     noise_case("noise_no_total", with_total=False)
     noise_case("noise_no_caps", caps=None)
     noise_case("noise_caps_garbled", caps="1e-12 1e-12")
+    noise_case("noise_no_fd_cap", fd_cap=None)
+    noise_case("noise_fd_cap_zero", fd_cap="0")
     header = ["Circuit: readout", "power_mw = 0.5"]
     write("pattern_row0.log", "pattern: row 0 off by 4.5 mV", header + row_reads(0, 0.0045) + row_reads(1, 0.0))
     write("pattern_row1.log", "pattern: row 1 off by 9 mV, row 0 by 4.5 mV",
