@@ -54,6 +54,10 @@ def read_devices(path):
     return devices
 
 
+def node_value(node):
+    return "0" if node in GROUND else f"v({node})[peak]"
+
+
 def control(devices):
     """ngspice lines that print the largest voltage across each terminal pair."""
     lines = ["* terminal pairs of every rated device", ".control"]
@@ -70,32 +74,42 @@ def control(devices):
                 else:
                     difference = f"v({a})-v({b})"
                 lines.append(f"let pair = vecmax(abs({difference}))")
-                lines.append(f'echo "stress: {kind} {name} {a} {b} $&pair"')
+                # index of the last time point at the peak
+                lines.append(f"let peak = vecmax((abs({difference}) ge pair) * vector(length(time)))")
+                lines.append("let when = time[peak]")
+                lines.append(f"let first = {node_value(a)}")
+                lines.append(f"let second = {node_value(b)}")
+                lines.append(f'echo "stress: {kind} {name} {a} {b} $&pair $&when $&first $&second"')
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
 def read_pairs(path):
-    """Records 'stress: CLASS DEVICE NODE NODE VOLTS' of a run log."""
+    """Records 'stress: CLASS DEVICE NODE NODE VOLTS [TIME VOLTS VOLTS]' of a run log.
+
+    The optional fields are the time of the peak and each node's voltage there.
+    """
     pairs = []
     for number, line in numbered_lines(path, "run log"):
         words = line.split()
         if not words or words[0] != "stress:":
             continue
-        if len(words) != 6 or words[1] not in ("1v8", "5v"):
-            raise runlog.RecordError(f"{path}:{number}: a 'stress' record needs a class, a device, two nodes and a value")
+        if len(words) not in (6, 9) or words[1] not in ("1v8", "5v"):
+            raise runlog.RecordError(f"{path}:{number}: a 'stress' record needs a class, a device, two nodes "
+                                     "and a value, then optionally a time and two node voltages")
         try:
-            volts = float(words[5])
+            values = [float(word) for word in words[5:]]
         except ValueError:
             raise runlog.RecordError(f"{path}:{number}: the stress value is not a number")
-        pairs.append((words[1], words[2], words[3], words[4], volts))
+        peak = tuple(values[1:]) if len(values) == 4 else None
+        pairs.append((words[1], words[2], words[3], words[4], values[0], peak))
     return pairs
 
 
 def worst(pairs):
     """The largest pair of each class, with its device."""
     found = {}
-    for kind, name, a, b, volts in pairs:
+    for kind, name, a, b, volts, _ in pairs:
         if kind not in found or volts > found[kind][0]:
             found[kind] = (volts, name, a, b)
     for kind in ("1v8", "5v"):
@@ -104,10 +118,33 @@ def worst(pairs):
     return found
 
 
+def ranking(pairs, kind, count):
+    """The largest pair of each device of a class, largest first."""
+    largest = {}
+    for pair in pairs:
+        if pair[0] == kind and (pair[1] not in largest or pair[4] > largest[pair[1]][4]):
+            largest[pair[1]] = pair
+    return sorted(largest.values(), key=lambda pair: pair[4], reverse=True)[:count]
+
+
+def describe(pair):
+    _, name, a, b, volts, peak = pair
+    if peak is None:
+        return f"{volts:.4f} V {name} between {a} and {b}"
+    when, first, second = peak
+    return f"{volts:.4f} V {name} between {a} ({first:.4f} V) and {b} ({second:.4f} V) at {when * 1e6:.4f} us"
+
+
 def report(path):
-    for kind, (volts, name, a, b) in sorted(worst(read_pairs(path)).items()):
+    pairs = read_pairs(path)
+    for kind, (volts, name, a, b) in sorted(worst(pairs).items()):
         print(f"stress_{kind}_v = {volts:.4f}")
         print(f"stress_{kind}_worst: {name} between {a} and {b}")
+
+    # largest devices of each class
+    for kind in ("1v8", "5v"):
+        for pair in ranking(pairs, kind, 12):
+            print(f"stress_{kind}_device: {describe(pair)}")
 
 
 def main(argv):

@@ -97,3 +97,47 @@ def test_report_missing_fails():
 def test_listing_foreign_device_fails():
     with pytest.raises(runlog.RecordError):
         stress.read_devices(case("stress_foreign.txt"))
+
+
+# time and node voltages of each peak
+
+def test_peak_known_answer():
+    pairs = stress.read_pairs(case("stress_peaks.log"))
+    top = stress.ranking(pairs, "1v8", 12)
+    assert [pair[1].split(".")[1] for pair in top] == ["xa", "xa", "xb"]
+    assert top[0][4] == pytest.approx(2.081)
+    assert top[0][5] == pytest.approx((1.2345e-6, 2.081, 0.0))
+    assert top[1][5][1] == pytest.approx(-0.06)
+
+
+def test_ranking_one_pair_a_device_in_both_orders():
+    pairs = stress.read_pairs(case("stress_peaks.log"))
+    for order in (pairs, list(reversed(pairs))):
+        top = stress.ranking(order, "1v8", 12)
+        assert [pair[4] for pair in top] == pytest.approx([2.081, 2.04, 1.99])
+        assert stress.ranking(order, "5v", 12)[0][2:4] == ("rst", "0")
+
+
+def test_report_prints_peaks():
+    result = run(case("stress_peaks.log"))
+    assert result.returncode == 0
+    assert "stress_1v8_v = 2.0810" in result.stdout
+    assert "between out (-0.0600 V) and vdd (1.9800 V) at 3.5000 us" in result.stdout
+
+
+def test_report_old_records_have_no_peak():
+    result = run(case("stress_run.log"))
+    assert "1.9900 V m.xa.xm2.msky130_fd_pr__pfet_01v8_lvt between out and vdd" in result.stdout
+
+
+def test_report_short_peak_fails():
+    result = run(case("stress_short_peak.log"))
+    assert result.returncode != 0
+    assert "optionally a time" in result.stderr
+
+
+def test_listing_pairs_read_peak_voltages():
+    text = stress.control(stress.read_devices(case("stress_listing.txt")))
+    assert "let second = 0" in text
+    assert "let first = v(out)[peak]" in text
+    assert "$&pair $&when $&first $&second" in text
