@@ -6,12 +6,17 @@
 * quiet driver supply
 * The switches inject a charge set by their gate high level, so every 1.8 V
 * driver of the cell runs from VQ, VDD through one RC pole near 160 kHz. It
-* takes a 1 MHz supply tone down about 6 times and is within 50 mV of VDD 5 us
-* after the ramp. The first read after power-up therefore settles up to 60 ns
-* later. CQ keeps the edge droop of a read below 8 mV.
+* takes a 1 MHz supply tone down about 6 times and is within 50 mV of its
+* final level 5 us after the ramp. The first read after power-up therefore
+* settles up to 60 ns later. CQ keeps the edge droop of a read below 8 mV.
 XRQ   VDD   VQ    VSS   sky130_fd_pr__res_high_po      w=0.35 l=110
 XCQ1  VQ    VSS   sky130_fd_pr__cap_mim_m3_1   w=50  l=50
 XCQ2  VQ    VSS   sky130_fd_pr__cap_mim_m3_1   w=50  l=50
+
+* VQ bleed
+* RB holds VQ about 2 % (40 mV at ff_hot) below VDD, so that a driver output
+* kicked past VQ on its input's edge stays within VDD of the other rail.
+XRB   VQ    VSS   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=780
 
 * clock buffers
 XIA1  PAZB  PAZ   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -26,6 +31,18 @@ XIS1  PSB   PS    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  a
 XIS2  PSB   PS    VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XIS3  PSD   PSB   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XIS4  PSD   PSB   VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* clock node loads
+* About 50 fF a node against the drivers' own gate-drain capacitance, which
+* otherwise kicks a minimum-size output 50 to 70 mV past its rail.
+XLAB  PAZB  VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+XLAD  PAZD  VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+XLRB  PRB   VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+XLRD  PRD   VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+XLSB  PSB   VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+XLSD  PSD   VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+XLNB  SAMPB VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+XLN   SAMP  VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
 
 * sample enable, PR or PS
 XNO1  SAMPB PR    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42

@@ -53,6 +53,7 @@ XM10  FN    CMG   VSS   VSS   sky130_fd_pr__nfet_01v8   w=8    l=1    ad=2.32  a
 * clock
 XMI1  PAZB  PAZ   VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMI2  PAZB  PAZ   VDD   VDD   sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+XLI   PAZB  VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
 
 * switched-capacitor CMFB
 * C1 stays on the outputs. C2 is refreshed to VCM and VBR while PAZ is low and

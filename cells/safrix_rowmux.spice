@@ -27,4 +27,11 @@ XSX XS scb X   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XIN scb SC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP scb SC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* changeover load
+* Gate capacitors of about 70 fF each, against the inverter's gate-drain
+* capacitance, which otherwise kicks scb 0.1 V past a rail on SC's edges. The
+* NMOS holds scb high and the PMOS holds it low.
+XCN VSS scb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP VDD scb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends safrix_rowmux

@@ -334,8 +334,9 @@ safrix_conveyor  402.9 x 36.7 um,      input pair and mirror common-centroid wit
                                        res_high_po with dummies, XS between ground
                                        tracks under a metal-3 cover, PMOS bias
                                        beside its mirror
-safrix_rowmux    17.2 x 8.7 um,        six nfet switches in one row, the
-                 150 um2               changeover inverter's pfet in its own well
+safrix_rowmux    27.5 x 8.7 um,        six nfet switches in one row, the
+                 239 um2               changeover inverter's pfet in its own well,
+                                       gate capacitors loading scb
 ===============  ====================  =============================================
 
 .. image:: plots/cell_conveyor.png
@@ -508,8 +509,8 @@ the loosest at which the figures no longer move with the tolerance (design
 notes, section 11). The rejection from VDDH, once limited by the boosted TX
 level following VDDH, is met with the drivers on their own rail. Read noise at
 ff_hot is missed because of the conveyor's mirror, loads and standing-current
-sinks, and the 1.8 V device stress because of the DDS clock inverters and the
-row mux's changeover inverter (design notes).
+sinks, and the 1.8 V device stress because every 1.8 V logic stage on a pin
+supply overshoots that supply on its input edges (design notes).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI

@@ -418,11 +418,96 @@ timed from the start of its access, not from PRE opening.
 The stress bench runs the slice from power-up through the initial reset and
 the first column read of both rows, in which every control switches, and
 prints the largest voltage across any terminal pair of every 1.8 V and 5 V
-device (scripts/stress.py reads ngspice's expanded listing and the run). At
-ff_hot the 5 V devices see at most 4.71 V (a TX driver's pull-down) and the
-1.8 V devices 2.09 V, against 1.98 V: the DDS clock inverters and the row
-mux's changeover inverter swing about 0.1 V past a rail on the Miller kick of
-their input edges, while VDD itself is 1.98 V there (sim stress, ff_hot).
+device (scripts/stress.py reads ngspice's expanded listing and the run). Each
+pair's record also carries the time of its peak and both node voltages
+there, and the report lists the largest pair of the twelve most stressed
+devices of each class. The figures below are from the schematic, with the
+conveyor and row mux extracted (capacitance only), at ff_hot and reltol 1e-4.
+
+Before any change the 1.8 V devices saw 2.087 V against 1.98 V, and 170 of
+them more than 1.98 V (development run /work/exp/st/base_ff). The next table
+gives the nodes behind the largest pairs. Every one is a CMOS output kicked
+past its rail through the gate-drain capacitance of its own driver when the
+driver's input switches, and the pair is that node against the other rail.
+
+===============================  ===========================  ========  ========
+Node                             Pair                         Peak (V)  At (us)
+===============================  ===========================  ========  ========
+scb, row mux                     XIN drain to ground          2.087     7.65
+SAMPB, DDS core                  XNO1 drain to ground         2.040     9.80
+PRD and PSD, DDS core            XIR3, XIS3 drain to ground   2.034     8.35
+PAZD, DDS core                   XIA3 drain to ground         2.029     9.00
+PAZB, OTA                        XMI1 drain to ground         2.022     4.25
+scb, row mux                     XIP drain to VDD             2.016     10.40
+PRD, PSD and SAMPB, DDS core     PMOS drain to VQ             2.013     7.80
+DDS clock buffer outputs         output pfet drain to VDD     1.997     7.10
+every buffer output              output nfet drain to ground  1.990     6.95
+every input inverter             drain to ground              1.983     1.20
+===============================  ===========================  ========  ========
+
+Three design attempts were made, each run by ``signoff sim`` on the stress
+bench at ff_hot. Their results are given in the next table, with the largest
+pair inside the DDS core that is not the gate of a core input (those gates
+sit on the clock buffers' outputs), on the row mux's scb node, and on any
+1.8 V device of the slice.
+
+=======  ======================================  ========  ========  ========  ==========
+Attempt  Change                                  DDS core  scb       Slice     Run
+=======  ======================================  ========  ========  ========  ==========
+none     design before the attempts              2.040     2.087     2.087     base_ff
+1        50 fF MIM load on each of the core's    1.931     2.087     2.087     a1_ff
+         eight clock nodes and the OTA's PAZB,
+         VQ held 2 % below VDD by a bleed
+2        1, and 35 fF NMOS and PMOS gate         1.931     2.015     2.015     a2_ff
+         capacitors on scb, drawn
+3        2, with the scb capacitors at 70 fF     1.930     2.002     2.002     a3_ff
+=======  ======================================  ========  ========  ========  ==========
+
+The runs are development runs in /work/exp/st. Attempt 3 is kept. The bleed
+(XRB, 780 um of res_xhigh_po) sets VQ 40 mV below VDD at ff_hot and 34 mV at
+tt, and the loads keep every core output within about 10 mV of its rails.
+The core's own pairs reach 1.930 V in the run, in which VQ has not yet
+settled (1.916 V at 9 us), and an estimated 1.95 V with VQ at its final
+1.94 V. The OTA's PAZ inverter runs from VDDS, and with its load its output
+still passes the rails by 5 to 9 mV (1.989 V). The 5 V figure moved
+from 4.234 to 4.150 V, because the loaded SAMP and SAMPB edges kick the level
+shifter's latch less far below ground. The drawn row mux with its load
+capacitors is 27.5 by 8.7 um and passes DRC, LVS and the extracted
+input-resistance bench (``signoff run signoff/conveyor.toml``, 1.678 ohm at
+ff_hot). The scb overshoot fell from 107 to 35 and 22 mV while the gate
+capacitor on each rail grew from none to about 35 and 70 fF, less than the
+gate-drain kick alone predicts, and the rest of it was not traced.
+
+The kept design was checked at tt on the rows that the DDS core's drivers
+can move, in development runs /work/exp/st/final_readout_tt and
+/work/exp/st/final_psrr_tt. The results are given in the next table, against
+the CI run of 8c0278c. At ff_hot the stress bench gave 2.0021 and 4.1495 V at
+reltol 1e-4 and 2.0025 and 4.1527 V at 1e-5 (run a3_ff_reltol1e-5, a copy of
+the tree whose stress deck differs only in reltol), so both figures are
+converged (section 11).
+
+=========================  ==========  ==========
+Row at tt                  Before      Attempt 3
+=========================  ==========  ==========
+function (%FS)             0.1395      0.1325
+power (mW)                 0.9592      0.9623
+psrr (dB)                  69.19       72.15
+psrr_vddh (dB)             40.53       40.47
+=========================  ==========  ==========
+
+The row stays missed at 2.002 V. Every 1.8 V stage that runs from a pin
+supply sets a floor for this figure: an output held at 1.98 V by its pfet
+already puts 1.98 V across its nfet, and any edge at the stage's input
+drives the output past the rail by a nonzero amount, however small. After
+attempt 3, 148 devices still exceed 1.98 V. Ten of them are on scb. The
+others are stages that run from a pin supply, or devices whose gate sits on
+the output of one: the 1.8 V control buffers' outputs reach 1.990 V, the
+OTA's PAZ inverter 1.989 V, and the first inverters of the buffers, boosts,
+level shifters and the other rows' drivers 1.983 V, on the sequencer's 2 ns
+edges through 1 kohm. The row can therefore only be met by running every 1.8 V
+logic stage of the slice from a level some tens of mV below the pin supply,
+as the DDS core now is, which is a change to the slice's supply architecture
+and lowers every gate drive at 1.62 V. It has not been made.
 
 With the readout's truncation tolerance (7), the same check read 3.6 V on
 the inner node of the DDS sample gate's series PMOS, which floats while PR
@@ -999,6 +1084,14 @@ Tolerance check
    drvrail_transfer            ss_cold   0.005       0.004       0.100      converged
    drvrail_transfer            ff_hot    0.004       0.004       0.100      converged
    ==========================  ========  ==========  ==========  =========  ==========
+
+   The stress rows were taken again after the attempts of section 7, on
+   the design that keeps attempt 3 (development runs): stress_1v8 reads
+   2.0021 V at 1e-4 and 2.0025 V at 1e-5 (threshold 0.0198 V, both missed),
+   and stress_5v 4.1495 and 4.1527 V (threshold 0.1350 V). Both are
+   converged. The function, power and psrr rows at tt were run again at
+   the bench's setting alone (section 7), and no other row of the table
+   was run again on that design.
 
 Supply rejection
    Both psrr rows come from one bench, which runs the tone twice with its

@@ -296,14 +296,16 @@ def rowmux(layout):
     x = c.stack(x, ["ROW", "CAL"], ["SK"], 2.0, 0.15, "n") + 0.55
     x = c.stack(x, ["ROW", "XS"], ["SC"], 0.42, 0.15, "n") + 0.55
     x = c.stack(x, ["XS", "X"], ["scb"], 0.42, 0.15, "n") + 0.55
-    x = c.stack(x, ["VSS", "scb"], ["SC"], 0.42, 0.15, "n") + 0.3
+    x = c.stack(x, ["VSS", "scb"], ["SC"], 0.42, 0.15, "n") + 0.55
+    x = c.stack(x, ["VSS", "VSS"], ["scb"], 2.0, 4.0, "n") + 0.3
     c.rail(0.0, x, well=False)
 
-    # inverter pfet in its own well
+    # inverter pfet and load in their own well
     well = x + 0.6
-    x = c.stack(well + 0.4, ["VDD", "scb"], ["SC"], 0.84, 0.15, "p", supply="VDD") + 0.4
+    x = c.stack(well + 0.4, ["VDD", "scb"], ["SC"], 0.84, 0.15, "p", supply="VDD") + 0.55
+    x = c.stack(x, ["VDD", "VDD"], ["scb"], 2.0, 4.0, "p", supply="VDD") + 0.4
     c.rail(well + 0.2, x - 0.2, well=True)
-    c.box("nwell", well, -0.1, x, DIFF_Y + 0.84 + 0.6)
+    c.box("nwell", well, -0.1, x, DIFF_Y + 2.0 + 0.6)
 
     # channel, XS between the ground switch's supply and X
     order = ["SG", "SP", "PRE", "CAL", "SK", "SC", "scb", "ROW", "X", "XS"]
