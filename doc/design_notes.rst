@@ -478,22 +478,24 @@ ff_hot). The scb overshoot fell from 107 to 35 and 22 mV while the gate
 capacitor on each rail grew from none to about 35 and 70 fF, less than the
 gate-drain kick alone predicts, and the rest of it was not traced.
 
-The kept design was checked at tt on the rows that the DDS core's drivers
-can move, in development runs /work/exp/st/final_readout_tt and
-/work/exp/st/final_psrr_tt. The results are given in the next table, against
-the CI run of 8c0278c. At ff_hot the stress bench gave 2.0021 and 4.1495 V at
+The kept design was checked on the rows that the DDS core's drivers and the
+row mux's changeover can move, in development runs /work/exp/st/final_*
+(readout at tt and ss_cold, psrr at tt, settle at ff_hot). The results are
+given in the next table, against the CI run of 8c0278c. At ff_hot the stress bench gave 2.0021 and 4.1495 V at
 reltol 1e-4 and 2.0025 and 4.1527 V at 1e-5 (run a3_ff_reltol1e-5, a copy of
 the tree whose stress deck differs only in reltol), so both figures are
 converged (section 11).
 
-=========================  ==========  ==========
-Row at tt                  Before      Attempt 3
-=========================  ==========  ==========
-function (%FS)             0.1395      0.1325
-power (mW)                 0.9592      0.9623
-psrr (dB)                  69.19       72.15
-psrr_vddh (dB)             40.53       40.47
-=========================  ==========  ==========
+=========================  ========  ==========  ==========
+Row                        Corner    Before      Attempt 3
+=========================  ========  ==========  ==========
+function (%FS)             tt        0.1395      0.1325
+function (%FS)             ss_cold   0.1565      0.1540
+power (mW)                 tt        0.9592      0.9623
+psrr (dB)                  tt        69.19       72.15
+psrr_vddh (dB)             tt        40.53       40.47
+settling (ns)              ff_hot    353.6       354.1
+=========================  ========  ==========  ==========
 
 The row stays missed at 2.002 V. Every 1.8 V stage that runs from a pin
 supply sets a floor for this figure: an output held at 1.98 V by its pfet
@@ -1089,9 +1091,9 @@ Tolerance check
    the design that keeps attempt 3 (development runs): stress_1v8 reads
    2.0021 V at 1e-4 and 2.0025 V at 1e-5 (threshold 0.0198 V, both missed),
    and stress_5v 4.1495 and 4.1527 V (threshold 0.1350 V). Both are
-   converged. The function, power and psrr rows at tt were run again at
-   the bench's setting alone (section 7), and no other row of the table
-   was run again on that design.
+   converged. The function, power, psrr and settling rows were run again
+   at the bench's setting alone and at the corners given in section 7, and
+   no other row of the table was run again on that design.
 
 Supply rejection
    Both psrr rows come from one bench, which runs the tone twice with its
