@@ -443,3 +443,84 @@ run that covers it and its result, with the run that made each figure.
        pedestal 28.8 to 38.6 mV. At ss_cold the bottom of a full swing
        sits about 10 mV past M5's triode edge, and the linearity residual
        there is 0.090 %FS.
+
+6 Review of the read-noise, crosstalk and device-stress changes
+==============================================================
+
+The plan for the read-noise work (two M5 fingers with the replica following,
+the replica's compensation retuned for the doubled gm, larger SC capacitors,
+a metal column return, the 1.8 V stress attempts and the crossings) was broken
+by one reviewer who had no part in it and saw only the specification and the
+plan. The reviewer ran small decks of its own on the kit (the native device's
+gm, gds and capacitance at VDS 0.4 V, a replica loop with a behavioural
+amplifier, two fingers on one source return, a 60-sample mismatch deck, the Z
+mirror's operating points and the MIM units) and worked the rest by hand. The
+table gives each failing case, its severity, the fix, the test or run that
+covers it and its result, with the run that made each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - Z1
+     - Doubling the replica's Miller capacitor does not hold the loop's
+       crossover at the top of the swing, where the replica's triode gds
+       (12 to 20 uS) sits beside the 50 kohm and doubles with the fingers.
+       The crossover falls from 3.95 to 2.89 MHz at ff and from 5.16 to
+       3.45 MHz at ss, and the row settles in about 484 ns at ff_hot and
+       503 ns at ss_cold.
+     - serious
+     - Keep the capacitor at 1.6 pF and halve the input resistor to
+       25 kohm, which keeps gm R at every current.
+     - replica stability over 2 to 24 uA; settle at every corner and at
+       the crossings.
+     - RESULT_Z1
+   * - Z2
+     - With the capacitor doubled the first stage slews at 7.5 V/us and the
+       output stage at 7.5 V/us, against 15 and 12.7 V/us, so each volt of
+       G step takes 54 ns longer against a 46 ns margin at ff_hot.
+     - serious
+     - As Z1. A faster output stage only if the crossings still miss.
+     - settle at every corner and at the crossings.
+     - RESULT_Z2
+   * - Z3
+     - With two fingers a few tens of ohms of column return misses
+       0.1 %FS/V. At ss with FD at 1.31 V (21 uA) the step is 1.08 %FS/V at
+       200 ohm, 0.17 at 30 ohm and 0.089 at 16 ohm, so bus and foot need
+       about 14 ohm. Metal 3 carries the row buses.
+     - moderate
+     - Bus and foot at about 12 ohm or less, the return on metal 4.
+     - crosstalk at every corner in CI, converged.
+     - RESULT_Z3
+   * - Z4
+     - The dev figures of the doubled SC capacitors fall further than their
+       kT/C terms allow, so part of the gain is the plate's RC filtering
+       wideband noise at G.
+     - moderate
+     - Find the cause before the mirror is redesigned, and count the plate's
+       RC as a filter at every corner.
+     - noise at every corner with the capacitors at two and four times.
+     - RESULT_Z4
+   * - Z5
+     - The kit's native device draws one mismatch sample an instance, so
+       m = 2 gives both fingers the same offset (0.39 % of current against
+       0.28 % for two instances, 60 samples at tt).
+     - minor
+     - M5 and the replica as two instances each.
+     - gain spread over 30 samples.
+     - RESULT_Z5
+   * - Z6
+     - The second finger adds 8.7 fF to FD at the reset level (3.1 fF at
+       the bottom), so a photocurrent pattern sized for the old FD swings
+       less than 1.0 V.
+     - minor
+     - Rescale the pattern, or judge over the real swing.
+     - linearity and readout at every corner; FD capacitance in the noise
+       bench.
+     - RESULT_Z6
