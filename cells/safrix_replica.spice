@@ -33,9 +33,11 @@ XMB   PB    PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=4    l=2    ad=1.
 * below 1.7 V, so the pair and loads are 1.8 V devices, which match far better
 * per area than the 5 V ones.
 XMT   TAIL  PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=24   l=2    ad=6.96  as=6.96  pd=48.58 ps=48.58
-* 40 um2 per side for 1.2 mV offset, short and wide for gm
-XM1   Y     IN    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=40   l=1    ad=5.8   as=7.25  pd=4.4   ps=24.3
-XM2   D2    XS    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=40   l=1    ad=5.8   as=7.25  pd=4.4   ps=24.3
+* 80 um2 per side, short and wide for gm. The replica amplifier's offset
+* moves the row's gain by about 0.4 %/mV with two replica fingers, and at
+* 40 um2 it set most of the row-to-row gain spread.
+XM1   Y     IN    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=80   l=1    ad=11.6  as=13.05 pd=8.8   ps=28.7
+XM2   D2    XS    TAIL  TAIL  sky130_fd_pr__pfet_01v8        w=80   l=1    ad=11.6  as=13.05 pd=8.8   ps=28.7
 * 32 um2 loads, long so their offset is divided by the gm ratio, two fingers
 XM3   D2    D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.58  as=1.16  pd=1.2   ps=6.3
 XM4   Y     D2    VSS   VSS   sky130_fd_pr__nfet_01v8        w=4    l=8    ad=0.58  as=1.16  pd=1.2   ps=6.3

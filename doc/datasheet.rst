@@ -519,14 +519,29 @@ target of 46 dB are met at every corner. The full-scale, device-stress, VDDH
 rejection and both rails' rows are the project's own. The sequencer rows
 are judged once, because no analog corner bears on them.
 
+The read noise is an estimate from .noise of one row in the reset sample,
+across the CS plate, with two samples and the SC stage's kT/C terms added
+(section 11). M5 is two fingers of the native 0.8/4 device, so FD carries
+about 9 fF more than with one, and the conversion gain falls with it. The
+noise bench reads FD's capacitance at the reset level, and the read noise
+in electrons follows, as given in the next table (@@RUN@@).
+
+@@DS_NOISE_TABLE@@
+
+With one finger the same bench gave 10.5 fF and 15.2 uV per electron, and
+the read noise was 65.7, 44.8 and 83.4 electrons (0.9996, 0.6765 and
+1.2795 mV, CI run of 8c0278c). Two fingers meet the specification's read
+noise in volts with margin, at the cost of about @@E_RISE@@ more noise in
+electrons, while the charge that a 1.0 V FD swing holds doubles (about
+123,000 electrons at tt).
+
 The rejection from the 1.8 V supply is measured on dark reads in the read
 order, twice with the tone's sign flipped, at a relative tolerance of 1e-6,
 the loosest at which the figures no longer move with the tolerance (design
 notes, section 11). The rejection from VDDH, once limited by the boosted TX
-level following VDDH, is met with the drivers on their own rail. Read noise at
-ff_hot is missed because of the conveyor's mirror, loads and standing-current
-sinks, and the 1.8 V device stress because every 1.8 V logic stage on a pin
-supply overshoots that supply on its input edges (design notes).
+level following VDDH, is met with the drivers on their own rail. The 1.8 V
+device stress is missed because every 1.8 V logic stage on a pin supply
+overshoots that supply on its input edges (design notes, section 7).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI

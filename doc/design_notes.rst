@@ -1208,3 +1208,102 @@ Co-simulated decks
    1e-4, which costs about a minute more (3.9 against 2.9 minutes in the CI
    runs of 8c0278c and 137b2c6): at 1e-3 its 1.8 V figure was 2.060 V
    against 2.087 V at 1e-4 and 2.091 V at 1e-5.
+
+12 Read noise with two readout fingers
+======================================
+
+On the drawn design the read noise was 0.9996, 0.6765 and 1.2795 mV at tt,
+ss_cold and ff_hot (CI run of 8c0278c). A current noise at Z or at the
+replica's drain reaches FD divided by the gm of M5, which the replica
+matches, so two M5 fingers with the replica following halve its power
+referred to FD. They also double the pixel current (about 21 uA at the top
+of the swing), the replica loop's gain where its own gds does not dominate,
+and FD's capacitance. Runs named "dev" below are the noise or settle deck
+of a ``signoff sim`` run, copied and run again by ngspice with cells
+changed (schematic conveyor unless named); runs named "sim" are ``signoff
+sim signoff/safrix.toml BENCH --corner C`` on the committed tree, with the
+conveyor and row mux extracted.
+
+Runs that set the plan
+   These runs came before the plan was reviewed (design review, section
+   6), on the noise and settle decks at ff_hot (dev). Two fingers of M5,
+   the replica and the bus-load devices gave 1.109 mV, because the replica
+   loop's bandwidth rose with them. With the replica's Miller capacitor
+   doubled as well the figure was 0.888 mV, and with the SC capacitors
+   doubled too 0.766 mV, but the row then settled in 564, 593 and 584 ns at
+   ff_hot, ss_cold and tt: the larger capacitor halved the slew of G.
+   Doubling the SC capacitors alone gave 1.172 mV and left settling where
+   it was.
+
+Attempts after the review
+   1. The review's fix (Z1): the Miller capacitor kept at 1.6 pF and the
+      replica's input resistor halved to 25 kohm, which keeps gm R at
+      every current, M5 and the replica as two instances each (Z5). With
+      the SC capacitors at two times the figure was 1.068 mV at ff_hot and
+      the row settled in 353 ns there (dev). Capacitors at three and four
+      times gave 0.989 and 0.933 mV (dev), more than their kT/C terms
+      account for, because the plate's RC filters G's wideband noise
+      (review case Z4; RG at 6 kohm with the capacitors at two times gave
+      1.036 mV). At four times (2.1 pF) the plate lagged G at the top of
+      the swing at ss_cold (436 ns), and the 5 V plate switch at twice its
+      width brought that to 366 ns (dev). With the conveyor extracted this
+      gave 0.646, 0.384 and 0.972 mV (sim noise), but the row settled in
+      489 ns at ff_hot (sim settle): its first access overshot by 10 mV
+      and came back over about 200 ns, because the conveyor's mirror
+      devices (L 6 um) sat at 0.26 V of VSD against about 0.5 V of
+      overdrive at 21 uA and left saturation. Missed.
+   2. The conveyor for the new current. The mirror devices go to L 3 um
+      (saturated at 24 uA, half the gate area on the drain node). The
+      regulating amplifier's noise at X reaches G through the replica's
+      input resistor, which the sense-node reference does not cancel (at
+      ff_hot its loads were 26 % of the sampled power, dev), so its tail goes
+      from 4 to 8 uA with loads twice as wide, the Miller capacitor from
+      0.58 to 1.16 pF and its resistor from 34 to 17 kohm (34 kohm with the
+      8 uA tail lost its margin above 12 uA at ss_cold, down to -31 degrees
+      in the stability bench). The drawing follows, and signoff/conveyor.toml
+      gives SIGNOFF PASS. The figures were 0.629, 0.402 and 0.826 mV (sim
+      noise), settling 341, 372 and 348 ns (sim settle) and the conveyor's
+      phase margin 70.2, 78.7 and 63.6 degrees (sim stability). Met at
+      every corner, with 17 % margin at ff_hot.
+   3. The range crossings then missed the settle row (section 6): 434 ns
+      with ff devices at VDD 1.62 V and 457 ns with R and C high, where G
+      itself came back with a 70 ns tail. The replica's Miller capacitor
+      went from 1.6 to 1.25 pF, which gave 348 and 358 ns there (dev) and
+      0.878 mV of read noise at ff_hot (dev, 8 % more than with 1.6 pF). The replica
+      loop keeps 67 degrees or more (dev stability). This is the design
+      that CI runs.
+
+   Tried and dropped: the replica's input resistor returned to XS instead
+   of VCX, so that the amplifier's noise at X no longer drives it, gave
+   0.858 mV at ff_hot (25 kohm) and 0.865 mV (50 kohm) with the SC
+   capacitors at two times, but the row settled in 580 and 486 ns (dev),
+   because the resistor then carries the difference of IN and XS into the
+   sense node while G slews, and the replica and conveyor loops couple. Amplifier
+   loads at L 8 um left the input pair 0.11 V of drain headroom at ff_hot
+   and gave 1.231 mV (dev).
+
+Figures
+   The read noise in the CI run of @@CI@@ is given in the next table with
+   its shares (sim noise, conveyor and row mux extracted). The noise bench
+   reads FD's capacitance at the reset level on a copy of the pixel held as
+   in the read, and the conversion gain follows from it.
+
+@@NOISE_TABLE@@
+
+   The second finger adds about 9 fF to FD (10.5 fF before, 15.2 uV per
+   electron at tt on a development copy of the same deck with one finger).
+   In volts at FD the read noise falls by @@NOISE_DROP@@, but in electrons it
+   rises, from 65.7, 44.8 and 83.4 e- with one finger (CI run of 8c0278c
+   and the one-finger capacitance) to the figures above. The charge that a
+   1.0 V FD swing holds doubles with the capacitance, so the ratio of that
+   charge to the read noise rises by @@DR_GAIN@@ dB at ff_hot.
+
+Column feet on their own gate level
+   The six-finger foot of section 4 pulled the shared gate level down by
+   104 to 187 mV as it turned on, and the CONV gates share that level. The
+   feet now have a filtered level of their own (a second safrix_gatesupply).
+   In the readout at tt the CONV gate level at the two samples of every
+   read now differs by 3.4 mV at most (first read after power-up) and by
+   0.4 to 3.1 mV afterwards, against about 30 mV on a shared level (dev
+   copy of the readout deck of the design before the replica's capacitor
+   changed, with the gate levels saved).

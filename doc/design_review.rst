@@ -480,7 +480,10 @@ covers it and its result, with the run that made each figure.
        25 kohm, which keeps gm R at every current.
      - replica stability over 2 to 24 uA; settle at every corner and at
        the crossings.
-     - RESULT_Z1
+     - Done: 25 kohm with two instances, and the capacitor later cut to
+       1.25 pF for the crossings (design notes, section 12). Replica loop
+       margin @@Z1_PM@@ degrees at worst over 2 to 24 uA and settling
+       @@Z1_SETTLE@@ ns (CI run of @@CI@@).
    * - Z2
      - With the capacitor doubled the first stage slews at 7.5 V/us and the
        output stage at 7.5 V/us, against 15 and 12.7 V/us, so each volt of
@@ -488,7 +491,10 @@ covers it and its result, with the run that made each figure.
      - serious
      - As Z1. A faster output stage only if the crossings still miss.
      - settle at every corner and at the crossings.
-     - RESULT_Z2
+     - The capacitor was not doubled, and at 1.25 pF the slew is faster
+       than before. The ff crossings settle in @@Z2_CROSS@@ (make
+       crossings, section 6 of the design notes), so the output stage keeps
+       its 40 uA.
    * - Z3
      - With two fingers a few tens of ohms of column return misses
        0.1 %FS/V. At ss with FD at 1.31 V (21 uA) the step is 1.08 %FS/V at
@@ -497,7 +503,9 @@ covers it and its result, with the run that made each figure.
      - moderate
      - Bus and foot at about 12 ohm or less, the return on metal 4.
      - crosstalk at every corner in CI, converged.
-     - RESULT_Z3
+     - Metal 4, 6 um wide (6.9 to 7.7 ohm), and a foot of six 20 um
+       fingers (6.1 to 7.0 ohm), 12.8 to 14.7 ohm in all. column_crosstalk
+       reads @@Z3_XT@@ %FS/V (CI run of @@CI@@), converged against 3e-5.
    * - Z4
      - The dev figures of the doubled SC capacitors fall further than their
        kT/C terms allow, so part of the gain is the plate's RC filtering
@@ -506,7 +514,10 @@ covers it and its result, with the run that made each figure.
      - Find the cause before the mirror is redesigned, and count the plate's
        RC as a filter at every corner.
      - noise at every corner with the capacitors at two and four times.
-     - RESULT_Z4
+     - Confirmed by the capacitor steps (1.068, 0.989 and 0.933 mV at
+       two, three and four times, dev). The noise bench integrates across
+       the plate, so its RC is in every corner's figure. The band split
+       proposed was not run.
    * - Z5
      - The kit's native device draws one mismatch sample an instance, so
        m = 2 gives both fingers the same offset (0.39 % of current against
@@ -514,7 +525,9 @@ covers it and its result, with the run that made each figure.
      - minor
      - M5 and the replica as two instances each.
      - gain spread over 30 samples.
-     - RESULT_Z5
+     - Done: XM5A and XM5B, XMRA and XMRB, each drawing its own
+       mismatch. Gain spread @@Z5_GS@@ % over 30 samples at tt (CI run of
+       @@CI@@).
    * - Z6
      - The second finger adds 8.7 fF to FD at the reset level (3.1 fF at
        the bottom), so a photocurrent pattern sized for the old FD swings
@@ -523,4 +536,8 @@ covers it and its result, with the run that made each figure.
      - Rescale the pattern, or judge over the real swing.
      - linearity and readout at every corner; FD capacitance in the noise
        bench.
-     - RESULT_Z6
+     - The linearity bench writes FD through M0 from the VRST bus, so
+       its 1.0 V swing does not depend on FD's capacitance, and the readout
+       judges every read against the swing it made. FD's capacitance is
+       @@Z6_CAP@@ fF at the reset level (noise bench), and the datasheet gives
+       the conversion gain.

@@ -20,7 +20,7 @@ from their extracted layout. The datasheet is doc/datasheet.rst.
               |          |                 |      GND PRE CONV   (XS senses       |
             M0 reset    COL              row load                the bus side)    |
               |          |             (126 SP)                                   v
- VRST -- column mux    foot: GND or VCX                 replica M5R (triode, drain at VCX)
+ VRST -- column mux    foot: GND or VCX                 replica M5R (triode, drain at XS)
         (VRH | GND)    col load (48 rows)                 gate G ~ FD --> SC DDS --> OUTP/OUTN
  RST, TX from bootstrapped drivers (about 1.4 x the 2.44 V driver rail)
 ```
