@@ -50,12 +50,13 @@ XM6C  G     PB    G6    VSS   sky130_fd_pr__nfet_g5v0d10v5   w=16   l=0.5  ad=4.
 XM7   G     PB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=40   l=2    ad=11.6  as=11.6  pd=80.58 ps=80.58
 
 * compensation
-* CC (1.25 pF) sets the loop crossover over 2 to 24 uA. RZ (9 kohm) puts the
-* zero near 14 MHz, above the crossover, so any doublet dies in tens of ns.
-* CL (1 pF) bounds the wideband noise of the output stage at G. At 1.6 pF the
-* top of the swing settled in 434 and 457 ns at the ff crossings (VDD 1.62 V,
-* and R and C high); 1.25 pF costs 8 % more read noise at ff_hot.
-XRZ   Y     YZ    VSS   sky130_fd_pr__res_high_po      w=0.35 l=10
+* CC (1.25 pF) sets the loop crossover over 2 to 24 uA. RZ (12.6 kohm) puts the
+* zero near 10 MHz, so any doublet dies in tens of ns and the loop keeps its
+* margin at 2 to 4 uA at ss_cold, where the 80 um2 pair's gm and gate load left
+* 59 degrees with 9 kohm. CL (1 pF) bounds the wideband noise of the output
+* stage at G. At 1.6 pF the top of the swing settled in 434 and 457 ns at the
+* ff crossings (VDD 1.62 V, and R and C high).
+XRZ   Y     YZ    VSS   sky130_fd_pr__res_high_po      w=0.35 l=14
 XCC   YZ    G     sky130_fd_pr__cap_mim_m3_1   w=25  l=25
 XCL   G     VSS   sky130_fd_pr__cap_mim_m3_1   w=22  l=22
 
