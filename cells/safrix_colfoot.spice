@@ -4,10 +4,10 @@
 .subckt safrix_colfoot COL VCS SEL SELB VDD VSS
 
 * ground switch
-* Six 20 um fingers, about 6 to 7 ohm at every corner. It sits unsensed in the
-* pixel current path and is shared with the row waiting on PRE, so with the
-* bus it sets the column-bus crosstalk.
-XMG COL SEL  VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+* Twelve 20 um fingers, about 3 to 3.5 ohm at every corner. It sits unsensed
+* in the pixel current path and is shared with the row waiting on PRE, so with
+* the bus it sets the column-bus crosstalk.
+XMG COL SEL  VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12
 
 * VCX switch
 * carries only leakage of the unselected column

@@ -31,9 +31,9 @@ Xvrst1 vrstm1 vrst1 VSS safrix_line squares=4.15 side=7.8
 * The CONV gates and the foot gates are static through a read and draw only
 * their edge charge, so their buffers run from filtered copies of VDD. Their
 * ripple otherwise reaches G through the switch capacitance. The feet have a
-* copy of their own, because a six-finger foot turning on pulls its level down
-* by 0.1 to 0.2 V, which on a shared level moved the CONV gates between the
-* two samples of a column's first read.
+* copy of their own, because a wide foot turning on pulls its level down by
+* some tenths of a volt, which on a shared level moved the CONV gates between
+* the two samples of a column's first read.
 Xgate VDDG vgate VSS safrix_gatesupply
 Xgatef VDDG vfoot VSS safrix_gatesupply
 
