@@ -36,7 +36,7 @@ Vcv_inj  cv_inj 0 dc 0 ac 1
 Xcv_bus  cv_rowp cv_rowm cv_vcs 0 safrix_rowload
 Vcv_fd   cv_fd 0 0.7
 XMcv_m5  cv_rowp cv_fd cv_m5s 0 sky130_fd_pr__nfet_05v0_nvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 m=2
-Rcv_m5s  cv_m5s 0 400
+Rcv_m5s  cv_m5s 0 8
 
 * rest of the input current, so the sweep spans 2 to 24 uA at every corner,
 * past the top of the swing with two M5 fingers (about 21 uA at ss_cold)
@@ -186,6 +186,22 @@ foreach target 2e-6 4e-6 8e-6 12e-6 16e-6 20e-6 24e-6
   end
 end
 alter Icv_rest dc = 0
+
+* saturated pixel on the read row
+* FD at ground turns M5 off, so the conveyor carries only its standing current
+alter Vcv_fd dc = 0
+ac dec 40 1e3 1e9
+let t = -v(cv_xsm)/v(cv_xsc)
+let tmag = abs(t)
+let tph = cph(t)
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph at=$&fu
+let pm = 180 + phu - 360*floor((tph[0] + 180)/360)
+echo "cv_case saturated pm=$&pm fu=$&fu"
+if pm < cv_worst
+  let cv_worst = pm
+end
+alter Vcv_fd dc = 0.7
 
 
 * ------------------------------------------------------------------------------

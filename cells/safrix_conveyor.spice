@@ -79,12 +79,15 @@ XMN3   gate  o1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=12    l=4   ad=3.48 
 * corner and raises it at another when extracted.
 
 * Miller compensation
-* 1.16 pF with 17 kohm, whose left-half-plane zero offsets the X pole at low
-* input current; keep the resistor short, because a 45 um one with 0.3 pF gave
-* a second crossover near 50 MHz at ss_cold, and 34 kohm with the 8 uA tail
-* lost all margin above 12 uA there
-XRZ    gate  cz    VSS        sky130_fd_pr__res_high_po   w=0.35  l=17
-XCC    cz    o1               sky130_fd_pr__cap_mim_m3_1  w=24    l=24
+* 1.57 pF with 22.6 kohm, whose left-half-plane zero offsets the X pole at low
+* input current. A saturated pixel on the read row (FD at ground, M5 off)
+* leaves X on the standing current alone with no M5 across the bus, the
+* worst case: 1.16 pF with 17 kohm left 55 degrees there at ff_hot. Keep the
+* resistor short, because a 45 um one with 0.3 pF gave a second crossover
+* near 50 MHz at ss_cold, and 34 kohm with the 8 uA tail lost all margin
+* above 12 uA there.
+XRZ    gate  cz    VSS        sky130_fd_pr__res_high_po   w=0.35  l=22
+XCC    cz    o1               sky130_fd_pr__cap_mim_m3_1  w=28    l=28
 
 * ------------------------------------------------------------------------------
 * Input cascode and mirror to Z

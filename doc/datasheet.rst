@@ -273,61 +273,48 @@ The bus loads are wire estimates with the kit's resistor models and MIM
 capacitors, and the devices of the rest of the array. The row bus is metal 3,
 2 um wide (the kit's res_generic_m3, 54.5 to 59.6 ohm over the corners), so a
 pixel at the far end of the bus has 0.012 % less gain than one at the near
-end at ff_hot. The column source bus is metal 4, 6 um wide along the column
-(the kit's res_generic_m4, 6.9 to 7.7 ohm over the corners), because it is
-the return that every read and waiting pixel of the column shares. The other
-wires are poly estimates. They are given in the next table.
+end at ff_hot. The column source bus is metal 4, 10 um wide along the
+column (the kit's res_generic_m4, about 4.5 ohm), because it is the return
+that every read and waiting pixel of the column shares. The other wires are
+poly estimates. They are given in the next table.
 
 =======  ========  =========  ========  ================================================
 Bus      Length    R          C         Load devices
 =======  ========  =========  ========  ================================================
-ROW      2.56 mm   60 Ohm     0.6 pF    126 M5 drains, FD at ground, sources at VCS
-COL      1.0 mm    8 Ohm      0.2 pF    48 M5 sources, gates on the column's VRST
+ROW      2.56 mm   60 Ohm     0.6 pF    126 pixels' M5 (two fingers), FD at ground, sources at VCS
+COL      1.0 mm    4.5 Ohm    0.22 pF   48 pixels' M5 sources (two fingers), gates on the column's VRST
 VRST     1.0 mm    0.2 kOhm   0.25 pF   (49 M0 drains not modelled)
 TX       1.0 mm    0.4 kOhm   0.2 pF    two super pixels
 RST      2.56 mm   0.55 kOhm  0.4 pF    two super pixels
 =======  ========  =========  ========  ================================================
 
-The foot's ground switch is six 20 um fingers of the 1.8 V NMOS (6.1 to
-7.0 ohm). The source bus, its foot and the other readout devices on the read
-column give 13.8, 12.8 and 14.7 ohm from the read pixel's source to ground at
-tt, ss_cold and ff_hot, against 198, 203 and 192 ohm with the first cut's
-poly estimate and 20 um foot (development deck of the foot drive, schematic,
-20 uA). While a row is read, the next row waits on PRE, so the selected
-column carries both pixel currents, and the drop of the second raises the
-read pixel's source. The crosstalk bench (benches/crosstalk.sp, row 0's
-chain) reads pixel (0, 0) at mid swing while the pixel of row 1 on the same
-column goes from dark to a 1.0 V swing between the reset and signal reads,
-as it does in a real frame. Its results are given in the next table, with the
-first cut's figures (runs build/crosstalk_CORNER at commit 7340243, whole
-slice) for comparison. The figures of the present design come from sim
-crosstalk on the schematic with the conveyor and row mux extracted
-(development runs on this design, reltol 3e-4).
+The foot's ground switch is twelve 20 um fingers of the 1.8 V NMOS, and the
+feet run from a filtered gate level of their own. The source bus, its foot
+and the other readout devices on the read column give @@COLR@@ from the read
+pixel's source to ground (model card, @@RUN@@), against 198, 203 and 192 ohm
+with the first cut's poly estimate and 20 um foot. While a row is read, the
+next row waits on PRE, so the selected column carries both pixel currents,
+and the drop of the second raises the read pixel's source. The crosstalk
+bench (benches/crosstalk.sp, row 0's chain) reads pixel (0, 0) at mid swing
+while the pixel of row 1 on the same column goes from dark to a 1.0 V swing
+between the reset and signal reads, as it does in a real frame. Its results
+are given in the next table (@@RUN@@, schematic with the conveyor and row
+mux extracted), with the first cut's figures (whole slice, commit 7340243)
+for comparison.
 
-================================================  ================  ================  ================
-Figure                                            tt                ss_cold           ff_hot
-================================================  ================  ================  ================
-Read output change, %FS per 1.0 V of row 1        -0.0249           -0.0284           -0.0291
-Same, first cut                                   -0.465            -0.581            -0.394
-Same, M5 as two fingers                           -0.0538           -0.0552           -0.0590
-Column source change (mV)                         -0.107            -0.141            -0.091
-FD of the read pixel, following its source (mV)   0.065             0.065             0.045
-================================================  ================  ================  ================
+@@XT_TABLE@@
 
 The row column_crosstalk holds the magnitude of the read output change to at
-most 0.1 %FS per volt at every corner. The row "M5 as two fingers" comes from
-a development copy with m=2 on M5, on the replica and on the native load
-devices of both buses (M5 sweep not rerun), which doubles every pixel
-current, and so the crosstalk. FD follows the column through M5's gate
-capacitance, which takes back a part of the drop. A neighbour that stays
-bright through both reads also lowers the read row's gain, because its
-static drop shortens the read pixel's drain-source voltage. In the model's
-frame record (section 9) the rows read with a neighbour on PRE come out
-0.076 % lower in gain than the rows read without one (1.07 % with the first
-cut), with both parts acting. Per-row gain calibration cannot remove either
-part, because both follow the neighbour's signal. The feet of unselected
-columns hold their source buses at VCS, so unselected M5 on the read row
-have no drain-source voltage and add neither current nor noise.
+most 0.1 %FS per volt at every corner. FD follows the column through M5's
+gate capacitance, which takes back a part of the drop. A neighbour that
+stays bright through both reads also lowers the read row's gain, because
+its static drop shortens the read pixel's drain-source voltage. In the
+model's frame record (section 9) the rows read with a neighbour on PRE come
+out @@FRAME_STEP@@ % lower in gain than the rows read without one (1.07 %
+with the first cut), with both parts acting. Per-row gain calibration cannot
+remove either part, because both follow the neighbour's signal. The feet of
+unselected columns hold their source buses at VCS, so unselected M5 on the
+read row have no drain-source voltage and add neither current nor noise.
 
 8 Drawn conveyor and row mux
 ============================

@@ -372,6 +372,18 @@ Column source bus (column_crosstalk, at most 0.1 %FS/V)
    corners, and the readout, psrr, noise, stress and model benches, were
    not run on this design.
 
+   2. With M5 as two fingers (section 12) the crosstalk bench gave 0.060,
+      0.064 and 0.064 %FS/V (sim crosstalk), but the frame record put the
+      rows read with a neighbour on PRE 0.149 % lower in gain (``make
+      frame``), above the 0.1 % aimed at. The bus went to 10 um of metal 4
+      (about 4.5 ohm, 0.11 pF at each end) and the foot to twelve 20 um
+      fingers: 0.037 and 0.031 %FS/V at ss_cold and ff_hot (sim
+      crosstalk), and @@FRAME_STEP@@ % in the frame record (``make frame``).
+      The CI figures are in datasheet section 7.
+
+   The feet run from a filtered level of their own since the second change
+   (section 12), so their gate charge no longer moves the CONV gates.
+
 5 Drawn conveyor and row mux
 ============================
 
@@ -1272,6 +1284,21 @@ Attempts after the review
       0.878 mV of read noise at ff_hot (dev, 8 % more than with 1.6 pF). The replica
       loop keeps 67 degrees or more (dev stability). This is the design
       that CI runs.
+
+   The gain spread over the 30 mismatch samples at tt then read 0.692 %
+   against 0.7 % (sim gain, in ``make frame``). A fit of the gains against
+   the offsets gives -0.40 %/mV for the replica amplifier's offset (1.49 mV
+   sigma), which accounts for 0.60 % of it, and 0.33 % for the rest. The
+   replica amplifier's input pair went from 40 to 80 um2 a side (W 80 um,
+   L 1 um), which gave 0.577 % (sim gain on a copy of the tree, 30
+   samples), 0.898 mV of read noise at ff_hot and settling within 337 ns
+   at the ff crossings (dev). A pair at L 2 um gave the same matching in
+   development runs but settled in 429 ns at ss_cold. The wider pair left the
+   replica loop 58.8 degrees at 2 to 4 uA (sim stability), so its zero
+   resistor went from 9 to 12.6 kohm: 67.3, 62.5 and 67.2 degrees at tt,
+   ss_cold and ff_hot and 60.2 degrees at ss_rclow (dev), against 65.4 to
+   69.7 degrees with the Miller capacitor at 1.46 pF, which settled in
+   402 ns at ff_rchigh (dev).
 
    Tried and dropped: the replica's input resistor returned to XS instead
    of VCX, so that the amplifier's noise at X no longer drives it, gave

@@ -419,7 +419,7 @@ def conveyor(layout):
         ("ncs",   "VSS",  94,  7),
         ("IBIAS", "nbf",  190, 12),
         ("pcd",   "pc",   280, 18),
-        ("gate",  "cz",   17,  2),
+        ("gate",  "cz",   22,  2),
     ]
     for first, last, length, count in resistors:
         x = c.resistor(x, first, last, length, count) + 1.0
@@ -437,7 +437,7 @@ def conveyor(layout):
     x = c.capacitor(x, 30, 30, "nbf", "VSS") + 17.0
     x = c.capacitor(x, 20, 20, "pc", "VDD") + 1.0
     x = c.capacitor(x, 10, 10, "drain", "VDD") + 1.0
-    x = c.capacitor(x, 24, 24, "cz", "o1") + 1.0
+    x = c.capacitor(x, 28, 28, "cz", "o1") + 1.0
     x = c.capacitor(x, 6.5, 6.5, "m2d", "VSS") + 1.0
 
     # --------------------------------------------------------------------------
