@@ -43,8 +43,9 @@ XCG    gate  VSS               sky130_fd_pr__cap_mim_m3_1     w=50   l=50
 * ------------------------------------------------------------------------------
 
 * native follower, drain on VDDH
-* 40 um wide, so the read step from 40 to 80 uA moves its gate little
-XMP    VDDH  gate  OUT    VSS  sky130_fd_pr__nfet_05v0_nvt    w=10   l=2   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+* 80 um wide, so the read step of both conveyors to 20 uA each (two M5
+* fingers) moves its gate little
+XMP    VDDH  gate  OUT    VSS  sky130_fd_pr__nfet_05v0_nvt    w=10   l=2   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=8
 
 * six 100 kohm units, two above fb
 XR1A   OUT   d1    VSS         sky130_fd_pr__res_high_po      w=0.35 l=100
@@ -54,7 +55,8 @@ XR2B   d2    d3    VSS         sky130_fd_pr__res_high_po      w=0.35 l=100
 XR2C   d3    d4    VSS         sky130_fd_pr__res_high_po      w=0.35 l=100
 XR2D   d4    VSS   VSS         sky130_fd_pr__res_high_po      w=0.35 l=100
 
-* decoupling, about 39 pF
-XCO    OUT   VSS               sky130_fd_pr__cap_mim_m3_1     w=140  l=140
+* decoupling, about 58 pF
+* 39 pF with the 40 um follower moved X by 2.4 mV at ff_hot on that step
+XCO    OUT   VSS               sky130_fd_pr__cap_mim_m3_1     w=170  l=170
 
 .ends safrix_rail

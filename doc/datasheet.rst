@@ -310,7 +310,7 @@ gate capacitance, which takes back a part of the drop. A neighbour that
 stays bright through both reads also lowers the read row's gain, because
 its static drop shortens the read pixel's drain-source voltage. In the
 model's frame record (section 9) the rows read with a neighbour on PRE come
-out @@FRAME_STEP@@ % lower in gain than the rows read without one (1.07 %
+out 0.084 % lower in gain than the rows read without one (1.07 %
 with the first cut), with both parts acting. Per-row gain calibration cannot
 remove either part, because both follow the neighbour's signal. The feet of
 unselected columns hold their source buses at VCS, so unselected M5 on the
@@ -420,20 +420,22 @@ ff_hot     0.9950 V    0.010 %FS            0.08 %
 
 A whole 100 by 256 frame is read at tt as 25 strips of two super-pixel rows,
 each strip by the sequencer at 128 columns. Each row has a gain factor and an
-offset drawn with a fixed seed from the 30-sample mismatch run at tt (0.56 %
-and 5.45 mV sigma). The scene is a horizontal gradient with three bright
+offset drawn with a fixed seed from the 30-sample mismatch run at tt (0.576 %
+and 6.59 mV sigma). The scene is a horizontal gradient with three bright
 squares and one dark square, and each photodiode integrates from the initial
 reset to its own transfer, so the read order also shows as a ramp and a 2 by
-2 texture. The raw frame has a row offset sigma of 0.56 %FS and a row gain
-sigma of 0.55 %FS. After a two-point calibration of each row (dark and
-0.8 V) the worst error is 0.044 %FS. The rows read with a neighbour on PRE
-come out 0.076 % lower in gain than the others (1.07 % with the first cut's
+2 texture. The raw frame has a row offset sigma of 0.68 %FS and a row gain
+sigma of 0.57 %FS. After a two-point calibration of each row (dark and
+0.8 V) the worst error is 0.038 %FS. The rows read with a neighbour on PRE
+come out 0.084 % lower in gain than the others (1.07 % with the first cut's
 poly column bus). That column-bus crosstalk follows the neighbour's signal,
 so the calibration does not remove it. These frame figures come from the
-model with the metal-4 column bus (``make frame`` steps as development runs,
-card and gain at commit 25cfb92). The picture below is the raw frame from
-that run, written by scripts/records.py, black at the mean dark read and
-white one full scale above it.
+model with M5 as two fingers and the 10 um metal-4 column bus (``make
+frame`` at commit 7e935fa, card and 30 gain samples at tt; only the
+conveyor's compensation changed after it, and the card fits the conveyor
+from a DC sweep). The
+picture below is the raw frame from that run, written by scripts/records.py,
+black at the mean dark read and white one full scale above it.
 
 .. image:: plots/frame.png
    :width: 100%

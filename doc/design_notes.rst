@@ -378,7 +378,7 @@ Column source bus (column_crosstalk, at most 0.1 %FS/V)
       frame``), above the 0.1 % aimed at. The bus went to 10 um of metal 4
       (about 4.5 ohm, 0.11 pF at each end) and the foot to twelve 20 um
       fingers: 0.037 and 0.031 %FS/V at ss_cold and ff_hot (sim
-      crosstalk), and @@FRAME_STEP@@ % in the frame record (``make frame``).
+      crosstalk), and 0.084 % in the frame record (``make frame`` at commit 7e935fa).
       The CI figures are in datasheet section 7.
 
    The feet run from a filtered level of their own since the second change
