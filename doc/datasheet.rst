@@ -112,16 +112,15 @@ safrix_rstload, the drivers, bootstrap capacitors (1 pF a row) and RST lines
 slice's VDRV pin. That edge pulls the rail down by 105 to 127 mV, and the
 rail is back within 2 mV by the end of the 200 ns pulse.
 
-At typical the slice draws 0.959 mW averaged over its read sequence, from
-both supplies and every reference (bench readout, CI run of 8c0278c, schematic
+At typical the slice draws 1.035 mW averaged over its read sequence, from
+both supplies and every reference (bench readout, CI run of ccf2462, schematic
 with the conveyor and row mux extracted). The figure is the slice's own. The
 other 48 rows' RST drivers and lines take 0.252 mW more from VDDH and VDDB
 through the driver rail. They are fed through their own meters and printed
 apart (other_rows_mw), because in the array that charge is shared by all 50
 rows. The slice drew 0.846 mW before the driver rail, whose own 35 uA from
 VDDH accounts for the rise. The split by block in the next table comes from
-the model card's block runs at each corner (bench model_card, CI run of
-8c0278c): one conveyor and its row mux with 5 uA of row current on the
+the model card's block runs at each corner (bench model_card, CI run of ccf2462): one conveyor and its row mux with 5 uA of row current on the
 conveyor rail (the rail's own current included), and the DDS stage averaged
 over its read pairs. The block runs hold each block in one state, so the
 split is an estimate. The driver rail is not in the split.
@@ -129,9 +128,9 @@ split is an estimate. The driver rail is not in the split.
 ================================  ========  =========  ========
 Block, one a row                  tt        ss_cold    ff_hot
 ================================  ========  =========  ========
-Conveyor and rail, VDDH (uW)      132.8     116.0      151.4
-DDS stage, VDD (uW)               95.3      79.0       109.6
-DDS stage, VDDH (uW)              206.3     163.3      246.7
+Conveyor and rail, VDDH (uW)      145.2     126.5      165.5
+DDS stage, VDD (uW)               96.2      79.6       110.8
+DDS stage, VDDH (uW)              206.6     163.7      246.9
 ================================  ========  =========  ========
 
 In the full array at ff_hot, VCS also supplies the leakage of the grounded
@@ -239,7 +238,7 @@ sequencer synthesises to 350 cells and routes with no violation, with
 3,406 um2 of cells at 50 % utilisation. Its
 worst setup or hold slack with a 5 % derate is 0.750 ns at the slow corner
 (ss, 100 C, 1.60 V) and 0.237 ns at the fast corner (ff, -40 C, 1.95 V),
-against a 50 ns clock (bench flow, CI run of 8c0278c). The sequencer is
+against a 50 ns clock (bench flow, CI run of ccf2462). The sequencer is
 parameterised in rows, columns and photodiodes, and its tick counter spans
 the longest phase, so it also sequences a full column of 50 super-pixel rows.
 
@@ -247,24 +246,25 @@ FD does not sit at VRH when it is read. The RST edge leaves it a few tens
 of millivolts below VRH, and a dark read's TX edge takes it lower still.
 With the drivers on their rail these steps no longer follow VDDH. They are
 given at each corner in the next table (bench drvrail_reset, one super pixel
-with its lines and drivers, CI run of 8c0278c). The bottom of a 1.0 V swing
+with its lines and drivers, CI run of ccf2462). The bottom of a 1.0 V swing
 must stay at least M5's threshold (bench reset, a development run) and the
 0.4 V of VCX above ground, so that M5 stays in triode.
 
 =======================================  ========  =========  ========
 Figure                                   tt        ss_cold    ff_hot
 =======================================  ========  =========  ========
-RST step below VRH (mV)                  52.4      51.5       53.1
-Dark pedestal, TX edge (mV)              32.8      38.6       28.8
-Dark FD, top of the swing (V)            1.614     1.609      1.617
-Bottom of a 1.0 V swing (V)              0.614     0.609      0.617
+RST step below VRH (mV)                  29.1      28.9       29.2
+Dark pedestal, TX edge (mV)              13.3      15.8       12.0
+Dark FD, top of the swing (V)            1.657     1.655      1.658
+Bottom of a 1.0 V swing (V)              0.657     0.655      0.658
 M5 threshold (V)                         0.134     0.219      0.056
-Margin to M5's triode edge (V)           0.080     -0.010     0.161
+Margin to M5's triode edge (V)           0.123     0.036      0.202
 =======================================  ========  =========  ========
 
-At ss_cold the bottom of a full 1.0 V swing sits about 10 mV past M5's
-triode edge. The replica tracks M5 there, and the linearity residual at
-ss_cold stays at 0.090 %FS.
+With two M5 fingers the RST step and the TX pedestal are about half what
+they were with one, so at ss_cold the bottom of a full 1.0 V swing sits
+36 mV inside M5's triode edge, where it sat 10 mV past it before. The
+linearity residual at ss_cold is 0.023 %FS.
 
 7 Bus loading and column-bus crosstalk
 ======================================
@@ -290,19 +290,29 @@ RST      2.56 mm   0.55 kOhm  0.4 pF    two super pixels
 
 The foot's ground switch is twelve 20 um fingers of the 1.8 V NMOS, and the
 feet run from a filtered gate level of their own. The source bus, its foot
-and the other readout devices on the read column give @@COLR@@ from the read
-pixel's source to ground (model card, @@RUN@@), against 198, 203 and 192 ohm
+and the other readout devices on the read column give
+7.64, 7.04 and 8.04 ohm at tt, ss_cold and ff_hot from
+the read pixel's source to ground (model card, CI run of ccf2462), against 198, 203 and 192 ohm
 with the first cut's poly estimate and 20 um foot. While a row is read, the
 next row waits on PRE, so the selected column carries both pixel currents,
 and the drop of the second raises the read pixel's source. The crosstalk
 bench (benches/crosstalk.sp, row 0's chain) reads pixel (0, 0) at mid swing
 while the pixel of row 1 on the same column goes from dark to a 1.0 V swing
 between the reset and signal reads, as it does in a real frame. Its results
-are given in the next table (@@RUN@@, schematic with the conveyor and row
+are given in the next table (CI run of ccf2462, schematic with the conveyor and row
 mux extracted), with the first cut's figures (whole slice, commit 7340243)
 for comparison.
 
-@@XT_TABLE@@
+================================================  =========  =========  =========
+Figure                                            tt         ss_cold    ff_hot
+================================================  =========  =========  =========
+Read output change, %FS per 1.0 V of row 1        -0.0308    -0.0344    -0.0309
+Same, first cut                                   -0.465     -0.581     -0.394
+Column source change (mV)                         -0.116     -0.150     -0.098
+Same, first cut                                   -1.57      -2.30      -1.21
+FD of the read pixel, following its source (mV)   0.070      0.045      0.060
+Same, first cut                                   0.90       1.31       0.67
+================================================  =========  =========  =========
 
 The row column_crosstalk holds the magnitude of the read output change to at
 most 0.1 %FS per volt at every corner. FD follows the column through M5's
@@ -369,28 +379,28 @@ XS plus its amplifier's offset, G settles with one time constant, and the
 DDS output is gain (G at PR - G at PS) + offset. Each
 corner's card is fitted from block runs through the corner's netlist
 (conveyor and row mux extracted) and given in the next table (bench model,
-CI run of 8c0278c).
+CI run of ccf2462).
 
 ===============================  ========  =========  ========
 Parameter                        tt        ss_cold    ff_hot
 ===============================  ========  =========  ========
-M5 beta (uA/V2)                  22.30     29.62      18.69
+M5 beta (uA/V2)                  44.59     59.24      37.38
 M5 VT (V)                        0.041     0.147      -0.053
 M5 theta (1/V)                   0.070     0.059      0.083
-Replica beta (uA/V2)             22.22     29.40      18.66
-Replica VT (V)                   0.038     0.143      -0.057
-Replica amplifier offset (mV)    0.92      0.49       1.52
-Conveyor gain at zero current    0.9993    1.0000     0.9985
-Conveyor gain rise to 10 uA (%)  0.34      0.05       1.06
-Conveyor standing error (nA)     1.90      0.63       6.10
-XS (V)                           0.3998    0.3999     0.3996
-Column resistance (ohm)          198.0     203.2      190.9
+Replica beta (uA/V2)             44.43     58.80      37.33
+Replica VT (V)                   0.038     0.143      -0.058
+Replica amplifier offset (mV)    0.89      0.47       1.47
+Conveyor gain at zero current    0.9983    0.9998     1.0005
+Conveyor gain rise to 10 uA (%)  0.40      0.08       0.68
+Conveyor standing error (nA)     6.65      2.24       16.50
+XS (V)                           0.3999    0.4000     0.3998
+Column resistance (ohm)          7.64      7.04       8.04
 Row bus resistance (ohm)         59.6      54.5       58.5
-DDS gain                         1.0006    1.0007     1.0000
-DDS offset (V)                   -0.5002   -0.5010    -0.4998
-G time constant (ns)             39.5      27.5       48.5
-Full scale, model (V)            0.989     0.987      0.992
-Agreement with transistors       0.065     0.122      0.202
+DDS gain                         0.9998    1.0002     0.9999
+DDS offset (V)                   -0.4997   -0.5001    -0.4996
+G time constant (ns)             24.5      13.5       33.5
+Full scale, model (V)            0.998     0.996      1.003
+Agreement with transistors       0.143     0.100      0.287
 (%FS, bench model)
 ===============================  ========  =========  ========
 
@@ -445,7 +455,7 @@ black at the mean dark read and white one full scale above it.
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-8c0278c). The conveyor and row mux are simulated from their extracted layout
+ccf2462). The conveyor and row mux are simulated from their extracted layout
 (capacitance only) and every other block from its schematic. The model row
 compares the model with that transistor slice, and the full-scale row is the
 model's own. The corners are given in the next table.
@@ -464,38 +474,39 @@ Rows marked open are listed with their reasons in signoff/pending.
 ============================  =============  ========  =========  ========  ========
 Row                           Limit          tt        ss_cold    ff_hot    Status
 ============================  =============  ========  =========  ========  ========
-Readout pattern error         <= 2 %FS       0.1395    0.1565     0.1291    met
-Linearity residual            <= 1 %FS       0.0255    0.0902     0.0523    met
-Conveyor input resistance     <= 500 ohm     1.196     1.010      1.678     met
-Row read settling             <= 400 ns      333.0     336.4      353.6     met
-Supply rejection, 1 MHz       >= 36 dB       69.19     58.48      63.17     met
-Gain spread (30 samples)      <= 0.7 %       0.559                          met
-Read noise (estimate)         <= 1.0 mV      0.9996    0.6765     1.2795    open
-Power                         <= 1.1 mW      0.959                          met
-Conveyor loop margin          >= 60 deg      70.1      78.3       62.3      met
-DDS loop margin               >= 60 deg      89.4      89.5       89.4      met
-CMFB loop margin              >= 45 deg      86.9      87.0       86.9      met
-Replica loop margin           >= 60 deg      67.5      65.3       68.5      met
-Start-up                      <= 20 us       2.260     3.058      1.904     met
-Model agreement               <= 1 %FS       0.0654    0.1219     0.2016    met
+Readout pattern error         <= 2 %FS       0.0202    0.1237     0.0096    met
+Linearity residual            <= 1 %FS       0.0459    0.0226     0.0742    met
+Conveyor input resistance     <= 500 ohm     1.785     1.501      2.168     met
+Row read settling             <= 400 ns      280.0     302.2      257.4     met
+Supply rejection, 1 MHz       >= 36 dB       65.21     59.98      64.11     met
+Gain spread (30 samples)      <= 0.7 %       0.538                          met
+Read noise (estimate)         <= 1.0 mV      0.6532    0.4124     0.8672    met
+Power                         <= 1.1 mW      1.035                          met
+Conveyor loop margin          >= 60 deg      80.2      90.4       71.8      met
+DDS loop margin               >= 60 deg      89.7      89.7       89.7      met
+CMFB loop margin              >= 45 deg      88.5      88.6       88.4      met
+Replica loop margin           >= 60 deg      67.3      63.0       65.9      met
+Start-up                      <= 20 us       2.267     2.972      2.653     met
+Model agreement               <= 1 %FS       0.1434    0.1002     0.2868    met
 Sequencer bench failures      0              0                              met
 Unknown outputs at reset      0              0                              met
 Flow routing violations       0              0                              met
 Slack, slow corner            >= 0 ns        0.750                          met
 Slack, fast corner            >= 0 ns        0.237                          met
-Full scale (model)            0.9 to 1.1 V   0.9891    0.9869     0.9924    met
-1.8 V device stress           <= 1.98 V                           2.087     open
-5 V device stress             <= 5.5 V                            4.234     met
-VDDH rejection, 1 MHz         >= 36 dB       40.53     42.02      38.16     met
+Full scale (model)            0.9 to 1.1 V   0.9980    0.9960     1.0030    met
+Column crosstalk              <= 0.1 %FS/V   0.0308    0.0344     0.0309    met
+1.8 V device stress           <= 1.98 V                           2.002     open
+5 V device stress             <= 5.5 V                            4.150     met
+VDDH rejection, 1 MHz         >= 36 dB       42.80     43.18      40.48     met
 Rail level, idle              1.7 to 1.9 V   1.799     1.798      1.800     met
-Rail loop margin              >= 60 deg      72.9      73.6       72.1      met
+Rail loop margin              >= 60 deg      73.1      73.8       72.2      met
 Rail start-up, either order   <= 6 us        3.27      3.92       2.64      met
-Rail step at X                <= 2 mV        0.57      0.47       0.66      met
+Rail step at X                <= 2 mV        1.44      1.14       1.69      met
 Driver rail level, idle       2.3 to 2.55 V  2.441     2.430      2.463     met
 Driver rail loop margin       >= 60 deg      71.0      65.2       76.1      met
 Driver rail start-up          <= 2 us        1.34      1.50       1.28      met
-FD short of VRH, RST          <= 1 mV        0.022     0.030      0.030     met
-Transfer, PD against FD       <= 1 mV        0.007     0.005      0.004     met
+FD short of VRH, RST          <= 1 mV        0.023     0.014      0.030     met
+Transfer, PD against FD       <= 1 mV        0.009     0.004      0.023     met
 ============================  =============  ========  =========  ========  ========
 
 The start-up figures are the later of the two supply orders. The power is
@@ -513,14 +524,26 @@ across the CS plate, with two samples and the SC stage's kT/C terms added
 (section 11). M5 is two fingers of the native 0.8/4 device, so FD carries
 about 9 fF more than with one, and the conversion gain falls with it. The
 noise bench reads FD's capacitance at the reset level, and the read noise
-in electrons follows, as given in the next table (@@RUN@@).
+in electrons follows, as given in the next table (CI run of ccf2462).
 
-@@DS_NOISE_TABLE@@
+==================================  ========  =========  ========
+Figure                              tt        ss_cold    ff_hot
+==================================  ========  =========  ========
+Read noise (mV)                     0.6532    0.4124     0.8672
+Read noise (electrons)              80.2      50.8       106.0
+FD capacitance (fF)                 19.67     19.74      19.59
+Conversion gain (uV per electron)   8.15      8.11       8.18
+Sampled noise at the plate (uV)     452.1     280.0      606.4
+Conveyor share (%)                  47.2      44.1       51.3
+Replica share (%)                   28.1      25.7       28.5
+SC stage share (%)                  14.8      19.0       11.9
+Pixel share (%)                     8.1       8.2        7.1
+==================================  ========  =========  ========
 
 With one finger the same bench gave 10.5 fF and 15.2 uV per electron, and
 the read noise was 65.7, 44.8 and 83.4 electrons (0.9996, 0.6765 and
 1.2795 mV, CI run of 8c0278c). Two fingers meet the specification's read
-noise in volts with margin, at the cost of about @@E_RISE@@ more noise in
+noise in volts with margin, at the cost of about 13 to 27 % more noise in
 electrons, while the charge that a 1.0 V FD swing holds doubles (about
 123,000 electrons at tt).
 
@@ -534,7 +557,7 @@ overshoots that supply on its input edges (design notes, section 7).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI
-run of 8c0278c, schematic with the conveyor and row mux extracted; drawn by
+run of ccf2462, schematic with the conveyor and row mux extracted; drawn by
 scripts/plots.py, which names the run in each caption).
 
 .. image:: plots/linearity_output.png
@@ -558,8 +581,9 @@ signoff. The conveyor and row mux are simulated from their extracted layout
 schematics, with junction areas on every device and estimated wire loads.
 The slice benches start from power-up with every node at zero, and the
 photocurrents start after the initial reset. Every transient bench with a
-row runs at a tolerance shown converged on that row (design notes,
-section 11). The gain and linearity benches, and the model's sweep, read row
+row runs at a tolerance shown converged on that row on the design with one
+M5 finger, and on the present design for the settle row at ff_hot (design
+notes, section 11; the rest is listed in signoff/pending). The gain and linearity benches, and the model's sweep, read row
 0 alone, with row 1's conveyor and DDS stage replaced by the loads they
 present. The read noise is an estimate
 from .noise across the sampling capacitor, with the SC stage's kT/C terms
@@ -612,15 +636,15 @@ the value it holds when the sample window closes.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the
-figure that caught each in the CI run of 8c0278c.
+figure that caught each in the CI run of ccf2462.
 
 ====================  ==============================================  =====================================
 Fault                 Slip                                            Caught by
 ====================  ==============================================  =====================================
-conveyor_miller_cap   conveyor Miller capacitor 1.7 um square         conveyor_stability, -91.4 deg
-                      instead of 17 um, in netlist and drawing
+conveyor_miller_cap   conveyor Miller capacitor 2.8 um square         conveyor_stability, -101.0 deg
+                      instead of 28 um, in netlist and drawing
 layout_cap_via        via2 under each capacitor's bottom-plate tab    LVS of the drawn conveyor
                       left out of the drawing
-replica_length        replica of M5 drawn 5 um long instead of 4 um   full_scale, 1.298 V at ff_hot
+replica_length        replica of M5 drawn 5 um long instead of 4 um   full_scale, 1.311 V at ff_hot
 sequencer_overlap     PRE released as CONV closes, no overlap tick    sequencer_bench, 32 failures
 ====================  ==============================================  =====================================

@@ -445,38 +445,43 @@ accepts because it compares the merged lengths.
 =================
 
 Each block's shortest bench was run once at the crossings that the
-specification's ranges allow, by ``make crossings`` (scripts/crossings.sh),
-with the conveyor and row mux extracted. The crossings are ss at 1.62 V and
--40 C (ss_cold), ff at 1.62 V and 85 C with VDDH at 2.97 V (ff_lowv), ss_cold
-with R and C low (ss_rclow), and ff_hot with R and C high (ff_rchigh). The
-results are given in the next table.
+specification's ranges allow, with the conveyor and row mux extracted. The
+crossings are ss at 1.62 V and -40 C (ss_cold), ff at 1.62 V and 85 C with
+VDDH at 2.97 V (ff_lowv), ss_cold with R and C low (ss_rclow), and ff_hot
+with R and C high (ff_rchigh). The runs use the configuration that
+scripts/crossings.sh writes (build/crossings/crossings.toml), one bench and
+corner at a time, at commit ccf2462, and the slice's settle bench was run
+there too. The results are given in the next table.
 
 =========================  ==========  ==========  ==========  ==========
 Figure                     ss_cold     ff_lowv     ss_rclow    ff_rchigh
 =========================  ==========  ==========  ==========  ==========
-Conveyor input (ohm)       1.01        1.86        0.85        1.89
-Conveyor Z ripple (nA/mV)  0.116       0.089       0.071       0.158
+Conveyor input (ohm)       1.50        2.46        1.23        2.58
+Conveyor Z ripple (nA/mV)  0.163       0.072       0.023       0.142
 CONV switch (ohm)          374         365         374         245
-FD reset level (V)         1.646       1.643       1.645       1.641
-RST high (V)               4.16        3.90        4.17        4.62
-M5 margin at the bottom    0.026       0.187       0.026       0.186
+Column foot (ohm)          3.06        3.90        3.06        3.50
+FD reset level (V)         1.672       1.672       1.671       1.672
+RST high (V)               3.51        3.32        3.51        3.33
+M5 margin at the bottom    0.052       0.216       0.052       0.216
 OTA gain, dark (dB)        64.6        60.1        64.6        62.3
-Replica offset (mV)        0.55        1.42        0.55        1.47
-Conveyor loop (deg)        78.3        70.3        63.8        77.0
-Replica loop (deg)         65.3        70.4        61.7        72.8
-DDS loop (deg)             89.5        89.4        89.4        89.4
-CMFB loop (deg)            87.0        87.0        86.9        87.1
-DDS residual (%)           0.005       0.015       0.018       0.016
-DDS plate settling (ns)    317         396         237         423
+Replica offset (mV)        0.52        1.36        0.52        1.39
+Conveyor loop (deg)        90.4        79.8        74.0        86.9
+Replica loop (deg)         63.0        68.5        60.8        70.3
+DDS loop (deg)             89.7        89.7        89.7        89.7
+CMFB loop (deg)            88.6        88.5        88.4        88.6
+DDS residual (%)           0.057       0.006       0.005       0.010
+DDS plate settling (ns)    379         329         315         347
+Row read settling (ns)     302         331         290         343
 =========================  ==========  ==========  ==========  ==========
 
-Every block works at every crossing, and every loop keeps its margin. The
-DDS block bench settles its plate in 396 and 423 ns at the two ff crossings,
-so the slice's settle bench was run there too: 418 ns at ff_lowv and 449 ns
-at ff_rchigh, against 400 ns (353 ns at ff_hot). The replica loop is slower
-with high capacitance and with low supply. This case is listed in
-signoff/pending (crossing_settling). The block bench's plate settling is
-timed from the start of its access, not from PRE opening.
+Every block works at every crossing, and every loop keeps its margin, the
+replica loop with least at ss_rclow. On the design before the read-noise
+changes the slice's row read settled in 418 ns at ff_lowv and 449 ns at
+ff_rchigh. With two M5 fingers and the replica's Miller capacitor at 1.6 pF
+it settled in 434 and 457 ns there, and at 1.25 pF (section 12) the row is
+met at every crossing. The DDS block bench's plate settling is timed from
+the start of its access, not from PRE opening, and its G step starts from
+zero current, so it reads longer than the slice's row.
 
 7 Device stress
 ===============
@@ -1049,180 +1054,45 @@ Cuts for the budget
 
 Run budget
    The next table gives the run minutes of each bench in the CI run of
-   8c0278c (from the file times of each run folder; signoff runs one
+   ccf2462 (from the file times of each run folder; signoff runs one
    ngspice thread a run, eight runs at a time), with each deck's simulated
    time and the part of it before the first read that a row measures. That
    part is power-up, the rails' start-up and the settling pairs that the
    held outputs need; start-up and stress measure from power-up. The whole
-   run took 121.5 CPU minutes (user and system time of ``.ci/run``) and
-   20.8 minutes of wall time on 8 cores. The rows of the table sum to 117.0
-   minutes; the rest is the unit tests, the conveyor's sign-off and the
-   planted faults. A CI run of a9adf4e on another, busier machine, with the
-   psrr deck at 1e-4, took 257 CPU minutes, so the same decks can cost
-   several times more on a slower or shared host. The longest run here is
-   9.8 minutes, against the 20-minute limit of each bench.
-
-   The crosstalk bench joined CI after that run. It simulates 20.2 us a
-   run, of which 4.2 us come before the first measured pair, and took 68,
-   75 and 72 s at tt, ss_cold and ff_hot (development runs on row 0's
-   chain at 3e-4, one ngspice thread each), so it adds about 3.6 CPU
-   minutes. The whole slice at 1e-3 took 153 s at tt.
+   run took 175.5 CPU minutes (user and system time of ``.ci/run``) and
+   30.7 minutes of wall time on 8 cores. The rows of the table sum to
+   186.8 minutes; the rest is the unit tests, the conveyor's sign-off
+   and the planted faults. The CI run of 8c0278c, on the design with one M5
+   finger and 0.55 pF SC capacitors, took 121.5 CPU minutes; the psrr runs
+   cost most of the rise. A CI run of a9adf4e on another, busier machine,
+   with the psrr deck at 1e-4, took 257 CPU minutes, so the same decks can
+   cost several times more on a slower or shared host. The longest run here
+   is 15.7 minutes, against the 20-minute limit of each bench.
 
    ==================  ======  ============  ============  =========  =========
    Bench               Runs    Sim a run     Before read   Minutes    Longest
    ==================  ======  ============  ============  =========  =========
-   psrr                6       2 x 20.2 us   7.5 us        55.7       9.8
-   readout             3       45 us         6.9 us        19.7       6.6
-   gain                30      8.6 us        3.5 us        11.6       0.5
-   settle              3       15.1 us       6.9 us        6.9        2.5
-   linearity           3       33.5 us       6.0 us        4.9        1.7
-   stress              1       11.5 us       none          3.9        3.9
-   model               3       21 us         6.0 us        3.9        1.4
-   conveyor_rin        3       dc            -             2.4        0.9
-   startup             3       6.85 us       none          2.3        0.8
-   flow                1       -             -             1.7        1.7
-   model_card          3       block fits    -             1.0        0.4
-   rail                3       10 us         -             1.0        0.3
-   rail_startup        3       2 x 14 us     none          0.8        0.3
-   stability           3       ac            -             0.8        0.3
+   psrr                6       2 x 20.2 us   7.5 us        81.6       15.7
+   readout             3       45 us         6.9 us        34.1       11.7
+   gain                30      8.6 us        3.5 us        19.1       0.8
+   settle              3       15.1 us       6.9 us        13.2       4.6
+   linearity           3       33.5 us       6.0 us        8.3        2.8
+   stress              1       11.5 us       none          6.9        6.9
+   model               3       21 us         6.0 us        5.3        2.0
+   crosstalk           3       20.2 us       4.2 us        4.1        1.6
+   startup             3       6.85 us       none          4.0        1.3
+   conveyor_rin        3       dc            -             2.3        1.0
+   flow                1       -             -             2.2        2.2
+   rail                3       10 us         -             1.5        0.5
+   model_card          3       block fits    -             1.3        0.5
+   rail_startup        3       2 x 14 us     none          1.2        0.4
+   stability           3       ac            -             1.2        0.5
    noise               3       noise         -             0.2        0.1
    drvrail_reset       3       7.2 us        -             0.1        0.0
-   drvrail_startup     3       2 x 10 us     none          0.0        0.0
+   drvrail_startup     3       2 x 10 us     none          0.1        0.0
    sequencer           1       Icarus        -             0.0        0.0
    drvrail             3       10 us         -             0.0        0.0
    ==================  ======  ============  ============  =========  =========
-
-Tolerance check
-   The next table gives each row's figure at the bench's setting, from the
-   CI run of 8c0278c, and with the relative tolerance ten times tighter
-   (development runs on the same decks and design as that run), and the
-   threshold between them. The column_crosstalk rows come from
-   development runs at 3e-4 and 3e-5 on the design with the metal-4 column
-   bus (section 4). The gain spread was compared over all 30
-   samples, which moved by 0.071 % at most between the two settings. The
-   tighter model and full-scale runs tighten the DDS block fit (to 1e-4) as
-   well as the sweep (to 3e-5). The stability rows (ac), conveyor_rin (dc)
-   and read_noise (noise) have no transient.
-
-   ==========================  ========  ==========  ==========  =========  ==========
-   Row                         Corner    Setting     Tighter     Threshold  Verdict
-   ==========================  ========  ==========  ==========  =========  ==========
-   function                    tt        0.1395      0.1329      0.1861     converged
-   function                    ss_cold   0.1565      0.1565      0.1844     converged
-   function                    ff_hot    0.1291      0.1312      0.1871     converged
-   power                       tt        0.9592      0.9592      0.0141     converged
-   linearity                   tt        0.0255      0.0268      0.0975     converged
-   linearity                   ss_cold   0.0902      0.0870      0.0910     converged
-   linearity                   ff_hot    0.0523      0.0513      0.0948     converged
-   settling                    tt        333.0       332.9       6.7        converged
-   settling                    ss_cold   336.4       335.6       6.4        converged
-   settling                    ff_hot    353.6       353.9       4.6        converged
-   gain_spread (%)             tt        0.5591      0.5595      0.0141     converged
-   model                       tt        0.0654      0.0726      0.0935     converged
-   model                       ss_cold   0.1219      0.1531      0.0878     converged
-   model                       ff_hot    0.2016      0.2117      0.0798     converged
-   full_scale                  tt        0.98915     0.98962     0.00900    converged
-   full_scale                  ss_cold   0.98689     0.98684     0.00900    converged
-   full_scale                  ff_hot    0.99241     0.99364     0.00924    converged
-   startup                     tt        2.260       2.260       1.774      converged
-   startup                     ss_cold   3.058       3.058       1.694      converged
-   startup                     ff_hot    1.904       1.903       1.810      converged
-   stress_1v8                  ff_hot    2.0871      2.0911      0.0198     converged
-   stress_5v                   ff_hot    4.2337      4.2340      0.1266     converged
-   psrr                        tt        69.19       68.95       3.32       converged
-   psrr                        ss_cold   58.48       58.31       2.25       converged
-   psrr                        ff_hot    63.17       63.00       2.72       converged
-   psrr_vddh                   tt        40.53       40.49       0.45       converged
-   psrr_vddh                   ss_cold   42.02       42.02       0.60       converged
-   psrr_vddh                   ff_hot    38.16       38.13       0.36       converged
-   rail_level                  tt        1.7988      1.7988      0.0170     converged
-   rail_level                  ss_cold   1.7979      1.7979      0.0170     converged
-   rail_level                  ff_hot    1.7997      1.7997      0.0170     converged
-   rail_startup_vdd_first      tt        3.270       3.270       0.273      converged
-   rail_startup_vdd_first      ss_cold   3.922       3.922       0.208      converged
-   rail_startup_vdd_first      ff_hot    2.645       2.645       0.336      converged
-   rail_startup_vddh_first     tt        2.096       2.096       0.390      converged
-   rail_startup_vddh_first     ss_cold   2.470       2.470       0.353      converged
-   rail_startup_vddh_first     ff_hot    1.815       1.815       0.419      converged
-   rail_load_step              tt        0.570       0.569       0.143      converged
-   rail_load_step              ss_cold   0.471       0.471       0.153      converged
-   rail_load_step              ff_hot    0.664       0.665       0.134      converged
-   drvrail_level               tt        2.4408      2.4408      0.0230     converged
-   drvrail_level               ss_cold   2.4304      2.4304      0.0230     converged
-   drvrail_level               ff_hot    2.4630      2.4630      0.0230     converged
-   drvrail_startup_vdd_first   tt        1.341       1.341       0.066      converged
-   drvrail_startup_vdd_first   ss_cold   1.501       1.501       0.050      converged
-   drvrail_startup_vdd_first   ff_hot    1.283       1.283       0.072      converged
-   drvrail_startup_vddh_first  tt        0.272       0.272       0.173      converged
-   drvrail_startup_vddh_first  ss_cold   0.309       0.309       0.169      converged
-   drvrail_startup_vddh_first  ff_hot    0.268       0.268       0.173      converged
-   drvrail_reset               tt        0.0215      0.0229      0.0978     converged
-   drvrail_reset               ss_cold   0.0297      0.0142      0.0970     converged
-   drvrail_reset               ff_hot    0.0301      0.0298      0.0970     converged
-   drvrail_transfer            tt        0.007       0.006       0.099      converged
-   drvrail_transfer            ss_cold   0.005       0.004       0.100      converged
-   drvrail_transfer            ff_hot    0.004       0.004       0.100      converged
-   column_crosstalk            tt        0.0249      0.0256      0.0075     converged
-   column_crosstalk            ss_cold   0.0284      0.0263      0.0072     converged
-   column_crosstalk            ff_hot    0.0291      0.0297      0.0071     converged
-   ==========================  ========  ==========  ==========  =========  ==========
-
-   The stress rows were taken again after the attempts of section 7, on
-   the design that keeps attempt 3 (development runs): stress_1v8 reads
-   2.0021 V at 1e-4 and 2.0025 V at 1e-5 (threshold 0.0198 V, both missed),
-   and stress_5v 4.1495 and 4.1527 V (threshold 0.1350 V). Both are
-   converged. The function, power, psrr and settling rows were run again
-   at the bench's setting alone and at the corners given in section 7, and
-   no other row of the table was run again on that design.
-
-Supply rejection
-   Both psrr rows come from one bench, which runs the tone twice with its
-   sign flipped and takes half the read-by-read difference. The two runs
-   take their own time steps, and what their steps do not share reads as a
-   tone part. The whole slice gave the next figures (dB) at four
-   tolerances: 1e-4 from the CI run of 137b2c6, the rest from development
-   runs.
-
-   ==================  =========  ========  ========  ========  ========
-   Row                 Corner     1e-4      1e-5      1e-6      1e-7
-   ==================  =========  ========  ========  ========  ========
-   psrr                tt         50.23     65.02     69.19     68.95
-   psrr                ss_cold    50.36     57.65     58.48     58.31
-   psrr                ff_hot     53.04     65.60     63.17     63.00
-   psrr_vddh           tt         40.48     40.38     40.53     40.49
-   psrr_vddh           ss_cold    45.07     41.89     42.02     42.02
-   psrr_vddh           ff_hot     38.00     38.19     38.16     38.13
-   ==================  =========  ========  ========  ========  ========
-
-   At 1e-4 and 1e-5 the 1.8 V figure moves by more than the threshold
-   against the next setting (4.2 dB at tt between 1e-5 and 1e-6, against
-   2.9 dB), and at 1e-4 so does the VDDH figure at ss_cold (3.2 dB against
-   0.9 dB). From 1e-6 to 1e-7 every figure moves by 0.25 dB or less, so the
-   bench runs at 1e-6, at about three times the cost of a run at 1e-4.
-
-   The earlier notes of this section put a 3 dB difference in the VDDH
-   figure at ss_cold between row 0's chain (41.99 dB) and the whole slice
-   (45.07 dB) down to the slice, and moved the psrr bench back to the whole
-   slice. Both were taken at 1e-4, and the whole slice's figure was the one
-   not converged: at 1e-5 and 1e-6 it reads 41.89 and 42.02 dB, and row 0's
-   chain read 42.21 dB at 1e-5. The bench stays on the whole slice, which
-   the budget allows.
-
-Co-simulated decks
-   At 2 ns the readout deck at reltol 1e-4 stopped with "timestep too
-   small" at the branch of the row mux's supply-tone source (18.2 us at
-   tt), after time reversals in the Icarus bridge, so the function rows had
-   no tighter run to compare. With the step held at 1 ns, the readout and
-   settle decks log no reversal at either tolerance at any corner. At 1 ns
-   and 1e-3 the readout gave 0.1395, 0.1565 and 0.1291 %FS and 0.9592 mW in
-   a development run, the same as the CI run, against 0.1279, 0.1514 and
-   0.1383 %FS at 2 ns (CI run of 137b2c6). The stress bench went to reltol
-   1e-4, which costs about a minute more (3.9 against 2.9 minutes in the CI
-   runs of 8c0278c and 137b2c6): at 1e-3 its 1.8 V figure was 2.060 V
-   against 2.087 V at 1e-4 and 2.091 V at 1e-5.
-
-12 Read noise with two readout fingers
-======================================
 
 On the drawn design the read noise was 0.9996, 0.6765 and 1.2795 mV at tt,
 ss_cold and ff_hot (CI run of 8c0278c). A current noise at Z or at the
@@ -1310,20 +1180,32 @@ Attempts after the review
    and gave 1.231 mV (dev).
 
 Figures
-   The read noise in the CI run of @@CI@@ is given in the next table with
+   The read noise in the CI run of ccf2462 is given in the next table with
    its shares (sim noise, conveyor and row mux extracted). The noise bench
    reads FD's capacitance at the reset level on a copy of the pixel held as
    in the read, and the conversion gain follows from it.
 
-@@NOISE_TABLE@@
+   ==================================  ========  =========  ========
+   Figure                              tt        ss_cold    ff_hot
+   ==================================  ========  =========  ========
+   Read noise (mV)                     0.6532    0.4124     0.8672
+   Read noise (electrons)              80.2      50.8       106.0
+   FD capacitance (fF)                 19.67     19.74      19.59
+   Conversion gain (uV per electron)   8.15      8.11       8.18
+   Sampled noise at the plate (uV)     452.1     280.0      606.4
+   Conveyor share (%)                  47.2      44.1       51.3
+   Replica share (%)                   28.1      25.7       28.5
+   SC stage share (%)                  14.8      19.0       11.9
+   Pixel share (%)                     8.1       8.2        7.1
+   ==================================  ========  =========  ========
 
    The second finger adds about 9 fF to FD (10.5 fF before, 15.2 uV per
    electron at tt on a development copy of the same deck with one finger).
-   In volts at FD the read noise falls by @@NOISE_DROP@@, but in electrons it
+   In volts at FD the read noise falls by 32 % at ff_hot, but in electrons it
    rises, from 65.7, 44.8 and 83.4 e- with one finger (CI run of 8c0278c
    and the one-finger capacitance) to the figures above. The charge that a
    1.0 V FD swing holds doubles with the capacitance, so the ratio of that
-   charge to the read noise rises by @@DR_GAIN@@ dB at ff_hot.
+   charge to the read noise rises by 3.4 dB at ff_hot.
 
 Column feet on their own gate level
    The six-finger foot of section 4 pulled the shared gate level down by

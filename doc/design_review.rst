@@ -482,8 +482,8 @@ covers it and its result, with the run that made each figure.
        the crossings.
      - Done: 25 kohm with two instances, and the capacitor later cut to
        1.25 pF for the crossings (design notes, section 12). Replica loop
-       margin @@Z1_PM@@ degrees at worst over 2 to 24 uA and settling
-       @@Z1_SETTLE@@ ns (CI run of @@CI@@).
+       margin 63.0 degrees at worst over 2 to 24 uA and settling
+       280.0, 302.2, 257.4 ns (CI run of ccf2462).
    * - Z2
      - With the capacitor doubled the first stage slews at 7.5 V/us and the
        output stage at 7.5 V/us, against 15 and 12.7 V/us, so each volt of
@@ -492,7 +492,7 @@ covers it and its result, with the run that made each figure.
      - As Z1. A faster output stage only if the crossings still miss.
      - settle at every corner and at the crossings.
      - The capacitor was not doubled, and at 1.25 pF the slew is faster
-       than before. The ff crossings settle in @@Z2_CROSS@@ (make
+       than before. The ff crossings settle in 331 and 343 ns at ff_lowv and ff_rchigh (make
        crossings, section 6 of the design notes), so the output stage keeps
        its 40 uA.
    * - Z3
@@ -505,7 +505,7 @@ covers it and its result, with the run that made each figure.
      - crosstalk at every corner in CI, converged.
      - Metal 4, 6 um wide (6.9 to 7.7 ohm), and a foot of six 20 um
        fingers (6.1 to 7.0 ohm), 12.8 to 14.7 ohm in all. column_crosstalk
-       reads @@Z3_XT@@ %FS/V (CI run of @@CI@@), converged against 3e-5.
+       reads 0.0308, 0.0344, 0.0309 %FS/V (CI run of ccf2462), converged against 3e-5.
    * - Z4
      - The dev figures of the doubled SC capacitors fall further than their
        kT/C terms allow, so part of the gain is the plate's RC filtering
@@ -526,8 +526,8 @@ covers it and its result, with the run that made each figure.
      - M5 and the replica as two instances each.
      - gain spread over 30 samples.
      - Done: XM5A and XM5B, XMRA and XMRB, each drawing its own
-       mismatch. Gain spread @@Z5_GS@@ % over 30 samples at tt (CI run of
-       @@CI@@).
+       mismatch. Gain spread 0.538 % over 30 samples at tt (CI run of
+       ccf2462).
    * - Z6
      - The second finger adds 8.7 fF to FD at the reset level (3.1 fF at
        the bottom), so a photocurrent pattern sized for the old FD swings
@@ -539,5 +539,5 @@ covers it and its result, with the run that made each figure.
      - The linearity bench writes FD through M0 from the VRST bus, so
        its 1.0 V swing does not depend on FD's capacitance, and the readout
        judges every read against the swing it made. FD's capacitance is
-       @@Z6_CAP@@ fF at the reset level (noise bench), and the datasheet gives
+       19.7 fF at the reset level (noise bench), and the datasheet gives
        the conversion gain.
