@@ -1094,6 +1094,161 @@ Run budget
    drvrail             3       10 us         -             0.0        0.0
    ==================  ======  ============  ============  =========  =========
 
+Tolerance check
+   The next table gives each row's figure at the bench's setting, from the
+   CI run of 8c0278c (the design with one M5 finger, before section 12),
+   and with the relative tolerance ten times tighter
+   (development runs on the same decks and design as that run), and the
+   threshold between them. The column_crosstalk rows come from
+   development runs at 3e-4 and 3e-5 on the design with the metal-4 column
+   bus (section 4). The gain spread was compared over all 30
+   samples, which moved by 0.071 % at most between the two settings. The
+   tighter model and full-scale runs tighten the DDS block fit (to 1e-4) as
+   well as the sweep (to 3e-5). The stability rows (ac), conveyor_rin (dc)
+   and read_noise (noise) have no transient.
+
+   ==========================  ========  ==========  ==========  =========  ==========
+   Row                         Corner    Setting     Tighter     Threshold  Verdict
+   ==========================  ========  ==========  ==========  =========  ==========
+   function                    tt        0.1395      0.1329      0.1861     converged
+   function                    ss_cold   0.1565      0.1565      0.1844     converged
+   function                    ff_hot    0.1291      0.1312      0.1871     converged
+   power                       tt        0.9592      0.9592      0.0141     converged
+   linearity                   tt        0.0255      0.0268      0.0975     converged
+   linearity                   ss_cold   0.0902      0.0870      0.0910     converged
+   linearity                   ff_hot    0.0523      0.0513      0.0948     converged
+   settling                    tt        333.0       332.9       6.7        converged
+   settling                    ss_cold   336.4       335.6       6.4        converged
+   settling                    ff_hot    353.6       353.9       4.6        converged
+   gain_spread (%)             tt        0.5591      0.5595      0.0141     converged
+   model                       tt        0.0654      0.0726      0.0935     converged
+   model                       ss_cold   0.1219      0.1531      0.0878     converged
+   model                       ff_hot    0.2016      0.2117      0.0798     converged
+   full_scale                  tt        0.98915     0.98962     0.00900    converged
+   full_scale                  ss_cold   0.98689     0.98684     0.00900    converged
+   full_scale                  ff_hot    0.99241     0.99364     0.00924    converged
+   startup                     tt        2.260       2.260       1.774      converged
+   startup                     ss_cold   3.058       3.058       1.694      converged
+   startup                     ff_hot    1.904       1.903       1.810      converged
+   stress_1v8                  ff_hot    2.0871      2.0911      0.0198     converged
+   stress_5v                   ff_hot    4.2337      4.2340      0.1266     converged
+   psrr                        tt        69.19       68.95       3.32       converged
+   psrr                        ss_cold   58.48       58.31       2.25       converged
+   psrr                        ff_hot    63.17       63.00       2.72       converged
+   psrr_vddh                   tt        40.53       40.49       0.45       converged
+   psrr_vddh                   ss_cold   42.02       42.02       0.60       converged
+   psrr_vddh                   ff_hot    38.16       38.13       0.36       converged
+   rail_level                  tt        1.7988      1.7988      0.0170     converged
+   rail_level                  ss_cold   1.7979      1.7979      0.0170     converged
+   rail_level                  ff_hot    1.7997      1.7997      0.0170     converged
+   rail_startup_vdd_first      tt        3.270       3.270       0.273      converged
+   rail_startup_vdd_first      ss_cold   3.922       3.922       0.208      converged
+   rail_startup_vdd_first      ff_hot    2.645       2.645       0.336      converged
+   rail_startup_vddh_first     tt        2.096       2.096       0.390      converged
+   rail_startup_vddh_first     ss_cold   2.470       2.470       0.353      converged
+   rail_startup_vddh_first     ff_hot    1.815       1.815       0.419      converged
+   rail_load_step              tt        0.570       0.569       0.143      converged
+   rail_load_step              ss_cold   0.471       0.471       0.153      converged
+   rail_load_step              ff_hot    0.664       0.665       0.134      converged
+   drvrail_level               tt        2.4408      2.4408      0.0230     converged
+   drvrail_level               ss_cold   2.4304      2.4304      0.0230     converged
+   drvrail_level               ff_hot    2.4630      2.4630      0.0230     converged
+   drvrail_startup_vdd_first   tt        1.341       1.341       0.066      converged
+   drvrail_startup_vdd_first   ss_cold   1.501       1.501       0.050      converged
+   drvrail_startup_vdd_first   ff_hot    1.283       1.283       0.072      converged
+   drvrail_startup_vddh_first  tt        0.272       0.272       0.173      converged
+   drvrail_startup_vddh_first  ss_cold   0.309       0.309       0.169      converged
+   drvrail_startup_vddh_first  ff_hot    0.268       0.268       0.173      converged
+   drvrail_reset               tt        0.0215      0.0229      0.0978     converged
+   drvrail_reset               ss_cold   0.0297      0.0142      0.0970     converged
+   drvrail_reset               ff_hot    0.0301      0.0298      0.0970     converged
+   drvrail_transfer            tt        0.007       0.006       0.099      converged
+   drvrail_transfer            ss_cold   0.005       0.004       0.100      converged
+   drvrail_transfer            ff_hot    0.004       0.004       0.100      converged
+   column_crosstalk            tt        0.0249      0.0256      0.0075     converged
+   column_crosstalk            ss_cold   0.0284      0.0263      0.0072     converged
+   column_crosstalk            ff_hot    0.0291      0.0297      0.0071     converged
+   ==========================  ========  ==========  ==========  =========  ==========
+
+   The stress rows were taken again after the attempts of section 7, on
+   the design that keeps attempt 3 (development runs): stress_1v8 reads
+   2.0021 V at 1e-4 and 2.0025 V at 1e-5 (threshold 0.0198 V, both missed),
+   and stress_5v 4.1495 and 4.1527 V (threshold 0.1350 V). Both are
+   converged. The function, power, psrr and settling rows were run again
+   at the bench's setting alone and at the corners given in section 7, and
+   no other row of the table was run again on that design.
+
+Tolerance check on the design with two readout fingers
+   The decks and their settings did not change with section 12, but the
+   design under them did, so the check was repeated on commit ccf2462 with
+   the same tighter copies of the decks, one run at a time beside the CI
+   runs, as far as the time allowed. The next table gives the rows that were
+   run again, against the CI run of ccf2462.
+
+   ==========================  ========  ==========  ==========  =========  ==========
+   Row                         Corner    Setting     Tighter     Threshold  Verdict
+   ==========================  ========  ==========  ==========  =========  ==========
+   settling                    ff_hot    257.4       257.2       14.3       converged
+   ==========================  ========  ==========  ==========  =========  ==========
+
+   Only the settle row at ff_hot finished before the final CI run. The
+   other corners of settling, and function, power, linearity,
+   gain_spread, model, full_scale, startup, both stress rows, both psrr
+   rows, column_crosstalk, the conveyor rail's and the driver rail's
+   rows were not run again at the tighter setting on this design, so
+   their last check is the table above, on the design with one finger.
+   These rows are listed in signoff/pending (tolerance_recheck) until
+   the check is repeated.
+
+Supply rejection
+   Both psrr rows come from one bench, which runs the tone twice with its
+   sign flipped and takes half the read-by-read difference. The two runs
+   take their own time steps, and what their steps do not share reads as a
+   tone part. The whole slice gave the next figures (dB) at four
+   tolerances: 1e-4 from the CI run of 137b2c6, the rest from development
+   runs.
+
+   ==================  =========  ========  ========  ========  ========
+   Row                 Corner     1e-4      1e-5      1e-6      1e-7
+   ==================  =========  ========  ========  ========  ========
+   psrr                tt         50.23     65.02     69.19     68.95
+   psrr                ss_cold    50.36     57.65     58.48     58.31
+   psrr                ff_hot     53.04     65.60     63.17     63.00
+   psrr_vddh           tt         40.48     40.38     40.53     40.49
+   psrr_vddh           ss_cold    45.07     41.89     42.02     42.02
+   psrr_vddh           ff_hot     38.00     38.19     38.16     38.13
+   ==================  =========  ========  ========  ========  ========
+
+   At 1e-4 and 1e-5 the 1.8 V figure moves by more than the threshold
+   against the next setting (4.2 dB at tt between 1e-5 and 1e-6, against
+   2.9 dB), and at 1e-4 so does the VDDH figure at ss_cold (3.2 dB against
+   0.9 dB). From 1e-6 to 1e-7 every figure moves by 0.25 dB or less, so the
+   bench runs at 1e-6, at about three times the cost of a run at 1e-4.
+
+   The earlier notes of this section put a 3 dB difference in the VDDH
+   figure at ss_cold between row 0's chain (41.99 dB) and the whole slice
+   (45.07 dB) down to the slice, and moved the psrr bench back to the whole
+   slice. Both were taken at 1e-4, and the whole slice's figure was the one
+   not converged: at 1e-5 and 1e-6 it reads 41.89 and 42.02 dB, and row 0's
+   chain read 42.21 dB at 1e-5. The bench stays on the whole slice, which
+   the budget allows.
+
+Co-simulated decks
+   At 2 ns the readout deck at reltol 1e-4 stopped with "timestep too
+   small" at the branch of the row mux's supply-tone source (18.2 us at
+   tt), after time reversals in the Icarus bridge, so the function rows had
+   no tighter run to compare. With the step held at 1 ns, the readout and
+   settle decks log no reversal at either tolerance at any corner. At 1 ns
+   and 1e-3 the readout gave 0.1395, 0.1565 and 0.1291 %FS and 0.9592 mW in
+   a development run, the same as the CI run, against 0.1279, 0.1514 and
+   0.1383 %FS at 2 ns (CI run of 137b2c6). The stress bench went to reltol
+   1e-4, which costs about a minute more (3.9 against 2.9 minutes in the CI
+   runs of 8c0278c and 137b2c6): at 1e-3 its 1.8 V figure was 2.060 V
+   against 2.087 V at 1e-4 and 2.091 V at 1e-5.
+
+12 Read noise with two readout fingers
+======================================
+
 On the drawn design the read noise was 0.9996, 0.6765 and 1.2795 mV at tt,
 ss_cold and ff_hot (CI run of 8c0278c). A current noise at Z or at the
 replica's drain reaches FD divided by the gm of M5, which the replica
@@ -1152,8 +1307,8 @@ Attempts after the review
       itself came back with a 70 ns tail. The replica's Miller capacitor
       went from 1.6 to 1.25 pF, which gave 348 and 358 ns there (dev) and
       0.878 mV of read noise at ff_hot (dev, 8 % more than with 1.6 pF). The replica
-      loop keeps 67 degrees or more (dev stability). This is the design
-      that CI runs.
+      loop keeps 67 degrees or more (dev stability). The changes after
+      it, below, are for matching, the saturated pixel and the rail.
 
    The gain spread over the 30 mismatch samples at tt then read 0.692 %
    against 0.7 % (sim gain, in ``make frame``). A fit of the gains against
