@@ -6,9 +6,11 @@
 * precharge level, 0.4 V), and drives vrh_src. A deck may push a current into
 * pre_trim to move the precharge by 1 mV a mA.
 
-* supplies, ramped
-Vdd   vdd  0 dc {vdd}  pwl(0 0 0.5u {vdd})
-Vddh  vddh_src 0 dc {vddh} pwl(0 0 0.5u {vddh})
+* supplies, ramped from zero, or held at their levels from time zero when the
+* deck sets settled=1 and starts from the operating point
+.param settled=0
+Vdd   vdd  0 dc {vdd}  pwl(0 {settled*vdd} 0.5u {vdd})
+Vddh  vddh_src 0 dc {vddh} pwl(0 {settled*vddh} 0.5u {vddh})
 
 * supply tone
 * The tone reaches each 1.8 V group pin and VDDH through its own series source.
@@ -28,27 +30,27 @@ Etoneh    vddh vddh_src sine 0 {sign*tone*on_vddh}
 
 * references through their source impedances, ramped with the supplies
 Rvrh  vrh_src  vrh 200
-Vvreg vreg_src 0 dc 1.2 pwl(0 0 0.5u 1.2)
+Vvreg vreg_src 0 dc 1.2 pwl(0 {settled*1.2} 0.5u 1.2)
 Rvreg vreg_src vreg 1k
-Vvcx  vcx_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
+Vvcx  vcx_src  0 dc 0.4 pwl(0 {settled*0.4} 0.5u 0.4)
 Rvcx  vcx_src  vcx 1k
-Vvcs  vcs_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
+Vvcs  vcs_src  0 dc 0.4 pwl(0 {settled*0.4} 0.5u 0.4)
 Rvcs  vcs_src  vcs 100
-Vpre  pre_src  pre_trim dc {precharge} pwl(0 0 0.5u {precharge})
+Vpre  pre_src  pre_trim dc {precharge} pwl(0 {settled*precharge} 0.5u {precharge})
 Rpre  pre_src  pre 200
 Rtrim pre_trim 0 1
-Vcal  cal_src  0 dc 0.4 pwl(0 0 0.5u 0.4)
+Vcal  cal_src  0 dc 0.4 pwl(0 {settled*0.4} 0.5u 0.4)
 Rcal  cal_src  cal 1k
-Vvcm  vcm_src  0 dc 0.9 pwl(0 0 0.5u 0.9)
+Vvcm  vcm_src  0 dc 0.9 pwl(0 {settled*0.9} 0.5u 0.9)
 Rvcm  vcm_src  vcm 1k
-Vvref vref_src 0 dc 0.5 pwl(0 0 0.5u 0.5)
+Vvref vref_src 0 dc 0.5 pwl(0 {settled*0.5} 0.5u 0.5)
 Rvref vref_src vref 1k
 
 * bias currents
-Ibc0 vdd ibc0 dc 3u pwl(0 0 0.5u 3u)
-Ibc1 vdd ibc1 dc 3u pwl(0 0 0.5u 3u)
-Ibd0 vdd ibd0 dc 10u pwl(0 0 0.5u 10u)
-Ibd1 vdd ibd1 dc 10u pwl(0 0 0.5u 10u)
+Ibc0 vdd ibc0 dc 3u pwl(0 {settled*3u} 0.5u 3u)
+Ibc1 vdd ibc1 dc 3u pwl(0 {settled*3u} 0.5u 3u)
+Ibd0 vdd ibd0 dc 10u pwl(0 {settled*10u} 0.5u 10u)
+Ibd1 vdd ibd1 dc 10u pwl(0 {settled*10u} 0.5u 10u)
 
 * slice
 Xslice vddb vdds vddl vddm vddg vddh 0 vreg vrh vcx vcs pre cal vcm vref ibc0 ibc1 ibd0 ibd1
