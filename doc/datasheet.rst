@@ -193,13 +193,23 @@ the unit.
    before PRE opens. The sample window opens 100 ns after PRE opens, so the
    CS plate tracks G while the row settles, and the reset sample is taken
    when the window closes, 650 ns after PRE opens. The row returns to ground
-   one tick later.
+   one tick later. The plate waits for the window at VDD (see below).
 3. TXk of column c pulses, transferring photodiode k of that column in every
    row.
 4. Each row is read again, and the DDS takes the signal sample in the same
    window. PAZ falls as PRE opens, before the plate connects, and the
    difference is held until the next read.
 5. RST pulses again with TXk high, which resets photodiode k.
+
+The DDS core presets each CS plate to VDD before its reset window opens,
+through a 5 V PMOS whose well sits on VDD. A latch in the core is set by PR
+and cleared as PAZ falls, and the preset runs while PAZ is high and neither
+PR nor the latch is, which is from the auto-zero after a signal read (or the
+end of the initial reset) until the reset window opens. A held reset sample
+and a held output are never touched. VDD sits within 0.23 V of G's reset
+level at every corner, so the window no longer opens on a plate far below G,
+which held G back while it slewed and made the replica loop overshoot.
+The sequencer needs no extra phase.
 
 One access takes 700 ns (14 ticks), so a frame of 512 column reads by 100
 accesses takes 36 ms, which is 28 frames per second for the full array. The
@@ -580,16 +590,19 @@ signoff. The conveyor and row mux are simulated from their extracted layout
 (capacitance only) in every slice bench, and the other blocks from their
 schematics, with junction areas on every device and estimated wire loads.
 The slice benches start from power-up with every node at zero, and the
-photocurrents start after the initial reset. Every transient bench with a
-row runs at a tolerance shown converged on that row on the design with one
-M5 finger, and on the present design for the settle row at ff_hot (design
-notes, section 11; the rest is listed in signoff/pending). The gain and linearity benches, and the model's sweep, read row
-0 alone, with row 1's conveyor and DDS stage replaced by the loads they
-present. The read noise is an estimate
-from .noise across the sampling capacitor, with the SC stage's kT/C terms
-added, because ngspice has no periodic noise analysis. The noise, stability
-and supply benches hold the SC common-mode node at its operating point with a
-1 Gohm servo, because the SC common-mode feedback holds it only by charge.
+photocurrents start after the initial reset. The settle bench instead starts
+from the operating point with every supply, reference and bias held from
+time zero, as on a board whose supplies are up before the sequencer starts.
+Every transient bench with a row runs at a tolerance shown converged on that
+row on the design with one M5 finger, and on the present design for the
+settle row at every corner (design notes, sections 11 and 13; the rest is
+listed in signoff/pending). The gain and linearity benches, and the model's
+sweep, read row 0 alone, with row 1's conveyor and DDS stage replaced by the
+loads they present. The read noise is an estimate from .noise across the
+sampling capacitor, with the SC stage's kT/C terms added, because ngspice
+has no periodic noise analysis. The noise, stability and supply benches hold
+the SC common-mode node at its operating point with a 1 Gohm servo, because
+the SC common-mode feedback holds it only by charge.
 The benches are listed in the next table.
 
 ===============  ===========================================================================
@@ -598,8 +611,10 @@ Bench            What it runs
 readout          the whole slice with the sequencer in Icarus through d_cosim, 16 reads
 linearity        11 FD levels written through M0 from the VRST bus, FD probed directly,
                  row 0's chain alone
-settle           sequencer timing, eight accesses at the top and bottom of the swing,
-                 precharge 5 mV above and below VCX, judged at the CS plate
+settle           settled start, sequencer timing, eight accesses: the first reset read of
+                 each row, reset reads after a signal read and after a saturated pixel,
+                 signal reads about 0.6 V below reset, precharge 5 mV above and below
+                 VCX, judged at the CS plate
 psrr             dark reads in the read order, 10 mV at 1 MHz on every 1.8 V pin (or on
                  VDDH), four pairs 90 degrees of the tone apart, run twice with the tone's
                  sign flipped, half the difference fitted as a sine, whole slice
@@ -632,7 +647,10 @@ crosstalk        read pixel at mid swing while row 1 on the same column swings, 
 
 Settling is timed from PRE opening, the edge at which the row bus switches
 from precharge to the conveyor, to the last time the CS plate leaves 0.5 % of
-the value it holds when the sample window closes.
+the value it holds when the sample window closes. The signal read of the
+saturated pixel is printed apart (clipped_ns) and not judged, because G sits
+at the replica amplifier's floor there, about 50 mV, and 0.5 % of that is
+under 0.3 mV.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the

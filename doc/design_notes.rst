@@ -82,7 +82,8 @@ Readout at ff_hot never left its operating point
    (``tran ... uic``), which is what their ramped supplies describe, and the
    photocurrents start with the integration after the initial reset, because
    a photocurrent into a photodiode at 0 V forward biases it and stops the
-   step. The readout at ff_hot then runs in about 5 minutes and reads its
+   step. The settle bench alone starts from the operating point (section
+   13), which now converges at every corner. The readout at ff_hot then runs in about 5 minutes and reads its
    pattern within 0.18 % (sim readout, ff_hot, commit 910df76).
 
 Control buffers shorted input to output
@@ -113,6 +114,14 @@ Sequencer tick counter too narrow for a full column
    128 columns, brought it to light. The counter now spans the longest
    phase; built for 50 rows, the sequencer accesses each row 16 times in a
    two-column frame.
+
+First reset read after a settled start settled late
+   The settle bench started every node at zero with ramped supplies, which
+   left each CS plate near 0.9 V before its first access. From a settled
+   start the plate holds 0.35 V at tt, and the reset read settled in about
+   425 ns at tt and ff_hot. Nothing set the plate before a reset read. The
+   DDS core now presets the plate to VDD before every reset window, and the
+   settle bench starts settled (section 13).
 
 Model parameters all landing on one name
    Icarus compares strings in a ``case`` statement as empty values, so every
@@ -1371,3 +1380,99 @@ Column feet on their own gate level
    0.4 to 3.1 mV afterwards, against about 30 mV on a shared level (dev
    copy of the readout deck of the design before the replica's capacitor
    changed, with the gate levels saved).
+
+13 Plate preset before the reset read
+=====================================
+
+The settle bench now starts settled: supplies, references and bias currents
+hold their levels from time zero, the transient starts from the operating
+point, and the sequencer is released at 1 us. Pixel (0, 0) is lit through
+its transfer so that its FD reaches ground, and the reset read of column 1
+on row 0 follows that read. Runs named "sim" below are ``signoff sim
+signoff/safrix.toml settle`` on a committed tree, and runs named "dev" are
+the same command on a development copy of the tree with the change named.
+The conveyor and row mux are extracted in every run, and every run is at
+the bench's setting (reltol 1e-3, 1 ns step) unless stated.
+
+Fault
+   On the design before the preset (sim settle on commit 6c4ddf2) the first
+   reset read of each row settled in 425.4 and 428.1 ns at tt and in 424.1
+   and 423.1 ns at ff_hot, and the reset read after the saturated pixel in
+   376.9 and 364.4 ns. At ss_cold the first reads took 323.7 and 316.7 ns,
+   because the start-up left the plate at 1.41 V there. Nothing set the
+   plate before a reset read, so it held what the start-up or the last
+   signal read and the auto-zero's return had left (0.35 V at tt and
+   -0.28 V at ff_hot from a settled start, 0.62 V after the saturated
+   pixel). The reset window opens
+   100 ns after PRE, while G is still slewing (1.2 V at tt), and the
+   2.1 pF plate pulled G down to about 1.0 V. The replica amplifier wound
+   up, drove G to 2.03 V against the 1.842 V it settles to, and the plate
+   entered the 9 mV band only 425 ns after PRE opened. A plate already near
+   G (1.52 V, in the reset read after an ordinary signal read) gave no
+   overshoot and 250 ns.
+
+Attempts
+   1. The reset window opened two ticks before PRE opens, so that the plate
+      rides G up from its idle level (sequencer change, dev, without the
+      saturated pixel). G then slewed with the plate's load at about 8 V/us
+      and still overshot to 2.02 V: 424.9 and 427.1 ns at tt, and 391.9 and
+      393.1 ns for the later reset reads. Dropped.
+   2. The plate preset to VDD through a 5 V PMOS (W 1 um, well on VDDH),
+      enabled inside the DDS core by PAZ, not PR and not HOLD, where the
+      latch HOLD is set by PR and cleared as PAZ falls (dev). The first
+      reads took 280.2 and 273.6 ns at tt and 319.0 and 312.6 ns at
+      ss_cold, and the read after the saturated pixel 257.1 and 277.6 ns.
+      The ff_hot run had not finished after 14 CPU minutes: the pixel was
+      then lit for its whole integration, and 7 us of a photodiode held at
+      its clamp slowed the step. The light now stays on only through the
+      transfer, and a bright part that stops at 0.2 V keeps the photodiode
+      out of forward bias (2.6 minutes at ff_hot).
+   3. The PMOS at W 2 um, so that the plate reaches VDD within 0.5 us at
+      ss_cold (dev): 279.8 and 273.3 ns at tt, 319.1 and 312.6 ns at
+      ss_cold, 269.1 and 265.1 ns at ff_hot, and after the saturated pixel
+      257.0, 277.6 and 263.0 ns. This plan was reviewed (design review,
+      section 7).
+   4. The review's fix: the PMOS well on VDD instead of VDDH, and no MIM
+      load on PSET and PSETB (dev). The first reads took 279.3 and 271.7 ns
+      at tt, 319.2 and 312.6 ns at ss_cold and 267.9 and 264.9 ns at
+      ff_hot, and the read after the saturated pixel 257.0, 276.7 and
+      263.0 ns. Met, and kept.
+
+Crossings and review cases
+   The settle bench was run on attempt 4 at the range crossings of section
+   6 and at the review's case of ss at VDD 1.62 V, VDDH 3.63 V and -40 C
+   (dev, one run each). The worst reset read took 345.4 ns at ff_lowv,
+   202.1 ns at ss_rclow, 365.5 ns at ff_rchigh and 215.9 ns at the review's
+   case. At ff_lowv the preset level (1.62 V) sits 0.22 V below G's reset
+   level, and the read still meets the row with 55 ns to spare. With 50 fF
+   on PSET and PSETB the 50 PAZ toggles of the initial reset took VQ down to
+   1.209 V at ss_cold, against 1.382 V before the preset, and VQ stood at
+   1.413 V when the first reset window opened, against 1.495 V. Without
+   those loads the figures are 1.357 and 1.483 V (dev runs with VQ saved).
+
+Other rows
+   The stress bench at ff_hot on attempt 4 (dev) gives 2.0022 V for the
+   1.8 V devices, as before, and 4.207 V for the 5 V devices, against
+   4.150 V before: the new level shifter's node MA is kicked to -0.58 V
+   below ground as PSET falls. The 5 V row keeps 1.29 V of margin.
+
+Tolerance
+   The settle row on attempt 4 at reltol 1e-3 and at 1e-4 (dev, the deck
+   with ``option reltol=1e-4``) is given in the next table, with the
+   threshold of section 11.
+
+   ==========  ==========  ==========  =========  ==========
+   Corner      1e-3        1e-4        Threshold  Verdict
+   ==========  ==========  ==========  =========  ==========
+   tt          279.25      279.83      12.1       converged
+   ss_cold     319.15      319.32      8.1        converged
+   ff_hot      267.93      267.68      13.2       converged
+   ==========  ==========  ==========  =========  ==========
+
+   The signal read of the saturated pixel is printed as clipped_ns and not
+   judged. G sits at the replica amplifier's floor there (about 50 mV at
+   tt), so 0.5 % of the plate's value is under 0.3 mV and the plate creeps
+   through that band for the whole window (631, 638 and 600 ns at tt,
+   ss_cold and ff_hot). At tt it stays within 30 mV of its final value
+   from 108 ns after the window opens, with or without the preset, which
+   is off through a signal read.

@@ -541,3 +541,27 @@ covers it and its result, with the run that made each figure.
        judges every read against the swing it made. FD's capacitance is
        19.7 fF at the reset level (noise bench), and the datasheet gives
        the conversion gain.
+
+7 Review of the plate preset
+============================
+
+The plate preset of the DDS core was broken by one reviewer who saw only the
+specification and the changed plan and ran small decks of its own on the kit.
+Its three findings are given in one row of the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - P1
+     - Preset PMOS well on VDDH leaves 0.13 V overdrive at ss, -40 C, VDDH 3.63 V, forward-biases if VDD leads. PSET loads sag VQ.
+     - moderate
+     - Well on VDD, PSET unloaded.
+     - settle, corners and crossings
+     - Met, 365.5 ns worst (dev).
