@@ -86,24 +86,20 @@ XKN3  PSET  PR    VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  a
 XKP1  KN1   PAZB  VQ    VQ    sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1   ps=3.1
 XKP2  KN2   HOLD  KN1   VQ    sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1   ps=3.1
 XKP3  PSET  PR    KN2   VQ    sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1   ps=3.1
-XKI1  PSETB PSET  VSS   VSS   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-XKI2  PSETB PSET  VQ    VQ    sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * latch node loads, as the clock nodes
-* PSET and PSETB carry none: they follow the 50 PAZ toggles of the initial
-* reset, and 50 fF each took VQ 0.15 V lower there at ss_cold.
+* PSET carries none: it follows the 50 PAZ toggles of the initial reset,
+* where 50 fF on it and on its complement took VQ 0.15 V lower at ss_cold.
 XLHO  HOLD  VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
 XLHB  HOLDB VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
 
-* preset level shifter to VDDH
-XMN1  MA    PSET  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMN2  MB    PSETB VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMP1  MA    MB    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-XMP2  MB    MA    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-XMI1  MH    MA    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
-XMI2  MH    MA    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMI3  MHB   MH    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
-XMI4  MHB   MH    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+* preset gate driver
+* XMD pulls PG to ground while PSET is high, against the weak XMU, which
+* holds PG at VDDH otherwise. With its gate at VQ instead, the switch leaked
+* 0.4 nA from a plate 0.23 V above VDD at ff, 85 C, VDD 1.62 V. 1.3 to 2 uA
+* flows while the preset runs.
+XMD   PG    PSET  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMU   PG    VSS   VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.42 l=20   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * preset switch
 * The well sits on VDD. On VDDH its back bias left 0.13 V of overdrive at ss,
@@ -111,7 +107,7 @@ XMI4  MHB   MH    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.
 * source. A held plate can sit 0.23 V above VDD at 1.62 V, which leaks a few
 * pA at 85 C. 2 um wide, so the plate reaches VDD within 0.5 us at ss_cold,
 * and the preset has at least 1.0 us.
-XPP   CPL   MHB   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XPP   CPL   PG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * G input switch
 * RG (2 kohm) and the switch put the plate a few ns behind G, so G's own loop

@@ -202,7 +202,8 @@ the unit.
 5. RST pulses again with TXk high, which resets photodiode k.
 
 The DDS core presets each CS plate to VDD before its reset window opens,
-through a 5 V PMOS whose well sits on VDD. A latch in the core is set by PR
+through a 5 V PMOS whose well sits on VDD and whose gate is held at VDDH
+while it is off, so a plate above VDD does not leak through it. A latch in the core is set by PR
 and cleared as PAZ falls, and the preset runs while PAZ is high and neither
 PR nor the latch is, which is from the auto-zero after a signal read (or the
 end of the initial reset) until the reset window opens. A held reset sample

@@ -1403,9 +1403,9 @@ Fault
    plate before a reset read, so it held what the start-up or the last
    signal read and the auto-zero's return had left (0.35 V at tt and
    -0.28 V at ff_hot from a settled start, 0.62 V after the saturated
-   pixel). The reset window opens
-   100 ns after PRE, while G is still slewing (1.2 V at tt), and the
-   2.1 pF plate pulled G down to about 1.0 V. The replica amplifier wound
+   pixel). The reset window opens 100 ns after PRE, while G is still
+   slewing (1.2 V at tt), and the 2.1 pF plate pulled G down to about
+   1.0 V. The replica amplifier wound
    up, drove G to 2.03 V against the 1.842 V it settles to, and the plate
    entered the 9 mV band only 425 ns after PRE opened. A plate already near
    G (1.52 V, in the reset read after an ordinary signal read) gave no
@@ -1436,38 +1436,64 @@ Attempts
       load on PSET and PSETB (dev). The first reads took 279.3 and 271.7 ns
       at tt, 319.2 and 312.6 ns at ss_cold and 267.9 and 264.9 ns at
       ff_hot, and the read after the saturated pixel 257.0, 276.7 and
-      263.0 ns. Met, and kept.
+      263.0 ns. Met, but the CI run of 406f5ea took 203.4 CPU minutes,
+      over the budget of 200. The same psrr run at tt beside the design
+      before the preset cost 1561 against 1374 CPU seconds, and the stress
+      run 394 against 293 s: the level shifter's fast, kicked nodes (MA
+      went to -0.58 V as PSET fell) forced short steps. In that run the
+      column_crosstalk figure at ss_cold rose from 0.0344 to 0.0518 %FS/V,
+      with the two quiet reads 0.32 mV apart against 0.05 mV before, and
+      at reltol 3e-5 the same deck gave 0.0407, so the figure at the
+      bench's 3e-4 was not converged.
+   5. The level shifter replaced by a two-device gate driver: a 5 V NMOS
+      pulls the switch's gate PG to ground while PSET is high, against a
+      weak 5 V PMOS (0.42/20 um, gate at ground) that holds PG at VDDH
+      otherwise (1.3 to 2.0 uA while the preset runs). Driving the switch
+      from PSET's complement on VQ alone was tried first and dropped: with
+      its gate only 0.26 V below a plate that sits above VDD, the switch
+      leaks 0.41 nA at ff, 85 C and VDD 1.62 V (6 mV over the 32.5 us of a
+      full array's hold), against 3.5 pA with the gate at VDDH (dev
+      operating points of the switch alone). With the driver (dev), the
+      first reads take 279.5 and 270.9 ns at tt, 319.5 and 313.2 ns at
+      ss_cold and 268.0 and 265.0 ns at ff_hot, and the read after the
+      saturated pixel 257.6, 276.8 and 263.7 ns. The psrr run at tt costs
+      1398 CPU seconds and the stress run 309 s, the stress figures are
+      2.0022 and 4.148 V, and column_crosstalk at ss_cold reads 0.0438
+      %FS/V with the quiet reads 0.13 mV apart. Met, and kept.
 
 Crossings and review cases
-   The settle bench was run on attempt 4 at the range crossings of section
+   The settle bench was run on attempt 5 at the range crossings of section
    6 and at the review's case of ss at VDD 1.62 V, VDDH 3.63 V and -40 C
-   (dev, one run each). The worst reset read took 345.4 ns at ff_lowv,
-   202.1 ns at ss_rclow, 365.5 ns at ff_rchigh and 215.9 ns at the review's
+   (dev, one run each). The worst reset read took 345.6 ns at ff_lowv,
+   202.1 ns at ss_rclow, 364.5 ns at ff_rchigh and 216.5 ns at the review's
    case. At ff_lowv the preset level (1.62 V) sits 0.22 V below G's reset
-   level, and the read still meets the row with 55 ns to spare. With 50 fF
-   on PSET and PSETB the 50 PAZ toggles of the initial reset took VQ down to
-   1.209 V at ss_cold, against 1.382 V before the preset, and VQ stood at
-   1.413 V when the first reset window opened, against 1.495 V. Without
-   those loads the figures are 1.357 and 1.483 V (dev runs with VQ saved).
-
-Other rows
-   The stress bench at ff_hot on attempt 4 (dev) gives 2.0022 V for the
-   1.8 V devices, as before, and 4.207 V for the 5 V devices, against
-   4.150 V before: the new level shifter's node MA is kicked to -0.58 V
-   below ground as PSET falls. The 5 V row keeps 1.29 V of margin.
+   level, and the read still meets the row with 54 ns to spare. With 50 fF
+   on PSET and PSETB (attempt 3) the 50 PAZ toggles of the initial reset
+   took VQ down to 1.209 V at ss_cold, against 1.382 V before the preset,
+   and VQ stood at 1.413 V when the first reset window opened, against
+   1.495 V. On attempt 5 the figures are 1.370 and 1.490 V (dev runs with
+   VQ saved).
 
 Tolerance
-   The settle row on attempt 4 at reltol 1e-3 and at 1e-4 (dev, the deck
-   with ``option reltol=1e-4``) is given in the next table, with the
-   threshold of section 11.
+   The settle row and the column_crosstalk row on attempt 5 at the
+   bench's setting and ten times tighter (dev, the decks with only the
+   tolerance changed) are given in the next table, with the threshold of
+   section 11. Settling runs at reltol 1e-3 against 1e-4, crosstalk at
+   3e-4 against 3e-5.
 
-   ==========  ==========  ==========  =========  ==========
-   Corner      1e-3        1e-4        Threshold  Verdict
-   ==========  ==========  ==========  =========  ==========
-   tt          279.25      279.83      12.1       converged
-   ss_cold     319.15      319.32      8.1        converged
-   ff_hot      267.93      267.68      13.2       converged
-   ==========  ==========  ==========  =========  ==========
+   ================  ==========  ===========  ===========  =========  ==========
+   Row               Corner      Setting      Tighter      Threshold  Verdict
+   ================  ==========  ===========  ===========  =========  ==========
+   settling          tt          279.46       279.04       12.1       converged
+   settling          ss_cold     319.49       319.39       8.1        converged
+   settling          ff_hot      268.02       267.49       13.2       converged
+   column_crosstalk  tt          0.0323       0.0309       0.0068     converged
+   column_crosstalk  ss_cold     0.0438       0.0405       0.0056     converged
+   column_crosstalk  ff_hot      0.0249       0.0322       0.0075     converged
+   ================  ==========  ===========  ===========  =========  ==========
+
+   The crosstalk figure at ff_hot moves by 0.0073 against a threshold of
+   0.0075, so it is converged with little to spare.
 
    The signal read of the saturated pixel is printed as clipped_ns and not
    judged. G sits at the replica amplifier's floor there (about 50 mV at

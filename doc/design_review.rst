@@ -564,4 +564,4 @@ Its three findings are given in one row of the next table.
      - moderate
      - Well on VDD, PSET unloaded.
      - settle, corners and crossings
-     - Met, 365.5 ns worst (dev).
+     - Met, 364.5 ns worst (dev).
