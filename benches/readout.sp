@@ -36,7 +36,7 @@ save outp0 outn0 outp1 outn1 pr0 pr1 ps0 ps1 done
 * sequencer has already passed, and the Icarus bridge reports the reversal.
 * At 2 ns the same deck at reltol 1e-4 logged such reversals and stopped, so
 * its convergence could not be shown; at 1 ns both tolerances run clean.
-tran 1n 45u 0 1n uic
+tran 1n 43.3u 0 1n uic
 
 * every read: FD at both samples and the held difference after the signal sample
 let fd00 = v(xslice.xpix00.fd)
