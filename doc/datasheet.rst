@@ -112,15 +112,15 @@ safrix_rstload, the drivers, bootstrap capacitors (1 pF a row) and RST lines
 slice's VDRV pin. That edge pulls the rail down by 105 to 127 mV, and the
 rail is back within 2 mV by the end of the 200 ns pulse.
 
-At typical the slice draws 1.035 mW averaged over its read sequence, from
-both supplies and every reference (bench readout, CI run of ccf2462, schematic
+At typical the slice draws 1.039 mW averaged over its read sequence, from
+both supplies and every reference (bench readout, CI run of aaab11e, schematic
 with the conveyor and row mux extracted). The figure is the slice's own. The
 other 48 rows' RST drivers and lines take 0.252 mW more from VDDH and VDDB
 through the driver rail. They are fed through their own meters and printed
 apart (other_rows_mw), because in the array that charge is shared by all 50
 rows. The slice drew 0.846 mW before the driver rail, whose own 35 uA from
 VDDH accounts for the rise. The split by block in the next table comes from
-the model card's block runs at each corner (bench model_card, CI run of ccf2462): one conveyor and its row mux with 5 uA of row current on the
+the model card's block runs at each corner (bench model_card, CI run of aaab11e): one conveyor and its row mux with 5 uA of row current on the
 conveyor rail (the rail's own current included), and the DDS stage averaged
 over its read pairs. The block runs hold each block in one state, so the
 split is an estimate. The driver rail is not in the split.
@@ -129,8 +129,8 @@ split is an estimate. The driver rail is not in the split.
 Block, one a row                  tt        ss_cold    ff_hot
 ================================  ========  =========  ========
 Conveyor and rail, VDDH (uW)      145.2     126.5      165.5
-DDS stage, VDD (uW)               96.2      79.6       110.8
-DDS stage, VDDH (uW)              206.6     163.7      246.9
+DDS stage, VDD (uW)               96.8      79.9       111.7
+DDS stage, VDDH (uW)              207.8     164.7      248.6
 ================================  ========  =========  ========
 
 In the full array at ff_hot, VCS also supplies the leakage of the grounded
@@ -172,12 +172,11 @@ swing that fits in VDD at ss_cold. The CS_N side samples VREF at the reset
 sample and ground at the signal sample, which puts the dark output near
 -0.5 V and a 1.0 V FD swing near +0.5 V.
 
-The runs show it in two figures. Over the linearity bench at tt, OUTP spans
-0.551 to 1.145 V and OUTN 0.617 to 1.079 V, unequal ranges whose common part
-the difference rejects, while the difference stays within 0.023 % of a
-straight line (bench linearity). The DDS stage alone gives a differential offset of
--0.5004 V against the designed -0.5 V charge step and a gain of 1.0006 from G
-(bench model_card).
+The runs show it in two figures. Over the linearity bench at tt the
+difference stays within 0.045 % of a straight line (bench linearity), and the
+DDS stage alone gives a differential offset of -0.4996 V against the designed
+-0.5 V charge step and a gain of 0.9998 from G (bench model_card), both from
+the CI run of aaab11e.
 
 6 Read sequence and frame rate
 ==============================
@@ -249,7 +248,7 @@ sequencer synthesises to 350 cells and routes with no violation, with
 3,406 um2 of cells at 50 % utilisation. Its
 worst setup or hold slack with a 5 % derate is 0.750 ns at the slow corner
 (ss, 100 C, 1.60 V) and 0.237 ns at the fast corner (ff, -40 C, 1.95 V),
-against a 50 ns clock (bench flow, CI run of ccf2462). The sequencer is
+against a 50 ns clock (bench flow, CI run of aaab11e). The sequencer is
 parameterised in rows, columns and photodiodes, and its tick counter spans
 the longest phase, so it also sequences a full column of 50 super-pixel rows.
 
@@ -257,7 +256,7 @@ FD does not sit at VRH when it is read. The RST edge leaves it a few tens
 of millivolts below VRH, and a dark read's TX edge takes it lower still.
 With the drivers on their rail these steps no longer follow VDDH. They are
 given at each corner in the next table (bench drvrail_reset, one super pixel
-with its lines and drivers, CI run of ccf2462). The bottom of a 1.0 V swing
+with its lines and drivers, CI run of aaab11e). The bottom of a 1.0 V swing
 must stay at least M5's threshold (bench reset, a development run) and the
 0.4 V of VCX above ground, so that M5 stays in triode.
 
@@ -275,7 +274,7 @@ Margin to M5's triode edge (V)           0.123     0.036      0.202
 With two M5 fingers the RST step and the TX pedestal are about half what
 they were with one, so at ss_cold the bottom of a full 1.0 V swing sits
 36 mV inside M5's triode edge, where it sat 10 mV past it before. The
-linearity residual at ss_cold is 0.023 %FS.
+linearity residual at ss_cold is 0.020 %FS (CI run of aaab11e).
 
 7 Bus loading and column-bus crosstalk
 ======================================
@@ -303,21 +302,21 @@ The foot's ground switch is twelve 20 um fingers of the 1.8 V NMOS, and the
 feet run from a filtered gate level of their own. The source bus, its foot
 and the other readout devices on the read column give
 7.64, 7.04 and 8.04 ohm at tt, ss_cold and ff_hot from
-the read pixel's source to ground (model card, CI run of ccf2462), against 198, 203 and 192 ohm
+the read pixel's source to ground (model card, CI run of aaab11e), against 198, 203 and 192 ohm
 with the first cut's poly estimate and 20 um foot. While a row is read, the
 next row waits on PRE, so the selected column carries both pixel currents,
 and the drop of the second raises the read pixel's source. The crosstalk
 bench (benches/crosstalk.sp, row 0's chain) reads pixel (0, 0) at mid swing
 while the pixel of row 1 on the same column goes from dark to a 1.0 V swing
 between the reset and signal reads, as it does in a real frame. Its results
-are given in the next table (CI run of ccf2462, schematic with the conveyor and row
+are given in the next table (CI run of aaab11e, schematic with the conveyor and row
 mux extracted), with the first cut's figures (whole slice, commit 7340243)
 for comparison.
 
 ================================================  =========  =========  =========
 Figure                                            tt         ss_cold    ff_hot
 ================================================  =========  =========  =========
-Read output change, %FS per 1.0 V of row 1        -0.0308    -0.0344    -0.0309
+Read output change, %FS per 1.0 V of row 1        -0.0323    -0.0438    -0.0249
 Same, first cut                                   -0.465     -0.581     -0.394
 Column source change (mV)                         -0.116     -0.150     -0.098
 Same, first cut                                   -1.57      -2.30      -1.21
@@ -390,7 +389,7 @@ XS plus its amplifier's offset, G settles with one time constant, and the
 DDS output is gain (G at PR - G at PS) + offset. Each
 corner's card is fitted from block runs through the corner's netlist
 (conveyor and row mux extracted) and given in the next table (bench model,
-CI run of ccf2462).
+CI run of aaab11e).
 
 ===============================  ========  =========  ========
 Parameter                        tt        ss_cold    ff_hot
@@ -407,11 +406,11 @@ Conveyor standing error (nA)     6.65      2.24       16.50
 XS (V)                           0.3999    0.4000     0.3998
 Column resistance (ohm)          7.64      7.04       8.04
 Row bus resistance (ohm)         59.6      54.5       58.5
-DDS gain                         0.9998    1.0002     0.9999
-DDS offset (V)                   -0.4997   -0.5001    -0.4996
+DDS gain                         0.9998    0.9999     1.0001
+DDS offset (V)                   -0.4996   -0.4999    -0.4997
 G time constant (ns)             24.5      13.5       33.5
 Full scale, model (V)            0.998     0.996      1.003
-Agreement with transistors       0.143     0.100      0.287
+Agreement with transistors       0.135     0.109      0.279
 (%FS, bench model)
 ===============================  ========  =========  ========
 
@@ -466,7 +465,7 @@ black at the mean dark read and white one full scale above it.
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-ccf2462). The conveyor and row mux are simulated from their extracted layout
+aaab11e). The conveyor and row mux are simulated from their extracted layout
 (capacitance only) and every other block from its schematic. The model row
 compares the model with that transistor slice, and the full-scale row is the
 model's own. The corners are given in the next table.
@@ -485,30 +484,30 @@ Rows marked open are listed with their reasons in signoff/pending.
 ============================  =============  ========  =========  ========  ========
 Row                           Limit          tt        ss_cold    ff_hot    Status
 ============================  =============  ========  =========  ========  ========
-Readout pattern error         <= 2 %FS       0.0202    0.1237     0.0096    met
-Linearity residual            <= 1 %FS       0.0459    0.0226     0.0742    met
+Readout pattern error         <= 2 %FS       0.0166    0.0192     0.0163    met
+Linearity residual            <= 1 %FS       0.0452    0.0195     0.0758    met
 Conveyor input resistance     <= 500 ohm     1.785     1.501      2.168     met
-Row read settling             <= 400 ns      280.0     302.2      257.4     met
-Supply rejection, 1 MHz       >= 36 dB       65.21     59.98      64.11     met
-Gain spread (30 samples)      <= 0.7 %       0.538                          met
-Read noise (estimate)         <= 1.0 mV      0.6532    0.4124     0.8672    met
-Power                         <= 1.1 mW      1.035                          met
+Row read settling             <= 400 ns      279.5     319.5      268.0     met
+Supply rejection, 1 MHz       >= 36 dB       68.83     59.43      67.04     met
+Gain spread (30 samples)      <= 0.7 %       0.528                          met
+Read noise (estimate)         <= 1.0 mV      0.6532    0.4124     0.8671    met
+Power                         <= 1.1 mW      1.039                          met
 Conveyor loop margin          >= 60 deg      80.2      90.4       71.8      met
 DDS loop margin               >= 60 deg      89.7      89.7       89.7      met
 CMFB loop margin              >= 45 deg      88.5      88.6       88.4      met
 Replica loop margin           >= 60 deg      67.3      63.0       65.9      met
-Start-up                      <= 20 us       2.267     2.972      2.653     met
-Model agreement               <= 1 %FS       0.1434    0.1002     0.2868    met
+Start-up                      <= 20 us       2.267     2.972      2.154     met
+Model agreement               <= 1 %FS       0.1354    0.1091     0.2786    met
 Sequencer bench failures      0              0                              met
 Unknown outputs at reset      0              0                              met
 Flow routing violations       0              0                              met
 Slack, slow corner            >= 0 ns        0.750                          met
 Slack, fast corner            >= 0 ns        0.237                          met
-Full scale (model)            0.9 to 1.1 V   0.9980    0.9960     1.0030    met
-Column crosstalk              <= 0.1 %FS/V   0.0308    0.0344     0.0309    met
+Full scale (model)            0.9 to 1.1 V   0.9981    0.9957     1.0031    met
+Column crosstalk              <= 0.1 %FS/V   0.0323    0.0438     0.0249    met
 1.8 V device stress           <= 1.98 V                           2.002     open
-5 V device stress             <= 5.5 V                            4.150     met
-VDDH rejection, 1 MHz         >= 36 dB       42.80     43.18      40.48     met
+5 V device stress             <= 5.5 V                            4.148     met
+VDDH rejection, 1 MHz         >= 36 dB       42.66     42.94      40.36     met
 Rail level, idle              1.7 to 1.9 V   1.799     1.798      1.800     met
 Rail loop margin              >= 60 deg      73.1      73.8       72.2      met
 Rail start-up, either order   <= 6 us        3.27      3.92       2.64      met
@@ -535,12 +534,12 @@ across the CS plate, with two samples and the SC stage's kT/C terms added
 (section 11). M5 is two fingers of the native 0.8/4 device, so FD carries
 about 9 fF more than with one, and the conversion gain falls with it. The
 noise bench reads FD's capacitance at the reset level, and the read noise
-in electrons follows, as given in the next table (CI run of ccf2462).
+in electrons follows, as given in the next table (CI run of aaab11e).
 
 ==================================  ========  =========  ========
 Figure                              tt        ss_cold    ff_hot
 ==================================  ========  =========  ========
-Read noise (mV)                     0.6532    0.4124     0.8672
+Read noise (mV)                     0.6532    0.4124     0.8671
 Read noise (electrons)              80.2      50.8       106.0
 FD capacitance (fF)                 19.67     19.74      19.59
 Conversion gain (uV per electron)   8.15      8.11       8.18
@@ -568,7 +567,7 @@ overshoots that supply on its input edges (design notes, section 7).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI
-run of ccf2462, schematic with the conveyor and row mux extracted; drawn by
+run of aaab11e, schematic with the conveyor and row mux extracted; drawn by
 scripts/plots.py, which names the run in each caption).
 
 .. image:: plots/linearity_output.png
@@ -655,7 +654,7 @@ under 0.3 mV.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the
-figure that caught each in the CI run of ccf2462.
+figure that caught each in the CI run of aaab11e.
 
 ====================  ==============================================  =====================================
 Fault                 Slip                                            Caught by
@@ -664,6 +663,6 @@ conveyor_miller_cap   conveyor Miller capacitor 2.8 um square         conveyor_s
                       instead of 28 um, in netlist and drawing
 layout_cap_via        via2 under each capacitor's bottom-plate tab    LVS of the drawn conveyor
                       left out of the drawing
-replica_length        replica of M5 drawn 5 um long instead of 4 um   full_scale, 1.311 V at ff_hot
+replica_length        replica of M5 drawn 5 um long instead of 4 um   full_scale, 1.310 V at ff_hot
 sequencer_overlap     PRE released as CONV closes, no overlap tick    sequencer_bench, 32 failures
 ====================  ==============================================  =====================================

@@ -1502,3 +1502,26 @@ Tolerance
    ss_cold and ff_hot). At tt it stays within 30 mV of its final value
    from 108 ns after the window opens, with or without the preset, which
    is off through a signal read.
+
+Run budget
+   The CI run of aaab11e, on a clean clone with the plate preset of
+   attempt 5, took 191.2 CPU minutes (user and system time of ``.ci/run``)
+   and 31.3 minutes of wall time on 8 cores, against 203.4 minutes for the
+   CI run of 406f5ea (attempt 4). The readout deck now ends at 43.3 us,
+   0.25 us after the sequencer's done, instead of 45 us. The next table
+   gives the run minutes of the larger benches in the CI run of aaab11e,
+   from the file times of each run folder, so they include the share of
+   the cores that eight parallel runs leave each run.
+
+   ==================  ======  =========  =========
+   Bench               Runs    Minutes    Longest
+   ==================  ======  =========  =========
+   psrr                6       94.1       16.6
+   readout             3       25.3       8.7
+   gain                30      15.6       0.8
+   settle              3       9.7        3.5
+   stress              1       8.7        8.7
+   linearity           3       7.1        2.5
+   model               3       6.7        2.3
+   crosstalk           3       5.1        1.9
+   ==================  ======  =========  =========

@@ -28,38 +28,38 @@ from their extracted layout. The datasheet is doc/datasheet.rst.
 ## Results
 
 <!-- results table: written by scripts/readme_table.py -->
-From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit ccf2462`.
+From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit aaab11e`.
 
 Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their extracted layout (capacitance only) in every slice bench, the rest from the schematic. signoff's status reads "on the schematic" because these rows are not bound to one drawn cell. The model row compares the real-number model, fitted at each corner, with that transistor slice, and the full-scale row is the model's own; the sequencer and flow rows come from the logic benches and the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole slice at typical: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.0202 | %FS | tt | 0.0202 | 0.0202 | met on the schematic |
-| Whole slice at every corner: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.1237 | %FS | ss_cold | 0.0096 | 0.1237 | met on the schematic |
-| Linearity residual of the DDS output over a 1.0 V FD swing below reset: largest deviation from the least-squares line, in % of the output span over that swing | at most 1 | 0.0742 | %FS | ff_hot | 0.0226 | 0.0742 | met on the schematic |
+| Whole slice at typical: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.0166 | %FS | tt | 0.0166 | 0.0166 | met on the schematic |
+| Whole slice at every corner: largest error of the 16 photodiode reads against each pixel's own integrated FD swing, times its row's fitted gain | at most 2 | 0.0192 | %FS | ss_cold | 0.0163 | 0.0192 | met on the schematic |
+| Linearity residual of the DDS output over a 1.0 V FD swing below reset: largest deviation from the least-squares line, in % of the output span over that swing | at most 1 | 0.0758 | %FS | ff_hot | 0.0195 | 0.0758 | met on the schematic |
 | Conveyor input resistance at 5 uA input current | at most 500 | 2.1681 | ohm | ff_hot | 1.5011 | 2.1681 | met on the schematic |
-| Row read settled to 0.5 % of its final value, from the row bus switching from precharge to the conveyor | at most 400 | 302.21 | ns | ss_cold | 257.43 | 302.21 | met on the schematic |
-| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 59.98 | dB | ss_cold | 59.98 | 65.213 | met on the schematic |
-| Row-to-row gain spread from conveyor and DDS, before calibration (sigma over mean, 0.007 is 0.7 %), mismatch at typical | at most 0.007 | 0.0053798 | 1 | tt, sigma/mean of 30 samples | 0.0053798 | 0.0053798 | met on the schematic |
-| Read noise referred to FD, excluding FD reset noise; an estimate from .noise | at most 1 | 0.8672 | mV | ff_hot | 0.4124 | 0.8672 | met on the schematic |
-| Power of the slice from both supplies and all references, averaged over the read sequence | at most 1.1 | 1.035 | mW | tt | 1.035 | 1.035 | met on the schematic |
+| Row read settled to 0.5 % of its final value, from the row bus switching from precharge to the conveyor | at most 400 | 319.49 | ns | ss_cold | 268.02 | 319.49 | met on the schematic |
+| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 59.433 | dB | ss_cold | 59.433 | 68.832 | met on the schematic |
+| Row-to-row gain spread from conveyor and DDS, before calibration (sigma over mean, 0.007 is 0.7 %), mismatch at typical | at most 0.007 | 0.0052791 | 1 | tt, sigma/mean of 30 samples | 0.0052791 | 0.0052791 | met on the schematic |
+| Read noise referred to FD, excluding FD reset noise; an estimate from .noise | at most 1 | 0.8671 | mV | ff_hot | 0.4124 | 0.8671 | met on the schematic |
+| Power of the slice from both supplies and all references, averaged over the read sequence | at most 1.1 | 1.0395 | mW | tt | 1.0395 | 1.0395 | met on the schematic |
 | Phase margin of the conveyor's regulation loop with the loaded row bus, over its input current range | at least 60 | 71.785 | deg | ff_hot | 71.785 | 90.36 | met on the schematic |
 | Phase margin of the DDS amplifier's differential loop in its transfer phase | at least 60 | 89.658 | deg | ff_hot | 89.658 | 89.73 | met on the schematic |
 | Phase margin of the DDS amplifier's common-mode loop | at least 45 | 88.379 | deg | ff_hot | 88.379 | 88.555 | met on the schematic |
 | Phase margin of the DDS replica loop that holds the replica's drain at VCX, over its current range | at least 60 | 62.981 | deg | ss_cold | 62.981 | 67.306 | met on the schematic |
-| Time from both supplies ramping up until the conveyor input and the DDS output common mode hold their operating points | at most 20 | 2.9721 | us | ss_cold | 2.2674 | 2.9721 | met on the schematic |
-| Real-number model against the transistors on the DDS output across the FD sweep | at most 1 | 0.2868 | %FS | ff_hot | 0.1002 | 0.2868 | met on the schematic |
+| Time from both supplies ramping up until the conveyor input and the DDS output common mode hold their operating points | at most 20 | 2.9721 | us | ss_cold | 2.1541 | 2.9721 | met on the schematic |
+| Real-number model against the transistors on the DDS output across the FD sweep | at most 1 | 0.2786 | %FS | ff_hot | 0.1091 | 0.2786 | met on the schematic |
 | Failures of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer outputs still unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing violations of the sequencer after the OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.75 | ns | tt | 0.75 | 0.75 | met |
 | Worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
-| Linearity residual, stretch | at most 0.7 | 0.0742 | %FS | ff_hot | 0.0226 | 0.0742 | met on the schematic (stretch) |
-| Supply rejection at 1 MHz, stretch | at least 46 | 59.98 | dB | ss_cold | 59.98 | 65.213 | met on the schematic (stretch) |
+| Linearity residual, stretch | at most 0.7 | 0.0758 | %FS | ff_hot | 0.0195 | 0.0758 | met on the schematic (stretch) |
+| Supply rejection at 1 MHz, stretch | at least 46 | 59.433 | dB | ss_cold | 59.433 | 68.832 | met on the schematic (stretch) |
 | Largest voltage across any terminal pair of a 1.8 V device, from power-up through the first column read | at most 1.98 | 2.0022 | V | ff_hot | 2.0022 | 2.0022 | missed on the schematic |
-| Largest voltage across any terminal pair of a 5 V device, from power-up through the first column read | at most 5.5 | 4.1496 | V | ff_hot | 4.1496 | 4.1496 | met on the schematic |
-| Rejection from a 1 MHz tone on the 3.3 V supply to the DDS output, held to the 1.8 V supply's limit so that no entry is merely moved to VDDH | at least 36 | 40.479 | dB | ff_hot on_vdd=0 on_vddh=1 | 40.479 | 43.176 | met on the schematic |
-| Change of a mid-swing read, in % of full scale per volt of the FD swing of the row waiting on PRE on the same column source bus, either sign | at most 0.1 | 0.0344 | %FS/V | ss_cold | 0.0308 | 0.0344 | met on the schematic |
+| Largest voltage across any terminal pair of a 5 V device, from power-up through the first column read | at most 5.5 | 4.1483 | V | ff_hot | 4.1483 | 4.1483 | met on the schematic |
+| Rejection from a 1 MHz tone on the 3.3 V supply to the DDS output, held to the 1.8 V supply's limit so that no entry is merely moved to VDDH | at least 36 | 40.358 | dB | ff_hot on_vdd=0 on_vddh=1 | 40.358 | 42.938 | met on the schematic |
+| Change of a mid-swing read, in % of full scale per volt of the FD swing of the row waiting on PRE on the same column source bus, either sign | at most 0.1 | 0.0438 | %FS/V | ss_cold | 0.0249 | 0.0438 | met on the schematic |
 | Conveyor rail with both conveyors idle: above the 1.62 V the conveyors were sized for, and within their 1.98 V rating | at least 1.7, at most 1.9 | 1.798 | V | ss_cold | 1.798 | 1.7998 | met on the schematic |
 | Phase margin of the conveyor rail's regulation loop with both conveyors, at 0, 12 and 24 uA of row current each | at least 60 | 72.24 | deg | ff_hot | 72.24 | 73.762 | met on the schematic |
 | Rail and both conveyor inputs held, from VDDH ramping 2 us after VDD; the first access starts 6.9 us after power-up | at most 6 | 3.9217 | us | ss_cold | 2.6433 | 3.9217 | met on the schematic |
@@ -71,7 +71,7 @@ Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their e
 | Driver rail within 1 % of its level, from VDD ramping 2 us after VDDH, with the drivers and the other rows' load idle | at most 2 | 0.30946 | us | ss_cold | 0.26824 | 0.30946 | met on the schematic |
 | FD short of VRH at the end of an RST pulse on the driver rail, from 0.6 V below VRH and on the all-rows edge with the other 48 rows' RST load | at most 1 | 0.029787 | mV | ff_hot | 0.014111 | 0.029787 | met on the schematic |
 | Photodiode against FD at the end of a dark TX pulse from the driver rail: the transfer is complete | at most 1 | 0.023 | mV | ff_hot | 0.004 | 0.023 | met on the schematic |
-| DDS differential output for a 1.0 V FD swing, from the model fitted at the corner; the next stage takes 1.0 V | at least 0.9, at most 1.1 | 0.99601 | V | ss_cold | 0.99601 | 1.003 | met on the schematic |
+| DDS differential output for a 1.0 V FD swing, from the model fitted at the corner; the next stage takes 1.0 V | at least 0.9, at most 1.1 | 0.99571 | V | ss_cold | 0.99571 | 1.0031 | met on the schematic |
 
 Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
 
@@ -85,10 +85,10 @@ The gain and linearity benches, and the model's transistor sweep, run row
 present, which gives the whole slice's gains within the convergence
 threshold (design notes, section 11). Every transient bench with a row runs
 at a tolerance shown converged on that row on the design with one M5 finger;
-on the present design that check was repeated for the settle row at ff_hot
-only, and the rest is listed in signoff/pending (tolerance_recheck). The CI
-run of ccf2462 took 175.5 CPU minutes and 30.7 minutes of wall time on 8
-cores.
+on the present design that check was repeated for the settle and crosstalk
+rows at every corner, and the rest is listed in signoff/pending
+(tolerance_recheck). The CI run of aaab11e took 191.2 CPU minutes and 31.3
+minutes of wall time on 8 cores.
 
 The rows still open are listed, with their reasons, in signoff/pending.
 
