@@ -64,7 +64,7 @@ XLI3  SHB   SH    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.
 XLI4  SHB   SH    VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.84 l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * plate preset
-* A reset window that opens on a plate far below G pulls G down while it
+* A reset window that opens on a plate far below G holds G back while it
 * slews, and the replica loop then overshoots and settles late. PSET ties the
 * plate to VDD, near G's reset level, from the auto-zero after a signal read
 * (or the end of the initial reset) until the reset window opens. HOLD is set
@@ -88,23 +88,23 @@ XKP2  KN2   HOLD  KN1   VQ    sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.37  a
 XKP3  PSET  PR    KN2   VQ    sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1   ps=3.1
 
 * latch node loads, as the clock nodes
-* PSET carries none: it follows the 50 PAZ toggles of the initial reset,
-* where 50 fF on it and on its complement took VQ 0.15 V lower at ss_cold.
+* PSET carries none, because it follows the 50 PAZ toggles of the initial
+* reset, and a load there pulls VQ down before the first read.
 XLHO  HOLD  VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
 XLHB  HOLDB VSS   sky130_fd_pr__cap_mim_m3_1   w=5   l=5
 
 * preset gate driver
 * XMD pulls PG to ground while PSET is high, against the weak XMU, which
-* holds PG at VDDH otherwise. With its gate at VQ instead, the switch leaked
-* 0.4 nA from a plate 0.23 V above VDD at ff, 85 C, VDD 1.62 V. 1.3 to 2 uA
-* flows while the preset runs.
+* holds PG at VDDH otherwise. A gate held only at VQ leaks about 0.4 nA from
+* a plate 0.23 V above VDD at ff, 85 C, VDD 1.62 V. 1.3 to 2 uA flows while
+* the preset runs.
 XMD   PG    PSET  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5   w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMU   PG    VSS   VDDH  VDDH  sky130_fd_pr__pfet_g5v0d10v5   w=0.42 l=20   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * preset switch
-* The well sits on VDD. On VDDH its back bias left 0.13 V of overdrive at ss,
-* -40 C, VDDH 3.63 V, and a VDD that rises first would forward-bias the
-* source. A held plate can sit 0.23 V above VDD at 1.62 V, which leaks a few
+* The well sits on VDD, so the switch keeps its overdrive at ss and -40 C
+* with VDDH high, and its source junction stays off whichever supply rises
+* first. A held plate can sit 0.23 V above VDD at 1.62 V, which leaks a few
 * pA at 85 C. 2 um wide, so the plate reaches VDD within 0.5 us at ss_cold,
 * and the preset has at least 1.0 us.
 XPP   CPL   PG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5   w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
