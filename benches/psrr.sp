@@ -5,10 +5,10 @@
 * ==============================================================================
 
 .include $ROOT/cells/safrix_dds.spice
-* The whole slice. Row 0's chain alone gives the same VDDH figures within
-* 0.3 dB at a converged tolerance; the whole slice is kept because the run
-* budget allows it.
-.include $ROOT/cells/safrix_slice.spice
+* Row 0's chain alone, with row 1's conveyor and DDS stage as the loads they
+* present; row 1 stays idle here. Its figures agree with the whole slice's
+* within 0.6 dB at every corner (design notes, section 11).
+.include $ROOT/build/cells/safrix_slice_row0.spice
 
 * Samples 1.5 us apart (an odd multiple of 500 ns, so the difference does not
 * cancel the tone). A period of 3.25 us steps the tone by 90 degrees a pair.
@@ -16,11 +16,14 @@
 .param tone=10m precharge=0.4
 
 * The two runs take their own time steps, and what their steps do not share
-* reads as a tone part. At tt the 1.8 V tone part read 30.8, 5.6, 3.5 and
-* 3.6 uV (50.2, 65.0, 69.2 and 69.0 dB) at 1e-4, 1e-5, 1e-6 and 1e-7, so the
-* relative tolerance is 1e-6, the loosest at which a tenfold tighter run
-* agrees within the threshold.
-.options reltol=1e-6
+* reads as a tone part. On the whole slice at tt the 1.8 V tone part read
+* 30.8, 5.6, 3.5 and 3.6 uV (50.2, 65.0, 69.2 and 69.0 dB) at 1e-4, 1e-5,
+* 1e-6 and 1e-7, so the relative tolerance is 1e-6, the loosest at which a
+* tenfold tighter run agrees within the threshold. trtol 30 lets the step
+* grow where the truncation error allows, which saves about a quarter of the
+* CPU time at tt; every figure stays within 0.9 dB of a run at 1e-7 with the
+* same trtol, where trtol 200 took the tt figure 3.8 dB lower.
+.options reltol=1e-6 trtol=30
 
 Vvrh vrh_src 0 dc 1.7 pwl(0 0 0.5u 1.7)
 .include $ROOT/benches/slice.inc

@@ -595,9 +595,9 @@ from the operating point with every supply, reference and bias held from
 time zero, as on a board whose supplies are up before the sequencer starts.
 Every transient bench with a row runs at a tolerance shown converged on that
 row on the design with one M5 finger, and on the present design for the
-settle row at every corner (design notes, sections 11 and 13; the rest is
-listed in signoff/pending). The gain and linearity benches, and the model's
-sweep, read row 0 alone, with row 1's conveyor and DDS stage replaced by the
+settle, crosstalk and both supply-rejection rows at every corner (design
+notes, sections 11 and 13; the rest is listed in signoff/pending). The gain,
+linearity and psrr benches, and the model's sweep, read row 0 alone, with row 1's conveyor and DDS stage replaced by the
 loads they present. The read noise is an estimate from .noise across the
 sampling capacitor, with the SC stage's kT/C terms added, because ngspice
 has no periodic noise analysis. The noise, stability and supply benches hold
@@ -617,7 +617,8 @@ settle           settled start, sequencer timing, eight accesses: the first rese
                  VCX, judged at the CS plate
 psrr             dark reads in the read order, 10 mV at 1 MHz on every 1.8 V pin (or on
                  VDDH), four pairs 90 degrees of the tone apart, run twice with the tone's
-                 sign flipped, half the difference fitted as a sine, whole slice
+                 sign flipped, half the difference fitted as a sine, row 0's chain
+                 alone
 rail,            conveyor rail under two drawn conveyors: level, loop, rejection, read
 rail_startup     step; start-up with either supply first
 drvrail          driver rail: level, quiescent current, loop at 0, 50 and 150 uA,

@@ -1018,21 +1018,21 @@ Settings
    2 ns. The model's DDS block fit (a transient
    of the DDS stage alone) keeps the default tolerance with a 1 ns step.
 
-   ===============================  ==========  =========  =================
-   Bench                            reltol      Max step   Slice
-   ===============================  ==========  =========  =================
-   readout, settle                  1e-3        1 ns       whole
-   startup                          1e-3        2 ns       whole
-   stress                           1e-4        1 ns       whole, trtol 1
-   psrr                             1e-6        10 ns      whole
-   gain                             3e-4        10 ns      row 0's chain
-   linearity, model's sweep         3e-4        10 ns      row 0's chain
-   crosstalk                        3e-4        10 ns      row 0's chain
-   model's DDS block fit            1e-3        1 ns       block
-   rail, rail_startup               1e-3        2 ns       block
-   drvrail, drvrail_startup         1e-4        10 ns      block
-   drvrail_reset                    1e-4        5 ns       block
-   ===============================  ==========  =========  =================
+   ===============================  ================  =========  =================
+   Bench                            Tolerances        Max step   Slice
+   ===============================  ================  =========  =================
+   readout, settle                  1e-3              1 ns       whole
+   startup                          1e-3              2 ns       whole
+   stress                           1e-4, trtol 1     1 ns       whole
+   psrr                             1e-6, trtol 30    10 ns      row 0's chain
+   gain                             3e-4              10 ns      row 0's chain
+   linearity, model's sweep         3e-4              10 ns      row 0's chain
+   crosstalk                        3e-4              10 ns      row 0's chain
+   model's DDS block fit            1e-3              1 ns       block
+   rail, rail_startup               1e-3              2 ns       block
+   drvrail, drvrail_startup         1e-4              10 ns      block
+   drvrail_reset                    1e-4              5 ns       block
+   ===============================  ================  =========  =================
 
 Row 0's chain
    The gain and linearity benches, and the model's transistor sweep, read
@@ -1047,8 +1047,9 @@ Row 0's chain
    spread over them was 0.5738 % against 0.5743 %. A sample of row 0 alone
    costs about 60 % of the whole slice. The crosstalk bench reads row 0's
    chain as well, because the row that waits on PRE needs only its pixel,
-   bus, row load and row mux. The psrr bench runs the whole slice:
-   see "Supply rejection" below.
+   bus, row load and row mux. The psrr bench reads row 0's chain too,
+   which row 1, idle in that deck, does not move by more than 0.6 dB (see
+   "Supply rejection" below).
 
 Cuts for the budget
    The psrr deck reads four tone phases, 90 degrees apart, after two
@@ -1239,8 +1240,38 @@ Supply rejection
    (45.07 dB) down to the slice, and moved the psrr bench back to the whole
    slice. Both were taken at 1e-4, and the whole slice's figure was the one
    not converged: at 1e-5 and 1e-6 it reads 41.89 and 42.02 dB, and row 0's
-   chain read 42.21 dB at 1e-5. The bench stays on the whole slice, which
-   the budget allows.
+   chain read 42.21 dB at 1e-5.
+
+   On the design with the plate preset (section 13) the whole slice at
+   1e-6 costs more than the budget allows, and the bench reads row 0's
+   chain at 1e-6 with trtol 30. The next table gives the figures (dB) of
+   the whole slice at 1e-6 (CI run of ebb585c), of row 0's chain at 1e-6
+   with the default trtol and with trtol 30, and of row 0's chain at 1e-7
+   with trtol 30 (development runs of ``signoff sim`` on copies of the
+   tree at ebb585c whose psrr deck differs in the include and the
+   tolerances only).
+
+   ==================  =========  ===========  ===========  ===========  ===========
+   Row                 Corner     Whole 1e-6   Row 0 1e-6   Row 0 1e-6   Row 0 1e-7
+                                               trtol 7      trtol 30     trtol 30
+   ==================  =========  ===========  ===========  ===========  ===========
+   psrr                tt         68.83        68.26        68.27        68.22
+   psrr                ss_cold    59.43        59.29        59.08        59.26
+   psrr                ff_hot     67.04        66.70        65.70        66.60
+   psrr_vddh           tt         42.66        42.67        42.67        42.67
+   psrr_vddh           ss_cold    42.94        42.99        43.00        42.95
+   psrr_vddh           ff_hot     40.36        40.37        40.37        40.37
+   ==================  =========  ===========  ===========  ===========  ===========
+
+   Row 0's chain reads within 0.57 dB of the whole slice at the same
+   setting, and the last two columns differ by 0.90 dB at most, against
+   thresholds of 2.3 dB or more for psrr and 0.44 dB or more for psrr_vddh
+   (0.05 dB at most there), so the setting is converged. At tt the deck
+   (both signs, tone on the 1.8 V pins) took 639 CPU seconds with trtol 30
+   against 839 with the default, and 404 with trtol 200, which read 64.30
+   dB against 68.14 (development runs by ngspice alone, outside signoff,
+   with more than one thread a run, so the seconds compare with each other
+   only).
 
 Co-simulated decks
    At 2 ns the readout deck at reltol 1e-4 stopped with "timestep too

@@ -80,13 +80,14 @@ Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
 | Input resistance at 5 uA of the drawn conveyor, entered through its drawn row mux on the conveyor switch, extracted | at most 500 | 2.1681 | ohm | ff_hot | 1.5011 | 2.1681 | met |
 <!-- end of results table -->
 
-The gain and linearity benches, and the model's transistor sweep, run row
-0's read chain with row 1's conveyor and DDS stage as the loads they
+The gain, linearity and psrr benches, and the model's transistor sweep, run
+row 0's read chain with row 1's conveyor and DDS stage as the loads they
 present, which gives the whole slice's gains within the convergence
-threshold (design notes, section 11). Every transient bench with a row runs
-at a tolerance shown converged on that row on the design with one M5 finger;
-on the present design that check was repeated for the settle and crosstalk
-rows at every corner, and the rest is listed in signoff/pending
+threshold and its supply rejection within 0.6 dB (design notes, section
+11). Every transient bench with a row runs at a tolerance shown converged on
+that row on the design with one M5 finger; on the present design that check
+was repeated for the settle, crosstalk and both supply-rejection rows at
+every corner, and the rest is listed in signoff/pending
 (tolerance_recheck). The CI run of aaab11e took 191.2 CPU minutes and 31.3
 minutes of wall time on 8 cores.
 
@@ -119,7 +120,7 @@ the project's machines; Debian's packages do not carry the d_cosim bridge.
 | `make bench-tt BENCH=psrr` (also `bench-ss_cold`, `bench-ff_hot`) | one bench, a target a corner |
 | `make rtl` | builds the sequencer for d_cosim from source |
 | `make layout` | draws the conveyor and row mux into build/gds |
-| `make netlists` | the slice with row 0's read chain alone, for the gain and linearity benches and the model's sweep (scripts/slice_row0.py) |
+| `make netlists` | the slice with row 0's read chain alone, for the gain, linearity and psrr benches and the model's sweep (scripts/slice_row0.py) |
 | `make crossings` | the block benches at the range crossings, results in build/crossings |
 | `make sequencer` | the self-checking sequencer bench and the reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners |
