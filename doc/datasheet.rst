@@ -113,14 +113,14 @@ slice's VDRV pin. That edge pulls the rail down by 105 to 127 mV, and the
 rail is back within 2 mV by the end of the 200 ns pulse.
 
 At typical the slice draws 1.039 mW averaged over its read sequence, from
-both supplies and every reference (bench readout, CI run of aaab11e, schematic
+both supplies and every reference (bench readout, CI run of 210aecb, schematic
 with the conveyor and row mux extracted). The figure is the slice's own. The
 other 48 rows' RST drivers and lines take 0.252 mW more from VDDH and VDDB
 through the driver rail. They are fed through their own meters and printed
 apart (other_rows_mw), because in the array that charge is shared by all 50
 rows. The slice drew 0.846 mW before the driver rail, whose own 35 uA from
 VDDH accounts for the rise. The split by block in the next table comes from
-the model card's block runs at each corner (bench model_card, CI run of aaab11e): one conveyor and its row mux with 5 uA of row current on the
+the model card's block runs at each corner (bench model_card, CI run of 210aecb): one conveyor and its row mux with 5 uA of row current on the
 conveyor rail (the rail's own current included), and the DDS stage averaged
 over its read pairs. The block runs hold each block in one state, so the
 split is an estimate. The driver rail is not in the split.
@@ -176,7 +176,7 @@ The runs show it in two figures. Over the linearity bench at tt the
 difference stays within 0.045 % of a straight line (bench linearity), and the
 DDS stage alone gives a differential offset of -0.4996 V against the designed
 -0.5 V charge step and a gain of 0.9998 from G (bench model_card), both from
-the CI run of aaab11e.
+the CI run of 210aecb.
 
 6 Read sequence and frame rate
 ==============================
@@ -248,7 +248,7 @@ sequencer synthesises to 350 cells and routes with no violation, with
 3,406 um2 of cells at 50 % utilisation. Its
 worst setup or hold slack with a 5 % derate is 0.750 ns at the slow corner
 (ss, 100 C, 1.60 V) and 0.237 ns at the fast corner (ff, -40 C, 1.95 V),
-against a 50 ns clock (bench flow, CI run of aaab11e). The sequencer is
+against a 50 ns clock (bench flow, CI run of 210aecb). The sequencer is
 parameterised in rows, columns and photodiodes, and its tick counter spans
 the longest phase, so it also sequences a full column of 50 super-pixel rows.
 
@@ -256,7 +256,7 @@ FD does not sit at VRH when it is read. The RST edge leaves it a few tens
 of millivolts below VRH, and a dark read's TX edge takes it lower still.
 With the drivers on their rail these steps no longer follow VDDH. They are
 given at each corner in the next table (bench drvrail_reset, one super pixel
-with its lines and drivers, CI run of aaab11e). The bottom of a 1.0 V swing
+with its lines and drivers, CI run of 210aecb). The bottom of a 1.0 V swing
 must stay at least M5's threshold (bench reset, a development run) and the
 0.4 V of VCX above ground, so that M5 stays in triode.
 
@@ -274,7 +274,7 @@ Margin to M5's triode edge (V)           0.123     0.036      0.202
 With two M5 fingers the RST step and the TX pedestal are about half what
 they were with one, so at ss_cold the bottom of a full 1.0 V swing sits
 36 mV inside M5's triode edge, where it sat 10 mV past it before. The
-linearity residual at ss_cold is 0.020 %FS (CI run of aaab11e).
+linearity residual at ss_cold is 0.020 %FS (CI run of 210aecb).
 
 7 Bus loading and column-bus crosstalk
 ======================================
@@ -302,14 +302,14 @@ The foot's ground switch is twelve 20 um fingers of the 1.8 V NMOS, and the
 feet run from a filtered gate level of their own. The source bus, its foot
 and the other readout devices on the read column give
 7.64, 7.04 and 8.04 ohm at tt, ss_cold and ff_hot from
-the read pixel's source to ground (model card, CI run of aaab11e), against 198, 203 and 192 ohm
+the read pixel's source to ground (model card, CI run of 210aecb), against 198, 203 and 192 ohm
 with the first cut's poly estimate and 20 um foot. While a row is read, the
 next row waits on PRE, so the selected column carries both pixel currents,
 and the drop of the second raises the read pixel's source. The crosstalk
 bench (benches/crosstalk.sp, row 0's chain) reads pixel (0, 0) at mid swing
 while the pixel of row 1 on the same column goes from dark to a 1.0 V swing
 between the reset and signal reads, as it does in a real frame. Its results
-are given in the next table (CI run of aaab11e, schematic with the conveyor and row
+are given in the next table (CI run of 210aecb, schematic with the conveyor and row
 mux extracted), with the first cut's figures (whole slice, commit 7340243)
 for comparison.
 
@@ -389,7 +389,7 @@ XS plus its amplifier's offset, G settles with one time constant, and the
 DDS output is gain (G at PR - G at PS) + offset. Each
 corner's card is fitted from block runs through the corner's netlist
 (conveyor and row mux extracted) and given in the next table (bench model,
-CI run of aaab11e).
+CI run of 210aecb).
 
 ===============================  ========  =========  ========
 Parameter                        tt        ss_cold    ff_hot
@@ -465,7 +465,7 @@ black at the mean dark read and white one full scale above it.
 
 The figures below come from the CI run of the whole sign-off (``signoff run``
 on each configuration in signoff/, in ``.ci/run`` on a clean clone of commit
-aaab11e). The conveyor and row mux are simulated from their extracted layout
+210aecb). The conveyor and row mux are simulated from their extracted layout
 (capacitance only) and every other block from its schematic. The model row
 compares the model with that transistor slice, and the full-scale row is the
 model's own. The corners are given in the next table.
@@ -488,7 +488,7 @@ Readout pattern error         <= 2 %FS       0.0166    0.0192     0.0163    met
 Linearity residual            <= 1 %FS       0.0452    0.0195     0.0758    met
 Conveyor input resistance     <= 500 ohm     1.785     1.501      2.168     met
 Row read settling             <= 400 ns      279.5     319.5      268.0     met
-Supply rejection, 1 MHz       >= 36 dB       68.83     59.43      67.04     met
+Supply rejection, 1 MHz       >= 36 dB       68.27     59.08      65.70     met
 Gain spread (30 samples)      <= 0.7 %       0.528                          met
 Read noise (estimate)         <= 1.0 mV      0.6532    0.4124     0.8671    met
 Power                         <= 1.1 mW      1.039                          met
@@ -507,7 +507,7 @@ Full scale (model)            0.9 to 1.1 V   0.9981    0.9957     1.0031    met
 Column crosstalk              <= 0.1 %FS/V   0.0323    0.0438     0.0249    met
 1.8 V device stress           <= 1.98 V                           2.002     open
 5 V device stress             <= 5.5 V                            4.148     met
-VDDH rejection, 1 MHz         >= 36 dB       42.66     42.94      40.36     met
+VDDH rejection, 1 MHz         >= 36 dB       42.67     43.00      40.37     met
 Rail level, idle              1.7 to 1.9 V   1.799     1.798      1.800     met
 Rail loop margin              >= 60 deg      73.1      73.8       72.2      met
 Rail start-up, either order   <= 6 us        3.27      3.92       2.64      met
@@ -534,7 +534,7 @@ across the CS plate, with two samples and the SC stage's kT/C terms added
 (section 11). M5 is two fingers of the native 0.8/4 device, so FD carries
 about 9 fF more than with one, and the conversion gain falls with it. The
 noise bench reads FD's capacitance at the reset level, and the read noise
-in electrons follows, as given in the next table (CI run of aaab11e).
+in electrons follows, as given in the next table (CI run of 210aecb).
 
 ==================================  ========  =========  ========
 Figure                              tt        ss_cold    ff_hot
@@ -558,16 +558,16 @@ electrons, while the charge that a 1.0 V FD swing holds doubles (about
 123,000 electrons at tt).
 
 The rejection from the 1.8 V supply is measured on dark reads in the read
-order, twice with the tone's sign flipped, at a relative tolerance of 1e-6,
-the loosest at which the figures no longer move with the tolerance (design
-notes, section 11). The rejection from VDDH, once limited by the boosted TX
+order on row 0's chain, twice with the tone's sign flipped, at a relative
+tolerance of 1e-6 with trtol 30, where the figures no longer move with the
+tolerance (design notes, section 11). The rejection from VDDH, once limited by the boosted TX
 level following VDDH, is met with the drivers on their own rail. The 1.8 V
 device stress is missed because every 1.8 V logic stage on a pin supply
 overshoots that supply on its input edges (design notes, section 7).
 
 The DDS output and its residual over the linearity bench's sweep are plotted
 below, with the noise density at the sampled plate and a row settling (CI
-run of aaab11e, schematic with the conveyor and row mux extracted; drawn by
+run of 210aecb, schematic with the conveyor and row mux extracted; drawn by
 scripts/plots.py, which names the run in each caption).
 
 .. image:: plots/linearity_output.png
@@ -597,8 +597,8 @@ Every transient bench with a row runs at a tolerance shown converged on that
 row on the design with one M5 finger, and on the present design for the
 settle, crosstalk and both supply-rejection rows at every corner (design
 notes, sections 11 and 13; the rest is listed in signoff/pending). The gain,
-linearity and psrr benches, and the model's sweep, read row 0 alone, with row 1's conveyor and DDS stage replaced by the
-loads they present. The read noise is an estimate from .noise across the
+linearity and psrr benches, and the model's sweep, read row 0 alone, with
+row 1's conveyor and DDS stage replaced by the loads they present. The read noise is an estimate from .noise across the
 sampling capacitor, with the SC stage's kT/C terms added, because ngspice
 has no periodic noise analysis. The noise, stability and supply benches hold
 the SC common-mode node at its operating point with a 1 Gohm servo, because
@@ -655,7 +655,7 @@ under 0.3 mV.
 
 Four planted faults, each a patch applied to a copy, must turn a met row into
 a missed one in every CI run. They are given in the next table with the
-figure that caught each in the CI run of aaab11e.
+figure that caught each in the CI run of 210aecb.
 
 ====================  ==============================================  =====================================
 Fault                 Slip                                            Caught by

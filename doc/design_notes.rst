@@ -1266,7 +1266,8 @@ Supply rejection
    Row 0's chain reads within 0.57 dB of the whole slice at the same
    setting, and the last two columns differ by 0.90 dB at most, against
    thresholds of 2.3 dB or more for psrr and 0.44 dB or more for psrr_vddh
-   (0.05 dB at most there), so the setting is converged. At tt the deck
+   (0.05 dB at most there), so the setting is converged. The CI run of
+   210aecb printed the figures of the trtol 30 column. At tt the deck
    (both signs, tone on the 1.8 V pins) took 639 CPU seconds with trtol 30
    against 839 with the default, and 404 with trtol 200, which read 64.30
    dB against 68.14 (development runs by ngspice alone, outside signoff,
@@ -1538,21 +1539,51 @@ Run budget
    The CI run of aaab11e, on a clean clone with the plate preset of
    attempt 5, took 191.2 CPU minutes (user and system time of ``.ci/run``)
    and 31.3 minutes of wall time on 8 cores, against 203.4 minutes for the
-   CI run of 406f5ea (attempt 4). The readout deck now ends at 43.3 us,
-   0.25 us after the sequencer's done, instead of 45 us. The next table
-   gives the run minutes of the larger benches in the CI run of aaab11e,
-   from the file times of each run folder, so they include the share of
-   the cores that eight parallel runs leave each run.
+   CI run of 406f5ea (attempt 4). The readout deck ends at 43.3 us, 0.25 us
+   after the sequencer's done, instead of 45 us.
 
-   ==================  ======  =========  =========
-   Bench               Runs    Minutes    Longest
-   ==================  ======  =========  =========
-   psrr                6       94.1       16.6
-   readout             3       25.3       8.7
-   gain                30      15.6       0.8
-   settle              3       9.7        3.5
-   stress              1       8.7        8.7
-   linearity           3       7.1        2.5
-   model               3       6.7        2.3
-   crosstalk           3       5.1        1.9
-   ==================  ======  =========  =========
+   Fault: the CI run of ebb585c (the same benches) on another host failed
+   the slice's spec check, and the part of its log that was kept does not
+   name the item. The CI run of that commit here took 220.7 CPU minutes,
+   over the budget of 200, and its longest run, psrr at ss_cold, took 18.4
+   of the bench's 20 minutes (file times of the run folder); the six psrr
+   runs took 99.5 minutes between them. A run that passes its limit fails
+   its row, and a host a tenth slower puts that run past it. Fix: the psrr
+   bench reads row 0's chain at reltol 1e-6 with trtol 30 (section 11,
+   "Supply rejection"). Two other cuts of the psrr deck were tried at tt
+   and dropped (development runs on row 0's chain):
+
+   1. Both tone signs as two copies of the chain in one transient, so that
+      they share their time steps. The 1.8 V figure read 55.14 dB at 1e-4
+      and 66.74 dB at 1e-5, against 68.27 dB from two runs at 1e-6, and the
+      run at 1e-5 took 798 CPU seconds against 839 for the two runs at 1e-6
+      (ngspice alone, more than one thread a run). Shared steps do not
+      remove the tone part that the tolerance leaves.
+   2. A settled start (operating point, no uic) with one settling pair,
+      16.95 us a run: 572 against 669 seconds a run at tt and 67.37 against
+      68.26 dB. At ff_hot the operating point leaves the DDS stage's held
+      charge far from its level, and the first two measured pairs read
+      0.438 and 0.064 V against 0.013 V, which gave 16.3 dB.
+
+   The CI run of 210aecb, on a clean clone, took 132.0 CPU minutes and 19.8
+   minutes of wall time on 8 cores, and only its psrr figures differ from
+   the CI run of ebb585c. The next table gives the run minutes of the larger
+   benches in both runs, from the file times of each run folder, so they
+   include the share of the cores that eight parallel runs leave each run.
+
+   ==================  ======  ===================  ===================
+   Bench               Runs    ebb585c (longest)    210aecb (longest)
+   ==================  ======  ===================  ===================
+   psrr                6       99.5 (18.4)          35.4 (6.4)
+   readout             3       38.2 (13.0)          26.0 (8.9)
+   gain                30      24.4 (1.1)           16.3 (1.0)
+   settle              3       12.6 (4.3)           11.5 (4.0)
+   stress              1       7.8 (7.8)            6.3 (6.3)
+   linearity           3       7.4 (2.5)            7.1 (2.6)
+   startup             3       4.8 (1.9)            4.3 (1.5)
+   crosstalk           3       4.7 (1.8)            4.4 (1.7)
+   ==================  ======  ===================  ===================
+
+   The readout, gain and settle decks did not change between the two
+   runs; their runs took longer in the run of ebb585c, whose psrr runs
+   kept the cores busy for longer.

@@ -28,7 +28,7 @@ from their extracted layout. The datasheet is doc/datasheet.rst.
 ## Results
 
 <!-- results table: written by scripts/readme_table.py -->
-From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit aaab11e`.
+From `signoff run on each configuration in signoff/, in .ci/run on a clean clone of commit 210aecb`.
 
 Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their extracted layout (capacitance only) in every slice bench, the rest from the schematic. signoff's status reads "on the schematic" because these rows are not bound to one drawn cell. The model row compares the real-number model, fitted at each corner, with that transistor slice, and the full-scale row is the model's own; the sequencer and flow rows come from the logic benches and the OpenROAD flow.
 
@@ -39,7 +39,7 @@ Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their e
 | Linearity residual of the DDS output over a 1.0 V FD swing below reset: largest deviation from the least-squares line, in % of the output span over that swing | at most 1 | 0.0758 | %FS | ff_hot | 0.0195 | 0.0758 | met on the schematic |
 | Conveyor input resistance at 5 uA input current | at most 500 | 2.1681 | ohm | ff_hot | 1.5011 | 2.1681 | met on the schematic |
 | Row read settled to 0.5 % of its final value, from the row bus switching from precharge to the conveyor | at most 400 | 319.49 | ns | ss_cold | 268.02 | 319.49 | met on the schematic |
-| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 59.433 | dB | ss_cold | 59.433 | 68.832 | met on the schematic |
+| Rejection from a 1 MHz tone on the 1.8 V supply to the DDS output | at least 36 | 59.08 | dB | ss_cold | 59.08 | 68.269 | met on the schematic |
 | Row-to-row gain spread from conveyor and DDS, before calibration (sigma over mean, 0.007 is 0.7 %), mismatch at typical | at most 0.007 | 0.0052791 | 1 | tt, sigma/mean of 30 samples | 0.0052791 | 0.0052791 | met on the schematic |
 | Read noise referred to FD, excluding FD reset noise; an estimate from .noise | at most 1 | 0.8671 | mV | ff_hot | 0.4124 | 0.8671 | met on the schematic |
 | Power of the slice from both supplies and all references, averaged over the read sequence | at most 1.1 | 1.0395 | mW | tt | 1.0395 | 1.0395 | met on the schematic |
@@ -55,10 +55,10 @@ Slice (signoff/safrix.toml). The conveyor and row mux are simulated from their e
 | Worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.75 | ns | tt | 0.75 | 0.75 | met |
 | Worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
 | Linearity residual, stretch | at most 0.7 | 0.0758 | %FS | ff_hot | 0.0195 | 0.0758 | met on the schematic (stretch) |
-| Supply rejection at 1 MHz, stretch | at least 46 | 59.433 | dB | ss_cold | 59.433 | 68.832 | met on the schematic (stretch) |
+| Supply rejection at 1 MHz, stretch | at least 46 | 59.08 | dB | ss_cold | 59.08 | 68.269 | met on the schematic (stretch) |
 | Largest voltage across any terminal pair of a 1.8 V device, from power-up through the first column read | at most 1.98 | 2.0022 | V | ff_hot | 2.0022 | 2.0022 | missed on the schematic |
 | Largest voltage across any terminal pair of a 5 V device, from power-up through the first column read | at most 5.5 | 4.1483 | V | ff_hot | 4.1483 | 4.1483 | met on the schematic |
-| Rejection from a 1 MHz tone on the 3.3 V supply to the DDS output, held to the 1.8 V supply's limit so that no entry is merely moved to VDDH | at least 36 | 40.358 | dB | ff_hot on_vdd=0 on_vddh=1 | 40.358 | 42.938 | met on the schematic |
+| Rejection from a 1 MHz tone on the 3.3 V supply to the DDS output, held to the 1.8 V supply's limit so that no entry is merely moved to VDDH | at least 36 | 40.368 | dB | ff_hot on_vdd=0 on_vddh=1 | 40.368 | 42.998 | met on the schematic |
 | Change of a mid-swing read, in % of full scale per volt of the FD swing of the row waiting on PRE on the same column source bus, either sign | at most 0.1 | 0.0438 | %FS/V | ss_cold | 0.0249 | 0.0438 | met on the schematic |
 | Conveyor rail with both conveyors idle: above the 1.62 V the conveyors were sized for, and within their 1.98 V rating | at least 1.7, at most 1.9 | 1.798 | V | ss_cold | 1.798 | 1.7998 | met on the schematic |
 | Phase margin of the conveyor rail's regulation loop with both conveyors, at 0, 12 and 24 uA of row current each | at least 60 | 72.24 | deg | ff_hot | 72.24 | 73.762 | met on the schematic |
@@ -88,8 +88,8 @@ threshold and its supply rejection within 0.6 dB (design notes, section
 that row on the design with one M5 finger; on the present design that check
 was repeated for the settle, crosstalk and both supply-rejection rows at
 every corner, and the rest is listed in signoff/pending
-(tolerance_recheck). The CI run of aaab11e took 191.2 CPU minutes and 31.3
-minutes of wall time on 8 cores.
+(tolerance_recheck). The CI run of 210aecb took 132.0 CPU minutes and 19.8
+minutes of wall time on 8 cores; its longest run took 8.9 minutes.
 
 The rows still open are listed, with their reasons, in signoff/pending.
 
