@@ -6,8 +6,9 @@
 
 .include $ROOT/cells/safrix_dds.spice
 * Row 0's chain alone, with row 1's conveyor and DDS stage as the loads they
-* present; row 1 stays idle here. Its figures agree with the whole slice's
-* within 0.6 dB at every corner (design notes, section 11).
+* present; row 1 stays idle here. At the same tolerance its figures agree
+* with the whole slice's within 0.6 dB at every corner (design notes,
+* section 11).
 .include $ROOT/build/cells/safrix_slice_row0.spice
 
 * Samples 1.5 us apart (an odd multiple of 500 ns, so the difference does not

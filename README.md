@@ -83,8 +83,8 @@ Drawn conveyor and row mux (signoff/conveyor.toml), extracted.
 The gain, linearity and psrr benches, and the model's transistor sweep, run
 row 0's read chain with row 1's conveyor and DDS stage as the loads they
 present, which gives the whole slice's gains within the convergence
-threshold and its supply rejection within 0.6 dB (design notes, section
-11). Every transient bench with a row runs at a tolerance shown converged on
+threshold and its supply rejection within 0.6 dB at the same tolerance
+(design notes, section 11). Every transient bench with a row runs at a tolerance shown converged on
 that row on the design with one M5 finger; on the present design that check
 was repeated for the settle, crosstalk and both supply-rejection rows at
 every corner, and the rest is listed in signoff/pending
